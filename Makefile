@@ -1,0 +1,42 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CORNERS := tt slow_cold slow_hot fast_cold
+export TMPDIR := /tmp
+
+.PHONY: all cosim tables sim corners test check pending layout model longruns datasheet testmode clean
+
+all: cosim
+
+# sequencer for ngspice's d_cosim
+build/sequencer_cosim.vvp: rtl/sequencer.sv benches/sequencer_cosim.v
+	mkdir -p build
+	iverilog -g2012 -o $@ -s sequencer_cosim benches/sequencer_cosim.v rtl/sequencer.sv
+
+cosim: build/sequencer_cosim.vvp
+
+tables:
+	$(PYTHON) tables/gmid.py --corner tt
+
+sim: cosim
+	$(SIGNOFF) sim signoff/rectifier.toml steady --corner tt
+
+corners: cosim
+	for corner in $(CORNERS); do $(SIGNOFF) sim signoff/rectifier.toml steady --corner $$corner || exit 1; done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: cosim test
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+pending:
+	@cat signoff/pending
+
+layout model longruns datasheet testmode:
+	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+clean:
+	rm -rf build

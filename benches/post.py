@@ -1,0 +1,361 @@
+#!/usr/bin/env python3
+"""Figures of the whole-rectifier decks that ngspice's meas cannot compute, from the waveforms they write."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+F0 = 6.78e6
+L_RX = 166e-9
+R_RX = 2 * math.pi * F0 * L_RX / 30
+OUTPUTS = {"p1": 2.2, "p2": 1.1, "n1": -2.2, "sto": -1.8}
+WINDOW_PCT = 3.0
+OUTPUT_CAP = 1e-6
+VOLTS = {"p1": "v(voutp1)", "p2": "v(voutp2)", "n1": "v(voutn1)", "sto": "v(vsto)"}
+GATES = {"p1": "v(xdut.gp1)", "p2": "v(xdut.gp2)", "n1": "v(xdut.gn1)", "sto": "v(xdut.gn2)", "ox": "v(xdut.gox)"}
+# forward current that starts a conduction pulse, and the least charge that counts as one
+PULSE_A = 5e-3
+PULSE_C = 0.1e-9
+# reverse current after a turn-off is integrated over this long at most
+REVERSE_S = 20e-9
+
+
+class BadInput(Exception):
+    pass
+
+
+def read(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadInput(f"{path}: no such file")
+    lines = path.read_text().split("\n")
+    names = [re.sub(r"\s+", "", name).lower() for name in lines[0].split()] if lines else []
+    if not names or names[0] != "time":
+        raise BadInput(f"{path}: the first line must name the columns, starting with time")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != len(names):
+            raise BadInput(f"{path}:{number}: {len(words)} values for {len(names)} columns")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise BadInput(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
+    if len(rows) < 3:
+        raise BadInput(f"{path}: fewer than three rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise BadInput(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise BadInput(f"{path}: time goes backwards")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def need(columns, name):
+    if name not in columns:
+        raise BadInput(f"the waveforms have no column {name}")
+    return columns[name]
+
+
+def whole_periods(start, stop, frequency=F0):
+    """The longest window from start that holds a whole number of periods and ends by stop."""
+    periods = math.floor((stop - start) * frequency + 1e-9)
+    if periods < 1:
+        raise BadInput(f"the window {start:g} to {stop:g} s holds no whole period")
+    return start, start + periods / frequency
+
+
+def at(time, values, instant):
+    return float(np.interp(instant, time, values))
+
+
+def integral(time, values, start, stop):
+    """Trapezoidal integral of values from start to stop, with both ends interpolated."""
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
+        raise BadInput(f"the window {start:g} to {stop:g} s is not inside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([at(time, values, start)], values[inside], [at(time, values, stop)]))
+    return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2))
+
+
+def mean(time, values, start, stop):
+    return integral(time, values, start, stop) / (stop - start)
+
+
+def efficiency(columns, start, stop, loads, tank_cap):
+    """Output power over the power into the tank plus the controller's power, all corrected for stored energy.
+
+    The tank's input is measured on the receive side: the coil's loss plus the power into VAC, with the change of
+    energy in the coil and the tank capacitor. Output power is the loads' power with the change in the output capacitors.
+    """
+    time = need(columns, "time")
+    vac, coil = need(columns, "v(tank)"), need(columns, "i(vcoil)")
+    into_vac = need(columns, "i(vsense)")
+    span = stop - start
+    stored = lambda t: 0.5 * L_RX * at(time, coil, t) ** 2 + 0.5 * tank_cap * at(time, vac, t) ** 2
+    tank = mean(time, vac * into_vac, start, stop) + R_RX * mean(time, coil ** 2, start, stop)
+    tank_in = tank + (stored(stop) - stored(start)) / span
+    out = 0.0
+    for name, resistance in loads.items():
+        volts = need(columns, VOLTS[name])
+        out += mean(time, volts ** 2, start, stop) / resistance
+        out += 0.5 * OUTPUT_CAP * (at(time, volts, stop) ** 2 - at(time, volts, start) ** 2) / span
+    control = controller(columns, start, stop)
+    if tank_in + control <= 0:
+        raise BadInput("the input power is not positive")
+    return 100 * out / (tank_in + control), tank_in, out, control
+
+
+def controller(columns, start, stop):
+    """Power from VDD, IBIAS and VREF: the bench sources' own current times their voltage."""
+    time = need(columns, "time")
+    total = 0.0
+    for source in ("vdd", "ref", "bias"):
+        total += -mean(time, need(columns, f"v({source})") * need(columns, f"i(v{source})"), start, stop)
+    return total
+
+
+def drivers(columns, start, stop):
+    """Power that the drivers and comparators draw from the output rails through VDRVP and VDRVN."""
+    time = need(columns, "time")
+    return sum(mean(time, need(columns, f"v(vout{rail})") * need(columns, f"i(vdrv{side})"), start, stop)
+               for rail, side in (("p1", "p"), ("n1", "n")))
+
+
+def pulses(time, current, start, stop):
+    """Conduction pulses of one switch: (start, end, forward charge, reverse charge after it).
+
+    A pulse of less than PULSE_C is the displacement current of a junction, not a conduction. The reverse charge
+    is what flows back in the REVERSE_S after the forward pulse ends, or until the next pulse if that comes first.
+    """
+    forward = current > PULSE_A
+    edges = np.flatnonzero(np.diff(forward.astype(int)))
+    rises = [index + 1 for index in edges if forward[index + 1]]
+    found = []
+    for rise in rises:
+        if time[rise] < start or time[rise] > stop:
+            continue
+        end = rise
+        while end + 1 < len(time) and current[end + 1] > 0:
+            end += 1
+        begin = rise
+        while begin > 0 and current[begin - 1] > 0:
+            begin -= 1
+        if end + 1 >= len(time):
+            continue
+        q_forward = integral(time, np.clip(current, 0, None), time[begin], time[end + 1])
+        if q_forward < PULSE_C:
+            continue
+        later = [r for r in rises if r > end]
+        limit = min(time[later[0]] if later else time[-1], time[end] + REVERSE_S, time[-1])
+        q_reverse = integral(time, np.clip(-current, 0, None), time[end], limit) if limit > time[end] else 0.0
+        found.append((time[begin], time[end], q_forward, q_reverse))
+    return found
+
+
+def switching(columns, start, stop):
+    """Every conduction pulse in the window, named by output and by the output charged in the half before."""
+    time = need(columns, "time")
+    events = []
+    for name, target in OUTPUTS.items():
+        current = need(columns, f"i(vpin{name})")
+        sign = 1 if target > 0 else -1
+        for begin, end, q_forward, q_reverse in pulses(time, sign * current, start, stop):
+            events.append({"output": name, "begin": begin, "end": end, "forward": q_forward, "reverse": q_reverse})
+    events.sort(key=lambda event: event["begin"])
+    half = 0.5 / F0
+    for index, event in enumerate(events):
+        before = [other for other in events[:index] if event["begin"] - other["end"] < 1.5 * half and other["output"] != event["output"]
+                  and (OUTPUTS[other["output"]] > 0) != (OUTPUTS[event["output"]] > 0)]
+        event["after"] = before[-1]["output"] if before else "free"
+    return events
+
+
+def crossings(time, values, level, start, stop, rising=True):
+    sign = values > level if rising else values < level
+    index = np.flatnonzero(~sign[:-1] & sign[1:]) + 1
+    return [time[i] for i in index if start <= time[i] <= stop]
+
+
+def steady(columns, start, stop, loads, tank_cap, log):
+    time = need(columns, "time")
+    start, stop = whole_periods(start, stop)
+    figures = {}
+    eff, tank_in, out, control = efficiency(columns, start, stop, loads, tank_cap)
+    figures["eff_pct"] = eff
+    figures["p_tank_mw"] = tank_in * 1e3
+    figures["p_out_mw"] = out * 1e3
+    drive = drivers(columns, start, stop)
+    figures["ctrl_mw"] = (control + drive) * 1e3
+    events = switching(columns, start, stop)
+    ok = 0
+    for name, target in OUTPUTS.items():
+        volts = need(columns, VOLTS[name])
+        inside = (time >= start) & (time <= stop)
+        average = mean(time, volts, start, stop)
+        figures[f"ripple_{name}_mv"] = float(np.ptp(volts[inside])) * 1e3
+        figures[f"reg_{name}_pct"] = abs(average - target) / abs(target) * 100
+        # a request stands from reset until its output first passes the high tap, so a low output at the
+        # start of the window counts as set; it must then be cleared inside the window too
+        level = 0.5 * need(columns, "v(vdd)").mean()
+        below = need(columns, f"v(below_{name})")
+        requested = crossings(time, below, level, start, stop) + [start] * int(at(time, below, start) > level)
+        satisfied = crossings(time, need(columns, f"v(above_{name})"), level, start, stop)
+        gate = need(columns, GATES[name])
+        toggles = crossings(time, gate, 0.0, start, stop) + crossings(time, gate, 0.0, start, stop, rising=False)
+        charged = [event for event in events if event["output"] == name]
+        figures[f"pulses_{name}"] = len(charged)
+        figures[f"requests_{name}"] = len(requested)
+        figures[f"clears_{name}"] = len(satisfied)
+        if figures[f"reg_{name}_pct"] <= WINDOW_PCT and requested and satisfied and toggles and charged:
+            ok += 1
+    figures["outputs_ok"] = ok
+    worst = {}
+    for event in events:
+        if event["forward"] > 0:
+            share = 100 * event["reverse"] / event["forward"]
+            worst[event["after"]] = max(worst.get(event["after"], 0.0), share)
+    figures["revq_pct"] = max(worst.values()) if worst else float("nan")
+    for after, share in sorted(worst.items()):
+        figures[f"revq_after_{after}_pct"] = share
+    figures["q_forward_min_nc"] = min((event["forward"] for event in events), default=float("nan")) * 1e9
+    figures.update(losses(columns, start, stop, tank_in, out, control, drive))
+    figures.update(freewheel(columns, start, stop))
+    vac = need(columns, "v(tank)")
+    inside = (time >= start) & (time <= stop)
+    figures["overshoot_p1_mv"] = max(0.0, float(np.max(vac[inside] - need(columns, "v(voutp1)")[inside]))) * 1e3
+    figures["vac_minus_n1_min_mv"] = float(np.min(vac[inside] - need(columns, "v(voutn1)")[inside])) * 1e3
+    figures.update(cpu(log))
+    return figures
+
+
+def losses(columns, start, stop, tank_in, out, control, drive):
+    time = need(columns, "time")
+    vac = need(columns, "v(tank)")
+    found = {"loss_coil_mw": R_RX * mean(time, need(columns, "i(vcoil)") ** 2, start, stop) * 1e3}
+    switches = 0.0
+    for name in OUTPUTS:
+        loss = mean(time, (vac - need(columns, VOLTS[name])) * need(columns, f"i(vpin{name})"), start, stop)
+        found[f"loss_sw_{name}_mw"] = loss * 1e3
+        switches += loss
+    found["loss_drive_mw"] = drive * 1e3
+    found["loss_control_mw"] = control * 1e3
+    found["loss_rest_mw"] = (tank_in + control - out) * 1e3 - sum(found.values())
+    return found
+
+
+def freewheel(columns, start, stop):
+    """Entries into freewheel (MOX closing), their rate and the coil energy trapped at each."""
+    time = need(columns, "time")
+    entries = crossings(time, need(columns, GATES["ox"]), 0.0, start, stop)
+    coil = need(columns, "i(vcoil)")
+    energy = [0.5 * L_RX * at(time, coil, instant) ** 2 for instant in entries]
+    vac = [abs(at(time, need(columns, "v(tank)"), instant)) for instant in entries]
+    zcd = need(columns, "v(zs)")
+    level = 0.5 * need(columns, "v(vdd)").mean()
+    edges = sorted(crossings(time, zcd, level, start, stop) + crossings(time, zcd, level, start, stop, rising=False))
+    gaps = np.diff([start, *edges, stop])
+    return {"fw_entries": len(entries), "fw_per_us": len(entries) / ((stop - start) * 1e6),
+            "fw_energy_nj": float(np.mean(energy)) * 1e9 if energy else 0.0,
+            "fw_vac_mv": max(vac, default=0.0) * 1e3, "zcd_gap_max_ns": float(np.max(gaps)) * 1e9}
+
+
+def cpu(log):
+    if log is None:
+        return {}
+    path = Path(log)
+    if not path.is_file():
+        raise BadInput(f"{path}: no ngspice log")
+    found = re.findall(r"Transient analysis time\s*=\s*(\S+)", path.read_text(errors="replace"))
+    if not found:
+        raise BadInput(f"{path}: the log has no transient analysis time")
+    return {"cpu_s": float(found[-1])}
+
+
+def excursion(columns, start, stop, names=("p2", "n1", "sto")):
+    """Largest excursion of the named outputs outside their 3 % windows, in mV, as a magnitude."""
+    time = need(columns, "time")
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise BadInput("no sample inside the window")
+    worst = 0.0
+    for name in names:
+        target = OUTPUTS[name]
+        error = np.abs(need(columns, VOLTS[name])[inside] - target) - WINDOW_PCT / 100 * abs(target)
+        worst = max(worst, float(np.max(error)))
+    return {"excursion_mv": max(worst, 0.0) * 1e3}
+
+
+def cycle_means(columns, start, stop):
+    """Each output's mean over its whole regulation cycles, from the first request edge to the last one."""
+    time = need(columns, "time")
+    ok, figures = 0, {}
+    for name, target in OUTPUTS.items():
+        level = 0.5 * need(columns, "v(vdd)").mean()
+        edges = crossings(time, need(columns, f"v(below_{name})"), level, start, stop)
+        volts = need(columns, VOLTS[name])
+        if len(edges) >= 2:
+            average = mean(time, volts, edges[0], edges[-1])
+        else:
+            average = mean(time, volts, start, stop)
+        error = abs(average - target) / abs(target) * 100
+        figures[f"reg_{name}_pct"] = error
+        ok += error <= WINDOW_PCT
+    figures["outputs_ok"] = ok
+    return figures
+
+
+def parse_loads(text):
+    loads = {}
+    for part in text.split(","):
+        name, _, value = part.partition("=")
+        if name not in OUTPUTS:
+            raise BadInput(f"unknown output {name!r} in the loads")
+        try:
+            loads[name] = float(value)
+        except ValueError:
+            raise BadInput(f"load {part!r} is not name=ohms") from None
+        if loads[name] <= 0:
+            raise BadInput(f"load {part!r} must be positive")
+    return loads
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["steady", "xreg", "startup"])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--data", default=None)
+    parser.add_argument("--log", default="run.log")
+    parser.add_argument("--start", type=float, required=True)
+    parser.add_argument("--stop", type=float, required=True)
+    parser.add_argument("--loads", default="p1=100,p2=50,n1=100,sto=1000")
+    parser.add_argument("--tank-cap", type=float, default=1 / ((2 * math.pi * F0) ** 2 * L_RX))
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    try:
+        columns = read(folder / (args.data or f"{args.bench}.dat"))
+        if args.bench == "steady":
+            figures = steady(columns, args.start, args.stop, parse_loads(args.loads), args.tank_cap, folder / args.log)
+        elif args.bench == "xreg":
+            figures = excursion(columns, args.start, args.stop) | cpu(folder / args.log)
+        else:
+            figures = cycle_means(columns, args.start, args.stop) | cpu(folder / args.log)
+    except BadInput as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

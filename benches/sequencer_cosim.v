@@ -1,0 +1,26 @@
+`timescale 1ns/1ps
+
+// din  [0] rst_n, [1] zcd, [5:2] below, [9:6] above, [14:10] tm
+// dout [0] en_p1, [1] en_p2, [2] en_n1, [3] en_n2, [7:4] brp, [11:8] brn, [12] oxp, [13] oxn
+module sequencer_cosim (
+    input  wire [14:0] din,
+    output wire [13:0] dout
+);
+
+  sequencer core (
+      .rst_n(din[0]),
+      .zcd  (din[1]),
+      .below(din[5:2]),
+      .above(din[9:6]),
+      .tm   (din[14:10]),
+      .en_p1(dout[0]),
+      .en_p2(dout[1]),
+      .en_n1(dout[2]),
+      .en_n2(dout[3]),
+      .brp  (dout[7:4]),
+      .brn  (dout[11:8]),
+      .oxp  (dout[12]),
+      .oxn  (dout[13])
+  );
+
+endmodule

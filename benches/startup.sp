@@ -1,0 +1,30 @@
+* startup: outputs from 0 V into 10 nF through passive conduction
+.include rectifier_bench.inc
+.options klu reltol=2e-3 vntol=1e-5 abstol=1e-10
+.param vdd=1.8
+.param rst_time=2u
+
+Rp1 voutp1 0 100
+Rp2 voutp2 0 50
+Rn1 voutn1 0 100
+Rsto vsto 0 1k
+Cp1 voutp1 0 10n
+Cp2 voutp2 0 10n
+Cn1 voutn1 0 10n
+Csto vsto 0 10n
+.ic v(voutp1)=0 v(voutp2)=0 v(voutn1)=0 v(vsto)=0
+
+.control
+save v(voutp1) v(voutp2) v(voutn1) v(vsto) v(vdd) v(below_p1) v(below_p2) v(below_n1) v(below_sto)
+tran 0.2n 12u 0 1n
+let span = v(voutp1)-v(voutn1)
+meas tran supply_good when span=3 rise=1
+let supply_good_us = supply_good*1e6
+print supply_good_us
+meas tran rail_span_max max span from=0 to=12u
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(voutp1) v(voutp2) v(voutn1) v(vsto) v(vdd) v(below_p1) v(below_p2) v(below_n1) v(below_sto)
+rusage all
+.endc
+.end

@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the
+plan. Their twelve findings (DR1 to DR12) are carried into the plan. A second reading of the
+plan and the specification raised six more cases (R1 to R6), taken into the first circuit.
+This table names the test or run that covers each, and says plainly where nothing covers it
+yet. Runs named here are schematic simulations in ngspice unless a row says otherwise.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix in the design
+     - test or run that covers it
+   * - DR1
+     - Gates near GND at start-up let MP1 and MN1 conduct both ways and crowbar the rails.
+     - blocks start-up
+     - Long off-level holders in ``pstage`` pull every gate to its off rail as soon as the rails
+       part, so each switch is a diode until its driver has a supply.
+     - ``startup`` at every corner prints ``rail_span_max`` and ``supply_good_us``. Not
+       covered: a separate run at slow_cold with the default loads held to the rail level.
+   * - DR2
+     - VOUTP2 rides VOUTP1 in the passive phase and the loads stall the rails.
+     - blocks start-up
+     - MP2's gate holder pulls to MP1's well, max(VAC, VOUTP1), and MP2 sits in that well.
+       Requests are all set at reset and each clears when its comparator reports the output
+       above its high tap.
+     - ``startup`` (default loads and 10 nF). Not covered: fast_cold with 10 nF alone.
+   * - DR3
+     - With VDD or IBIAS late, nothing arms MOX and the rails reach 7.8 V.
+     - device rating
+     - ``ovp`` (three PMOS thresholds and one NMOS threshold, powered from the rails alone)
+       closes MOX through ``oxdrv``.
+     - ``benches/unit/ovp_dc.sp`` trips at 4.94 to 5.54 V over four corners. Not covered: the
+       start-up variant with VDD and IBIAS 20 us late.
+   * - DR4
+     - A ZCD on VDD stops at slow_cold, and MOX closes 25 ns late.
+     - blocks function
+     - ``zcd`` runs in the driver domain and fires ``oxdrv`` directly. A 5 V inverter on VDD
+       gives the sequencer its clock.
+     - ``benches/unit/zcd_ramp.sp`` (2.5 to 2.9 ns at four corners); ``steady`` prints
+       ``fw_vac_mv``, VAC when MOX closes.
+   * - DR5
+     - A freewheel in every spare half livelocks VOUTP2 and costs 8 to 22 mW.
+     - blocks efficiency
+     - Spare halves resonate freely after a VOUTP2, VSTO or freewheel half, otherwise a
+       freewheel run of at least one period starts. The rules were settled in the tank
+       calculation (Phase sequencer and tank rules).
+     - Tank calculation with VOUTN1 at its high tap and VOUTP2 requesting (longest miss 2);
+       ``steady`` prints ``fw_entries``, ``fw_per_us``, ``fw_energy_nj`` and
+       ``zcd_gap_max_ns``.
+   * - DR6
+     - The efficiency budget ignored 20 mW of coil loss and the gate charge of large switches.
+     - blocks efficiency
+     - Switches near 0.5 and 0.4 ohm, comparators biased only while armed, drivers tapered.
+     - ``steady`` prints ``loss_coil_mw``, ``loss_sw_*_mw``, ``loss_drive_mw``,
+       ``loss_control_mw`` and ``loss_rest_mw`` at every corner.
+   * - DR7
+     - A 6 ns turn-on overshoots the clamp by 0.6 to 0.8 V and forward-biases the NMOS drains.
+     - efficiency, ratings
+     - Turn-on within 3 ns in ``adiode_p`` and ``adiode_n``; the benches add the kit's
+       npn_05v5 at the VAC n+ diffusions.
+     - ``benches/unit/adiode_*_ramp.sp`` on a 0.14 V/ns ramp (1.9 to 2.9 ns at four corners);
+       ``steady`` prints ``overshoot_p1_mv`` and ``vac_minus_n1_min_mv``. The deep n-well
+       current is inside ``loss_drive_mw`` and is not printed apart.
+   * - DR8
+     - A half that barely reaches its clamp delivers a tiny charge with a steep turn-off.
+     - blocks reverse charge
+     - Each comparator has a turn-on threshold current while its switch is off (about 40 mV
+       of minimum overdrive).
+     - ``steady`` prints ``revq_after_*_pct`` for every turn-off grouped by the output charged
+       in the half before, and ``q_forward_min_nc``.
+   * - DR9
+     - With a constant request word the branch for MN1 is wrong every other half.
+     - minor
+     - The sequencer stores the action taken in each half and arms the branch from it.
+     - Not covered yet: the logic bench with its reference model is not built.
+   * - DR10
+     - Efficiency measured at the TX swings by 1.1 to 1.4 points with stored energy.
+     - efficiency, model agreement
+     - Efficiency on the receive side, corrected for stored energy, over whole periods.
+     - ``tests/test_post.py`` (known real power with a reactive part five times larger, windows
+       of 203.0 and 203.4 periods, three start phases, within 0.1 %).
+   * - DR11
+     - The steady deck needs 10 to 22 CPU-minutes a corner.
+     - CI time
+     - A 2 us slice was timed and the whole-circuit runs were cut to 12 us.
+     - Every whole-circuit bench prints ``cpu_s``.
+   * - DR12
+     - TM=3 with the tank driven collapses VOUTN1; on-resistance read with the coil in place.
+     - minor, damaging
+     - Test mode is taken only while RST_N is low, and the tester runs without the coil.
+     - Not covered yet: test mode and the tester are not built.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - failing case
+     - fix in the design
+     - test or run that covers it
+   * - R1
+     - MP2 is not held off at start-up and nothing limits VOUTP2.
+     - MP2's holder pulls its gate to max(VAC, VOUTP1) and MP2 sits in that well. The unpowered
+       MP2 driver still clamps the gate to one junction above VOUTP1, and ``ovp`` does not
+       watch VOUTP2.
+     - Still open: ``startup`` shows VOUTP2 in the passive phase, and no bench holds it to a limit.
+   * - R2
+     - Supply-good can release the gates while VDD is absent, and shifters have no defined
+       state.
+     - Each level shifter has a long device that tips its latch to the off state when VDD is
+       absent.
+     - Still open: the start-up run with VDD late is not built, and no detector holds the
+       gates on VDD.
+   * - R3
+     - One half's charge on 10 nF is larger than the 3 % windows.
+     - ``startup`` judges each output on its mean over whole regulation cycles.
+     - Still open: the tank calculation's 10 nF case misses the windows (Phase sequencer and
+       tank rules), and ``startup`` prints the transistor figure.
+   * - R4
+     - The request word and alternation bit do not tell a half after a freewheel from a
+       steady one.
+     - The sequencer stores the action taken (2.2 V output, VOUTP2 or VSTO, free, freewheel)
+       and arms the branch from it. A half whose comparator declined to turn on is still
+       stored as a charging half.
+     - The RTL matched its tank-calculation twin over 4000 random crossings. The logic bench
+       is not built.
+   * - R5
+     - MN2 conducts in free negative halves with its gate at VSTO.
+     - Every off gate, MN2 and MOX included, is driven and held at VOUTN1.
+     - ``steady`` prints ``pulses_sto`` and ``requests_sto``.
+   * - R6
+     - VSTO rows can pass with VSTO never regulated.
+     - ``steady`` precharges VSTO at its low tap and counts an output only if its request is
+       set and cleared inside the window; ``xreg`` starts VSTO near the edge of its window.
+     - ``steady.outputs_ok``, ``xreg.excursion_mv``.

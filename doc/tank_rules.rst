@@ -1,0 +1,278 @@
+Phase sequencer and tank rules
+==============================
+
+The phase sequencer decides the action of every half period one half ahead. At a rising
+crossing of VAC it decides the coming negative half, and at a falling crossing the coming
+positive half. Each half either charges one output of its polarity, resonates freely, or
+freewheels with MOX closed. The rules below were settled in the tank calculation
+``model/tank.py`` before the RTL (``rtl/sequencer.sv``) was frozen. The calculation holds a
+behavioural twin of the sequencer, and the RTL matches it crossing for crossing.
+
+Tank calculation
+----------------
+
+The calculation integrates the TX model and the receive tank exactly between switching
+events (matrix exponential, 1024 steps per period). The TX is a 6.78 MHz sine with 2 ohm of
+source resistance, a series capacitor tuning 1.137 uH (Q 100), and a coupling of 0.15 to the
+166 nH receive coil (Q 30, 0.2357 ohm) with 3.32 nF between VAC and GND. The switches are
+ideal in timing and carry the first-cut on-resistances (0.5 ohm PMOS, 0.4 ohm NMOS and
+MOX). An armed active diode turns on when VAC passes its output and off when its current
+reverses, once per half. It declines to turn on when VAC crosses the output slower than
+0.07 V/ns, which stands in for the comparator's minimum overdrive. The passive paths are
+always present:
+
+================  ===========================================  ==================
+path              conducts when                                into
+================  ===========================================  ==================
+MP1, MP2 channel  VAC > VOUTP1 + 1.0 V (gates on VOUTP1)       VOUTP1, VOUTP2
+NMOS bodies       VAC < VOUTN1 - 0.6 V                         VOUTN1
+MN2 channel       VAC < VSTO - 0.9 V (gate held on VSTO)       VSTO
+================  ===========================================  ==================
+
+The output comparators have taps at 1 % either side of each target. The power into the
+tank is the coil loss plus the power into VAC, corrected by the change of energy stored in
+the coil and the tank capacitor, and the output power is corrected by the change of energy
+in the output capacitors. The freewheel loss is the energy dissipated in MOX and in the coil
+resistance while MOX is closed.
+
+The figures in this document come from the model (the tank calculation), run in
+``build/runs/sequencer`` with::
+
+    python3 -m model.tank nominal
+    python3 -m model.tank accept --amplitude 2.11 --rules chosen --gains 1.0 0.9 1.1
+    python3 -m model.tank accept --amplitude 2.11 --rules freewheel free plan
+    python3 -m model.tank startup --amplitude 2.11 --gains 1.0 0.9 1.1
+    python3 -m model.tank startup --unloaded --amplitude 2.11 --gains 1.0 0.9 1.1
+    python3 -m model.tank halves --amplitude 2.11 --rules chosen free --gains 1.0
+    python3 -m model.tank halves --amplitude 2.11 --rules chosen free --gains 1.1
+
+Each steady run settles 5 us from outputs precharged on their targets and measures over
+whole periods of the following 20 us.
+
+Action table
+------------
+
+The request word is latched at the decision. The preceding half is the half that starts at
+the deciding crossing.
+
+=========================================  ===============================================
+requests for the coming half               action
+=========================================  ===============================================
+both outputs of its polarity               positive halves alternate, VOUTP2 first after
+                                           reset. On negative halves VOUTN1 follows a
+                                           VOUTP1 or free half and VSTO follows a VOUTP2
+                                           half.
+one output of its polarity                 that output
+none of its polarity, some of the other    free resonance after a 1.1 V or 1.8 V half or
+                                           a freewheel, otherwise a freewheel run
+none at all                                a freewheel run, held until a request returns
+=========================================  ===============================================
+
+A half that starts from an empty tank (the first half after a freewheel) is given only to
+VOUTP2. In the model such a half peaks at 2.06 to 2.44 V at tt and at 2.37 to 2.94 V at
+tx_gain 1.1, so it passes a 2.2 V clamp by a few hundred millivolts at most, too slowly for a
+useful charge. VOUTP2 takes up to 7.3 nC there, and the comparator declines the slow cases.
+A 2.2 V or VSTO request in that half turns it into a free half.
+
+A free spare half is allowed only after a VOUTP2 or VSTO half or a freewheel. A free
+negative half after VOUTP2 peaks at 2.10 to 2.52 V at tt and stays clear of the passive
+paths. After a VOUTP1 or VOUTN1 half a free half peaks at 3.28 to 3.50 V (positive) and 2.93
+to 3.02 V (negative) and conducts up to 5.6 nC into the passive paths. A free half that
+follows a free half reaches 3.11 to 3.58 V at tx_gain 1.1. The first plan also allowed a free
+half after a free half. That sequence never arose at tt, so both tables give the same figures
+there, and it was dropped on the tx_gain 1.1 figures. Note that at tx_gain 1.1 a free half
+after VOUTP2 reaches 3.12 V and conducts up to 12.7 nC passively, so the rule is safe at tt
+only.
+
+Freewheel runs
+--------------
+
+MOX closes at the zero crossing that starts a freewheel half. While it is on, VAC is the
+coil current times the MOX resistance, so the zero-crossing detector keeps toggling as the
+coil current reverses. A run is held for at least two halves (one whole period) and for as
+long as no output requests. It ends when one of the two ox outputs is dropped, so MOX opens
+at the next current reversal and the tank restarts empty with no stored energy lost. The
+first half of a run lasts from the crossing to the first reversal.
+
+Compensation branch
+-------------------
+
+Each half stores the action actually taken with its request word. The action code is the
+request word reduced by the alternation bit and the freewheel context, so the branch armed
+for the next half is that code in one-hot form.
+
+======  ==============================================  ==================
+branch  preceding half                                  action code
+======  ==============================================  ==================
+0       VOUTP1 or VOUTN1 charged (2.2 V clamp)          0
+1       VOUTP2 or VSTO charged                          1
+2       free half                                       2
+3       freewheel (first half after a freewheel)        3
+======  ==============================================  ==================
+
+A half armed for an output whose comparator declines to turn on is resonant in fact, but it
+is still recorded as a charging half.
+
+Results
+-------
+
+The rule sets compared at tt (tx_gain 1.0, amplitude 2.11 V) are the chosen table, the
+first plan's table, a freewheel in every spare half, and free resonance in every spare half.
+The livelock case holds VOUTN1 at its high tap and VOUTP2 requesting, with VOUTP1 and VSTO
+on their comparators.
+
+====================================  ========  =========  =========  ========  ========
+figure                                limit     chosen     plan       freewheel free
+====================================  ========  =========  =========  ========  ========
+longest miss, livelock (halves)       2         2          2          3         1
+least charge of a conducting half     2 nC      5.48       5.48       5.91      4.94
+VAC - VOUTN1, least (V)               -0.7      -0.338     -0.338     -0.289    -0.808
+VAC - VOUTP1, most (V)                1.2       0.272      0.272      0.270     1.30
+body charge into VOUTN1 (nC/us)       1         0          0          0         4.03
+freewheel loss (% of input)           3         10.5       10.5       11.6      6.59
+freewheel entries (per us)                      1.05       1.05       1.41      0.452
+efficiency, ideal switches (%)                  73.2       73.2       72.5      70.3
+====================================  ========  =========  =========  ========  ========
+
+The chosen table over the drive range, steady case:
+
+====================================  ==========  ==========  ==========
+figure                                gain 0.9    gain 1.0    gain 1.1
+====================================  ==========  ==========  ==========
+regulation, worst output (%)          -0.18       +0.39       +1.02
+longest miss P1, P2, N1, STO          2 2 2 46    2 2 5 1     2 3 4 0
+least charge of a conducting half     2.56 nC     5.48 nC     1.74 nC
+VAC - VOUTN1, least (V)               -0.296      -0.338      -0.905
+VAC - VOUTP1, most (V)                0.214       0.272       0.757
+body charge into VOUTN1 (nC/us)       0           0           0.361
+freewheel loss (% of input)           0.88        10.5        17.2
+efficiency, ideal switches (%)        81.8        73.2        66.7
+====================================  ==========  ==========  ==========
+
+In the livelock case every rule set except the freewheel in every spare half keeps each
+output within two missed halves at every gain. Its body charge (0.8 to 3.8 nC/us) and VAC
+figures are not meaningful there, because VOUTN1 is held out of regulation and drifts.
+
+Nominal TX amplitude
+--------------------
+
+The nominal amplitude is the lowest at which tx_gain 0.9 carries 105 % of the load power
+(124.2 mW, loads scaled by 1/1.05) with every output's mean inside its tap window. The search
+over 2.0 to 2.4 V in five halvings gives 2.1125 V, taken as 2.11 V peak. At 2.10 V, VSTO sits
+1.71 % low.
+
+Start-up into 10 nF
+-------------------
+
+The start-up case begins with every output at 0 V on 10 nF, the sequencer in reset, MP2
+held off and only the passive paths conducting, until VOUTP1 - VOUTN1 reaches 3.0 V. The
+means are taken over whole regulation cycles of VOUTP1 in the second half of a 60 us run.
+The loaded cases keep the default resistive loads. Into the capacitors alone VOUTP1 never
+falls back to its low tap, so its means are taken over the whole second half.
+
+================  ==============  ============================  ============
+case              supply-good     mean error P1, P2, N1, STO    outputs_ok
+================  ==============  ============================  ============
+gain 0.9, loaded  1.06 us         -8.0, +14.8, -6.1, +5.6 %     0
+gain 1.0, loaded  0.92 us         -8.4, -13.0, -11.7, +17.6 %   0
+gain 1.1, loaded  0.85 us         -0.1, -27.9, +0.9, +12.1 %    2
+gain 1.0, alone   0.83 us         +44.9, +33.1, +28.5, +91 %    0 (no cycle)
+================  ==============  ============================  ============
+
+No case holds the 3 % windows. A half delivers 3 to 20 nC, which is 0.3 to 2 V on 10 nF,
+and the request reaches the sequencer two crossings late, so the outputs swing far beyond
+their taps. Into the capacitors alone the passive phase already overcharges VSTO through the
+MN2 channel.
+
+Unmet and open
+--------------
+
+* The freewheel loss is 10.5 % of the input at tt against 3 %. The entries cost about the
+  energy of the trapped peak current each, and the surplus of tx_gain 1.0 over 0.9 is
+  rejected almost wholly by freewheeling.
+* The 10 nF start-up does not hold the 3 % windows (see above).
+* VSTO misses up to 46 halves in a row at tx_gain 0.9, because its halves after VOUTP2 are
+  declined as too slow. Its regulation still holds, since its load is light.
+* VOUTN1 misses up to 5 halves at tt in the steady case, where halves after VOUTP2 cannot
+  reach -2.2 V.
+* At tx_gain 1.1 the least conducting charge is 1.74 nC, below 2 nC, VAC reaches
+  VOUTN1 - 0.905 V against the 0.7 V limit, and free halves after VOUTP2 conduct into the
+  passive paths.
+* The MN2 channel path assumes the MN2 gate is held on VSTO when off. With the gate on
+  VOUTN1 that path disappears.
+
+Sequencer RTL
+-------------
+
+``rtl/sequencer.sv`` is synthesised for sky130_fd_sc_hd. The zero-crossing signal zcd is the
+only clock, and both of its edges are active.
+
+=========  =========  ==============================================================
+port       direction  meaning
+=========  =========  ==============================================================
+rst_n      in         asynchronous reset, active low
+zcd        in         1 while VAC > 0
+below      in [3:0]   output below its low tap (0 VOUTP1, 1 VOUTP2, 2 VOUTN1, 3 VSTO)
+above      in [3:0]   output above its high tap, same order
+tm         in [4:0]   test mode, not used yet
+en_p1      out        arm MP1 for the coming positive half
+en_p2      out        arm MP2 for the coming positive half
+en_n1      out        arm MN1 for the coming negative half
+en_n2      out        arm MN2 for the coming negative half
+brp        out [3:0]  one-hot branch for the positive comparators
+brn        out [3:0]  one-hot branch for the negative comparators
+oxp        out        freewheel armed for the half that starts at a rising crossing
+oxn        out        freewheel armed for the half that starts at a falling crossing
+=========  =========  ==============================================================
+
+The analog MOX driver closes MOX = (oxp & zcd) | (oxn & !zcd).
+
+=================  ==========  =====================================================
+register           clocked on  contents
+=================  ==========  =====================================================
+first, second      both edges  two-stage sampling of {above, below}
+request            both edges  request latch, set by below and cleared by above
+action_negative    rising      action of the latest negative half decided
+action_positive    falling     action of the latest positive half decided
+alternate          falling     1 after a VOUTP2 half, 0 after a VOUTP1 half
+en_n*, oxn, brn    rising      decision for the coming negative half
+en_p*, oxp, brp    falling     decision for the coming positive half
+=================  ==========  =====================================================
+
+A both-edge register is a rising-edge and a falling-edge flip-flop whose outputs are
+combined by an exclusive-or. A comparator level present at crossing k reaches the request
+latch at crossing k + 2 and steers the half that starts at crossing k + 3. The outputs of a
+half's decision stay stable from the crossing before that half to the crossing after it.
+
+Reset holds every enable and ox output low, sets all four requests and sets both stored
+actions to a free half (branch 2). After reset each request is released once its comparator
+reports the output above its high tap. Every output is known as soon as reset is asserted.
+
+Co-simulation wrapper
+---------------------
+
+``benches/sequencer_cosim.v`` wraps the sequencer in one input and one output vector for
+ngspice's d_cosim with Icarus. ngspice lists the nodes of a vector from the top bit down.
+
+=========  ========  =========  ========
+din bit    signal    dout bit   signal
+=========  ========  =========  ========
+0          rst_n     0          en_p1
+1          zcd       1          en_p2
+5:2        below     2          en_n1
+9:6        above     3          en_n2
+14:10      tm        7:4        brp
+                     11:8       brn
+                     12         oxp
+                     13         oxn
+=========  ========  =========  ========
+
+It is compiled and loaded with::
+
+    iverilog -g2012 -o sequencer_cosim.vvp benches/sequencer_cosim.v rtl/sequencer.sv
+
+    .model core d_cosim simulation="ivlng" sim_args=["sequencer_cosim.vvp"] delay=100p
+
+``benches/unit/sequencer_cosim.sp`` drives it with a 6.78 MHz zcd square wave and stepped
+requests and prints the enables, ox outputs and branches at every change. It must be run
+from the folder that holds the compiled file.

@@ -1,0 +1,165 @@
+module sequencer (
+    input  logic       rst_n,
+    input  logic       zcd,
+    input  logic [3:0] below,
+    input  logic [3:0] above,
+    input  logic [4:0] tm,
+    output logic       en_p1,
+    output logic       en_p2,
+    output logic       en_n1,
+    output logic       en_n2,
+    output logic [3:0] brp,
+    output logic [3:0] brn,
+    output logic       oxp,
+    output logic       oxn
+);
+
+  // action codes, equal to the branch that the following half selects
+  localparam logic [1:0] HIGH      = 2'd0;
+  localparam logic [1:0] LOW       = 2'd1;
+  localparam logic [1:0] FREE      = 2'd2;
+  localparam logic [1:0] FREEWHEEL = 2'd3;
+
+  // spare-half rules, one bit per action of the preceding half
+  localparam logic [3:0] FREE_AFTER_POSITIVE = 4'b1010;
+  localparam logic [3:0] FREE_AFTER_NEGATIVE = 4'b1010;
+
+  // outputs that a half starting from an empty tank can charge (bit order of below)
+  localparam logic [3:0] AFTER_FREEWHEEL = 4'b0010;
+
+  // both-edge flip-flops
+  // Every crossing is an active edge, so each stage is a rising and a falling flop whose
+  // xor is the stage value. Only one of the pair changes at a time, so the xor is clean.
+  logic [7:0] first_rise, first_fall, second_rise, second_fall;
+  logic [3:0] request_rise, request_fall;
+  logic [7:0] first, second;
+  logic [3:0] request, request_next;
+
+  assign first        = first_rise ^ first_fall;
+  assign second       = second_rise ^ second_fall;
+  assign request      = request_rise ^ request_fall;
+  assign request_next = (request | second[3:0]) & ~second[7:4];
+
+  always_ff @(posedge zcd or negedge rst_n) begin
+    if (!rst_n) begin
+      first_rise   <= '0;
+      second_rise  <= '0;
+      request_rise <= 4'b1111;
+    end else begin
+      first_rise   <= {above, below} ^ first_fall;
+      second_rise  <= first ^ second_fall;
+      request_rise <= request_next ^ request_fall;
+    end
+  end
+
+  always_ff @(negedge zcd or negedge rst_n) begin
+    if (!rst_n) begin
+      first_fall   <= '0;
+      second_fall  <= '0;
+      request_fall <= '0;
+    end else begin
+      first_fall   <= {above, below} ^ first_rise;
+      second_fall  <= first ^ second_rise;
+      request_fall <= request_next ^ request_rise;
+    end
+  end
+
+  // action table
+  function automatic logic reachable(input logic [1:0] output_index, input logic [1:0] previous);
+    return previous != FREEWHEEL || AFTER_FREEWHEEL[output_index];
+  endfunction
+
+  function automatic logic [1:0] decide(
+      input logic       negative,
+      input logic [1:0] previous,
+      input logic [1:0] last,
+      input logic [3:0] word,
+      input logic       alternate
+  );
+    logic       high, low;
+    logic [1:0] choice, other;
+    logic [1:0] high_index, low_index;
+    logic [3:0] free_after;
+
+    high_index = negative ? 2'd2 : 2'd0;
+    low_index  = negative ? 2'd3 : 2'd1;
+    high       = word[high_index];
+    low        = word[low_index];
+    free_after = negative ? FREE_AFTER_NEGATIVE : FREE_AFTER_POSITIVE;
+
+    // a freewheel run lasts a whole period, and longer while nothing is requested
+    if (previous == FREEWHEEL && (word == 4'b0000 || last != FREEWHEEL))
+      return FREEWHEEL;
+
+    if (high && low) begin
+      if (!negative)
+        choice = alternate ? HIGH : LOW;
+      else
+        choice = (previous == HIGH || previous == FREE) ? HIGH : LOW;
+      other = (choice == HIGH) ? LOW : HIGH;
+      if (reachable(choice == HIGH ? high_index : low_index, previous))
+        return choice;
+      if (reachable(other == HIGH ? high_index : low_index, previous))
+        return other;
+      return FREE;
+    end
+
+    if (high || low) begin
+      choice = high ? HIGH : LOW;
+      if (reachable(high ? high_index : low_index, previous))
+        return choice;
+      return FREE;
+    end
+
+    if (previous == FREEWHEEL)
+      return FREE;
+    if (word == 4'b0000)
+      return FREEWHEEL;
+    return free_after[previous] ? FREE : FREEWHEEL;
+  endfunction
+
+  logic [1:0] action_positive, action_negative;
+  logic [1:0] next_positive, next_negative;
+  logic       alternate;
+
+  assign next_negative = decide(1'b1, action_positive, action_negative, request_next, alternate);
+  assign next_positive = decide(1'b0, action_negative, action_positive, request_next, alternate);
+
+  // rising crossing: the coming negative half
+  always_ff @(posedge zcd or negedge rst_n) begin
+    if (!rst_n) begin
+      action_negative <= FREE;
+      en_n1           <= 1'b0;
+      en_n2           <= 1'b0;
+      oxn             <= 1'b0;
+      brn             <= 4'b0100;
+    end else begin
+      action_negative <= next_negative;
+      en_n1           <= next_negative == HIGH;
+      en_n2           <= next_negative == LOW;
+      oxn             <= next_negative == FREEWHEEL;
+      brn             <= 4'b0001 << action_positive;
+    end
+  end
+
+  // falling crossing: the coming positive half
+  always_ff @(negedge zcd or negedge rst_n) begin
+    if (!rst_n) begin
+      action_positive <= FREE;
+      alternate       <= 1'b0;
+      en_p1           <= 1'b0;
+      en_p2           <= 1'b0;
+      oxp             <= 1'b0;
+      brp             <= 4'b0100;
+    end else begin
+      action_positive <= next_positive;
+      if (next_positive == HIGH || next_positive == LOW)
+        alternate <= next_positive == LOW;
+      en_p1 <= next_positive == HIGH;
+      en_p2 <= next_positive == LOW;
+      oxp   <= next_positive == FREEWHEEL;
+      brp   <= 4'b0001 << action_negative;
+    end
+  end
+
+endmodule

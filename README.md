@@ -1,0 +1,70 @@
+# daedal-rectifier
+
+daedal-rectifier is a 6.78 MHz single-stage bipolar quad-output regulating rectifier for a wirelessly powered neural-recording and stimulation implant SoC, on SKY130 g5v0d10v5 MOS. One receive tank feeds four outputs (+2.2, +1.1, -2.2 and -1.8 V) through four active diodes, and a fifth switch freewheels the coil when no output needs charge. Each active-diode comparator enables exactly one of four compensation branches, picked by the rectifier's state in the preceding half period, so each switch opens early by the delay that the previous half's current slope calls for.
+
+    make sim      # the whole rectifier at typical in ngspice, and its figures
+    make check    # builds everything from source, runs the tests and signoff on every configuration
+
+`make check` needs `signoff`, the machine's sign-off command (`signoff help`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which `make check` prints.
+
+## Block diagram
+
+```
+             TX link (bench)                       VOUTP1  VOUTP2  VOUTN1  VSTO
+                  |                                  |       |       |      |
+   coil + tank ---+--- VAC ---+------ pstage: MP1, MP2, MN1, MN2, MOX ------+
+                              |           ^    ^     ^    ^    ^
+                              |        adiode_p x2  adiode_n x2  oxdrv <-- ovp
+                              |           ^ EN, BR0..3  ^            ^
+                              +--> zcd ---+-------------|------------+
+                                    | ZS (down-shifted)   lshift x14
+                                    v                     ^
+   odiv x4 --> ocmp x8 --> BELOW/ABOVE --> sequencer (SystemVerilog) --> sky130_fd_sc_hd buffers
+```
+
+| block | file | function |
+|---|---|---|
+| pstage | cells/pstage.spice | MP1, MP2 (dynamic body bias), MN1, MN2, MOX, off-level holders |
+| adiode_p, adiode_n | cells/adiode_p.spice, cells/adiode_n.spice | common-gate comparator, four compensation branches, minimum-overdrive threshold, one turn-on a half, tapered gate driver |
+| zcd | cells/zcd.spice | VAC zero-crossing detector in the driver domain, with a copy on VDD for the sequencer |
+| oxdrv | cells/oxdrv.spice | closes MOX at an armed crossing, or on overvoltage |
+| ovp | cells/ovp.spice | overvoltage detector powered from the outputs alone |
+| lshift | cells/lshift.spice | logic to driver domain, no static current, off without VDD |
+| ocmp | cells/ocmp.spice | continuous-time output comparator, about 2 uA |
+| odiv | cells/odiv.spice | poly dividers with two taps an output, and VREF/2 |
+| bias | cells/bias.spice | 10 uA reference mirrored into every block |
+| atest | cells/atest.spice | divider taps onto ATEST |
+| sequencer | rtl/sequencer.sv | request latches, action table, branch selection |
+| top level | cells/rectifier.spice | the IP, included by the benches |
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| VAC | inout | tank hot node |
+| GND | inout | tank cold end, output mid-node, substrate |
+| VOUTP1, VOUTP2, VOUTN1, VSTO | inout | outputs, each with an external 1 uF |
+| VDRVP, VDRVN | supply | driver and comparator rails, tied to VOUTP1 and VOUTN1 |
+| VDD | supply | logic rail, 1.62 to 1.98 V |
+| VREF | input | 1.2 V reference |
+| IBIAS | input | 10 uA bias current, sunk to VOUTN1 |
+| ATEST | output | analog test pin |
+| EN_*, BRP*, BRN*, OXP, OXN | input | sequencer outputs, on VDD |
+| ZS, BELOW_*, ABOVE_* | output | zero crossing and comparator outputs to the sequencer, on VDD |
+
+## Results
+
+RESULTS_TABLE
+
+## Running
+
+`make sim` runs the steady bench at typical through `signoff sim`. `make corners` runs it at the four corners of the specification. `make test` runs the tests of the measurement scripts and the tank calculation. `make tables` remakes the gm/ID and delay tables under `tables/`. The targets `layout`, `model`, `longruns`, `datasheet` and `testmode` are not built yet and fail with a message.
+
+CI (`.ci/run`) installs what it uses (Debian's make, patch and python3-venv where missing, and numpy and pytest from PyPI into a virtual environment), checks that the machine's ngspice, Icarus Verilog, Yosys, signoff and the sky130A kit are present, and runs `make check`.
+
+## Documents
+
+- doc/design_review.rst: the findings of the design review and the test or run that covers each.
+- doc/tank_rules.rst: the phase sequencer's rules and the tank calculation that settled them.
+- doc/failures.rst: design failures met, with cause and fix.
+- tables/README.md: the gm/ID and delay tables the blocks were sized from.
