@@ -186,9 +186,11 @@ def crossings(time, values, level, start, stop, rising=True):
     return [time[i] for i in index if start <= time[i] <= stop]
 
 
-def steady(columns, start, stop, loads, tank_cap, log):
+def steady(columns, start, stop, loads, tank_cap, log, events_from=None):
+    """events_from is where the request edges start to count, the release of reset by default the window's start."""
     time = need(columns, "time")
     start, stop = whole_periods(start, stop)
+    events_from = start if events_from is None else events_from
     figures = {}
     eff, tank_in, out, control = efficiency(columns, start, stop, loads, tank_cap)
     figures["eff_pct"] = eff
@@ -204,12 +206,12 @@ def steady(columns, start, stop, loads, tank_cap, log):
         average = mean(time, volts, start, stop)
         figures[f"ripple_{name}_mv"] = float(np.ptp(volts[inside])) * 1e3
         figures[f"reg_{name}_pct"] = abs(average - target) / abs(target) * 100
-        # a request stands from reset until its output first passes the high tap, so a low output at the
-        # start of the window counts as set; it must then be cleared inside the window too
+        # a request must be set by the low tap and cleared by the high tap after events_from; an output that
+        # starts below its low tap counts as set
         level = 0.5 * need(columns, "v(vdd)").mean()
         below = need(columns, f"v(below_{name})")
-        requested = crossings(time, below, level, start, stop) + [start] * int(at(time, below, start) > level)
-        satisfied = crossings(time, need(columns, f"v(above_{name})"), level, start, stop)
+        requested = crossings(time, below, level, events_from, stop) + [events_from] * int(at(time, below, events_from) > level)
+        satisfied = crossings(time, need(columns, f"v(above_{name})"), level, events_from, stop)
         gate = need(columns, GATES[name])
         toggles = crossings(time, gate, 0.0, start, stop) + crossings(time, gate, 0.0, start, stop, rising=False)
         charged = [event for event in events if event["output"] == name]
@@ -314,6 +316,16 @@ def cycle_means(columns, start, stop):
     return figures
 
 
+def supply_good(columns, level=3.0):
+    """When VOUTP1 - VOUTN1 first passes the supply-good level; reached is 0 if it never does."""
+    time = need(columns, "time")
+    span = need(columns, "v(voutp1)") - need(columns, "v(voutn1)")
+    found = crossings(time, span, level, time[0], time[-1])
+    if not found:
+        return {"supply_good_reached": 0}
+    return {"supply_good_reached": 1, "supply_good_us": found[0] * 1e6}
+
+
 def parse_loads(text):
     loads = {}
     for part in text.split(","):
@@ -337,6 +349,7 @@ def main(argv=None):
     parser.add_argument("--log", default="run.log")
     parser.add_argument("--start", type=float, required=True)
     parser.add_argument("--stop", type=float, required=True)
+    parser.add_argument("--events-from", type=float, default=None)
     parser.add_argument("--loads", default="p1=100,p2=50,n1=100,sto=1000")
     parser.add_argument("--tank-cap", type=float, default=1 / ((2 * math.pi * F0) ** 2 * L_RX))
     args = parser.parse_args(argv)
@@ -344,11 +357,12 @@ def main(argv=None):
     try:
         columns = read(folder / (args.data or f"{args.bench}.dat"))
         if args.bench == "steady":
-            figures = steady(columns, args.start, args.stop, parse_loads(args.loads), args.tank_cap, folder / args.log)
+            figures = steady(columns, args.start, args.stop, parse_loads(args.loads), args.tank_cap, folder / args.log,
+                             args.events_from)
         elif args.bench == "xreg":
             figures = excursion(columns, args.start, args.stop) | cpu(folder / args.log)
         else:
-            figures = cycle_means(columns, args.start, args.stop) | cpu(folder / args.log)
+            figures = cycle_means(columns, args.start, args.stop) | supply_good(columns) | cpu(folder / args.log)
     except BadInput as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

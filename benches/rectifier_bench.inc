@@ -44,7 +44,8 @@ Rrst rstsrc rst_n 1k
 Vtm tm 0 0
 abridge [tm tm tm tm tm above_sto above_n1 above_p2 above_p1 below_sto below_n1 below_p2 below_p1 zs rst_n]
 + [d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] tologic
-.model tologic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
+* thresholds apart, so that a logic input held near mid-rail cannot toggle the event loop forever
+.model tologic adc_bridge(in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=50p fall_delay=50p)
 acore [d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
 + [q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] null sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer_cosim.vvp"] delay=300p

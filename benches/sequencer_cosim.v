@@ -1,4 +1,6 @@
-`timescale 1ns/1ps
+// ngspice can step back by up to one analog step after a digital event, and the Icarus shim reports
+// any step back longer than one tick as an error, so the tick is a whole nanosecond.
+`timescale 1ns/1ns
 
 // din  [0] rst_n, [1] zcd, [5:2] below, [9:6] above, [14:10] tm
 // dout [0] en_p1, [1] en_p2, [2] en_n1, [3] en_n2, [7:4] brp, [11:8] brn, [12] oxp, [13] oxn

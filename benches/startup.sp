@@ -16,12 +16,9 @@ Csto vsto 0 10n
 
 .control
 save v(voutp1) v(voutp2) v(voutn1) v(vsto) v(vdd) v(below_p1) v(below_p2) v(below_n1) v(below_sto)
-tran 0.2n 12u 0 1n
+tran 0.2n 10u 0 2n
 let span = v(voutp1)-v(voutn1)
-meas tran supply_good when span=3 rise=1
-let supply_good_us = supply_good*1e6
-print supply_good_us
-meas tran rail_span_max max span from=0 to=12u
+meas tran rail_span_max max span from=0 to=10u
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(voutp1) v(voutp2) v(voutn1) v(vsto) v(vdd) v(below_p1) v(below_p2) v(below_n1) v(below_sto)

@@ -3,8 +3,8 @@
 .options klu reltol=2e-3 vntol=1e-5 abstol=1e-10
 .param vdd=1.8
 
-* VOUTP1 load as a conductance stepped at 4 us
-Vstep gload 0 pwl(0 1m 4u 1m 4.01u 3.333m)
+* VOUTP1 load as a conductance stepped at 3 us
+Vstep gload 0 pwl(0 1m 3u 1m 3.01u 3.333m)
 Bp1 voutp1 0 i=v(voutp1)*v(gload)
 Rp2 voutp2 0 50
 Rn1 voutn1 0 100
@@ -19,8 +19,8 @@ Csto vsto 0 1u
 
 .control
 save v(voutp1) v(voutp2) v(voutn1) v(vsto)
-tran 0.2n 12u 0 1n
-meas tran p1_min min v(voutp1) from=4u to=12u
+tran 0.2n 10u 0 2n
+meas tran p1_min min v(voutp1) from=3u to=10u
 set wr_singlescale
 set wr_vecnames
 wrdata xreg.dat v(voutp1) v(voutp2) v(voutn1) v(vsto)

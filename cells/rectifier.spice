@@ -17,6 +17,7 @@ Xovp VDRVP VDRVN OV ovp
 Xox ZP ZN DOXP DOXN OV VDRVP VDRVN GOX oxdrv
 
 * sequencer outputs, buffered and shifted
+* An overvoltage closes MOX at once, so it also disarms every active diode to avoid a crowbar through MOX.
 Xb1 EN_P1 GND GND VDD VDD BEN_P1 sky130_fd_sc_hd__buf_1
 Xb2 EN_P2 GND GND VDD VDD BEN_P2 sky130_fd_sc_hd__buf_1
 Xb3 EN_N1 GND GND VDD VDD BEN_N1 sky130_fd_sc_hd__buf_1
@@ -31,20 +32,20 @@ Xb11 BRN2 GND GND VDD VDD BBRN2 sky130_fd_sc_hd__buf_1
 Xb12 BRN3 GND GND VDD VDD BBRN3 sky130_fd_sc_hd__buf_1
 Xb13 OXP GND GND VDD VDD BOXP sky130_fd_sc_hd__buf_1
 Xb14 OXN GND GND VDD VDD BOXN sky130_fd_sc_hd__buf_1
-Xs1 BEN_P1 VDD VDRVP VDRVN GND DEN_P1 lshift
-Xs2 BEN_P2 VDD VDRVP VDRVN GND DEN_P2 lshift
-Xs3 BEN_N1 VDD VDRVP VDRVN GND DEN_N1 lshift
-Xs4 BEN_N2 VDD VDRVP VDRVN GND DEN_N2 lshift
-Xs5 BBRP0 VDD VDRVP VDRVN GND DBRP0 lshift
-Xs6 BBRP1 VDD VDRVP VDRVN GND DBRP1 lshift
-Xs7 BBRP2 VDD VDRVP VDRVN GND DBRP2 lshift
-Xs8 BBRP3 VDD VDRVP VDRVN GND DBRP3 lshift
-Xs9 BBRN0 VDD VDRVP VDRVN GND DBRN0 lshift
-Xs10 BBRN1 VDD VDRVP VDRVN GND DBRN1 lshift
-Xs11 BBRN2 VDD VDRVP VDRVN GND DBRN2 lshift
-Xs12 BBRN3 VDD VDRVP VDRVN GND DBRN3 lshift
-Xs13 BOXP VDD VDRVP VDRVN GND DOXP lshift
-Xs14 BOXN VDD VDRVP VDRVN GND DOXN lshift
+Xs1 BEN_P1 VDD VDRVP VDRVN GND OV DEN_P1 lshift
+Xs2 BEN_P2 VDD VDRVP VDRVN GND OV DEN_P2 lshift
+Xs3 BEN_N1 VDD VDRVP VDRVN GND OV DEN_N1 lshift
+Xs4 BEN_N2 VDD VDRVP VDRVN GND OV DEN_N2 lshift
+Xs5 BBRP0 VDD VDRVP VDRVN GND VDRVN DBRP0 lshift
+Xs6 BBRP1 VDD VDRVP VDRVN GND VDRVN DBRP1 lshift
+Xs7 BBRP2 VDD VDRVP VDRVN GND VDRVN DBRP2 lshift
+Xs8 BBRP3 VDD VDRVP VDRVN GND VDRVN DBRP3 lshift
+Xs9 BBRN0 VDD VDRVP VDRVN GND VDRVN DBRN0 lshift
+Xs10 BBRN1 VDD VDRVP VDRVN GND VDRVN DBRN1 lshift
+Xs11 BBRN2 VDD VDRVP VDRVN GND VDRVN DBRN2 lshift
+Xs12 BBRN3 VDD VDRVP VDRVN GND VDRVN DBRN3 lshift
+Xs13 BOXP VDD VDRVP VDRVN GND VDRVN DOXP lshift
+Xs14 BOXN VDD VDRVP VDRVN GND VDRVN DOXN lshift
 
 * output sensing
 Xhalf VREF GND VHALF odiv_half

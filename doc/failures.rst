@@ -20,6 +20,92 @@ Floating well before the junction capacitance was drawn
   0.9 us. The n-well to substrate junction (kit diode ps2dn, 42000 um2) is now in the power
   stage, as it is in silicon.
 
+Parasitic NPN pulled VOUTP1 below GND at start-up
+  With the deep n-well of the NMOS on VOUTP1, the NMOS bodies that charge VOUTN1 in the
+  passive phase are the base-emitter junction of the kit's npn_05v5 (beta about 39, 6080 um2
+  of VAC drains). The collector current drained VOUTP1 to -0.7 V in the first microsecond and
+  the rails never parted (startup, tt). The deep n-well is now tied to GND, which keeps it
+  reverse-biased against the p-wells on VOUTN1, so the collector current comes from GND. The
+  rails then pass 3 V at 2.2 us.
+
+Substrate diode model stalled the start-up run
+  The kit's ps2dn model on MP1's well (warning: IKR too small) stopped the start-up run with
+  a timestep too small on the well at 0.24 and 1.59 us. The kit's pw2nd junction stands for
+  the n-well junction instead, and the run completes.
+
+Active diodes
+-------------
+
+Sense node swinging rail to rail
+  The first comparator let its sense node swing fully, which gave 8 to 9 ns of turn-off delay
+  at low overdrive (adiode_p_ramp, tt). A diode clamp on the sense node and a 2x mirror into a
+  current-comparison node fixed it.
+
+Branch offsets too coarse
+  Offsets made of 10 uA bias units were worth about 3 ns each at 14 mA/ns. The branches are
+  now 5 uA copies of the reference current on the second node, worth 2.5 uA at the sense node.
+
+Turn-on slowed by the turn-off offset
+  The early turn-off offset also raised the turn-on threshold, so turn-on took 2.7 to 2.9 ns.
+  The offsets are switched in only while the switch is on, and a separate threshold current
+  (XKON) acts while it is off.
+
+Gate fired when armed
+  The one-turn-on-a-half latch armed before the comparator settled, so the gate fired on the
+  rising EN with VAC at the other polarity. The latch now arms only with VAC at the other
+  polarity and the comparator output low, and clears on EN low or at turn-off.
+
+Leakage through the shared footer
+  With EN low, 5.4 uA leaked through the shared footer into the polarity node. The polarity
+  sink was moved to VDRVN and its clamp removed, leaving 0.7 nA.
+
+Marginal halves conducted
+  A half peaking 22 mV past the clamp conducted on MP1, and 31 mV on MN1. The threshold
+  current was raised to 40 uA (adiode_p) and 60 uA (adiode_n). MN1 still conducts at 35 mV
+  at ff -20 C.
+
+Output comparators
+------------------
+
+Latch load too slow
+  A cross-coupled latch load gave 2 us of delay and 8 mV of hysteresis, because the off node
+  swung to VDD across about 0.75 pF. The latch was removed.
+
+Mirror-load amplifier kicked its input
+  A mirror-load first stage with a second stage took 0.6 to 1.1 us. Its high-impedance node
+  swung to the tail, the input pair entered triode, and its gate-drain capacitance kicked the
+  100 kohm tap by about 10 mV. Diode loads with a current comparison at a node referred to GND
+  replaced it.
+
+One-sided hysteresis moved the threshold
+  Hysteresis injected from one side gave 7.6 mV of hysteresis and moved the mean by 5 mV,
+  since each comparator uses only one edge. It was removed; the divider taps set the window.
+
+Comparator too slow for VSTO
+  With 1 uA and an input pair of 400 um2 the comparator took 0.4 to 0.65 us for 10 mV of
+  overdrive. In steady at tt the VSTO request stayed set for about six more VSTO halves after
+  the output passed its high tap, and VSTO overshot by 47 mV. A 2 uA tail, a 20 um2 input pair
+  and shorter loads bring the delay to 58 ns (ocmp_dc, tt, 3.1 uA from VDD).
+
+Phase sequencer and transmitter
+-------------------------------
+
+Nominal TX amplitude too low for the transistors
+  The tank calculation (ideal switches) set the nominal TX amplitude at 2.11 V. On transistors
+  at tt, VOUTP1 hovered inside its window with its request never cleared, since each VOUTP1
+  half delivered only about 3.3 nC (steady, tt, 2.11 V). At 2.3 V the slow_cold corner
+  delivers 130 mW, 105 % of the 124.2 mW load (steady, slow_cold, 2.3 V), and that amplitude
+  is now nominal.
+
+Freewheel livelock in the first rules
+  A freewheel in every spare half starved VOUTP2 for three halves in a row (tank calculation,
+  the case of VOUTN1 at its high tap with VOUTP2 requesting). Spare halves now resonate freely
+  after a VOUTP2, VSTO or freewheel half.
+
+Reset never reached the Icarus bench
+  Declaring rst_n as 0 at time zero gives no negative edge, so the asynchronous reset never
+  fired and the outputs read X. The bench now pulses reset after time zero.
+
 Freewheel path
 --------------
 
@@ -28,6 +114,16 @@ Zero-crossing detector too slow on its rising edge
   4.1 to 4.5 ns from a rising VAC crossing to ZP (zcd_ramp, ss -20 C to ss 85 C), because
   the mirror pole slowed the first stage. With 80 uA, L = 0.5 um inputs and a 6 um mirror it
   takes 2.5 to 2.9 ns.
+
+Overvoltage dumped the tank capacitor into MOX
+  The first oxdrv closed MOX the moment the overvoltage detector tripped. In the 10 nF
+  start-up at tt the rails passed 5.17 V while VAC sat at -2.78 V in a VOUTN1 half, so MOX
+  shorted the tank capacitor from 2.8 V (several amperes through 0.6 ohm) and the run stalled
+  at 2.76 us. The overvoltage now passes through two latches clocked by the zero-crossing
+  detector, so MOX closes at the next crossing (0.7 ns after it, oxdrv_ov) and opens at one.
+  An overvoltage also disarms every active diode through the level shifters' OFF input. The
+  zero-crossing detector needs IBIAS, so with IBIAS absent the overvoltage no longer closes
+  MOX; that case is open.
 
 Overvoltage detector at the wrong level
   Four diode-connected PMOS at w = 1, l = 2 never tripped below 6.2 V. Three at w = 4, l = 1
@@ -41,6 +137,13 @@ Simulation
 SPARSE solver doubled the run time
   A 2 us slice of steady took 126 s with ngspice's default SPARSE solver, 26 s of it in
   factorisation. With KLU (``.options klu``) the same slice took 53 s.
+
+Time reversal in the Icarus shim
+  In the start-up run at slow_cold the Icarus shim of d_cosim printed "time reversal"
+  (ngspice stepped back 10 ps after a digital event), and any error line voids a run. The
+  step back comes from rejected analog timepoints. A coarser Verilog time step of 1 ns hid
+  the message but the start-up run then stopped advancing at 2.76 us; that stall was the
+  overvoltage crowbar above. The time step is 1 ns.
 
 Co-simulation module not found
   A hand run of the deck loaded no Icarus module (mismatched input counts 15/0) because

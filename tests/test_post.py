@@ -277,3 +277,26 @@ def test_freewheel_entries_and_zcd_gap():
     assert figures["fw_energy_nj"] == pytest.approx(0.5 * post.L_RX * (0.3 ** 2 + 0.2 ** 2) / 2 * 1e9, rel=1e-3)
     # high from the crossing at 100 periods through the forced stretch to the crossing at 102.5
     assert figures["zcd_gap_max_ns"] == pytest.approx(2.5 / F0 * 1e9, rel=2e-3)
+
+
+def test_request_edges_before_the_window_count_from_events_from():
+    columns = base(periods=220.0)
+    regulated_output(columns, "sto")
+    # set at 1 us and cleared at 2 us, both before a window that starts at 3 us
+    time = columns["time"]
+    columns["v(below_sto)"] = np.where((time > 1e-6) & (time < 1.5e-6), 1.8, 0.0)
+    columns["v(above_sto)"] = np.where((time > 2e-6) & (time < 2.5e-6), 1.8, 0.0)
+    start, stop = post.whole_periods(3e-6, 30e-6)
+    assert post.steady(columns, start, stop, LOADS, 1e-9, None)["outputs_ok"] == 0
+    assert post.steady(columns, start, stop, LOADS, 1e-9, None, events_from=0.2e-6)["outputs_ok"] == 1
+
+
+def test_supply_good_time_and_absence():
+    columns = base(periods=100.0)
+    time = columns["time"]
+    columns["v(voutp1)"] = np.clip(time / 4e-6, 0, 1) * 2.2
+    columns["v(voutn1)"] = -np.clip(time / 4e-6, 0, 1) * 2.2
+    # the span passes 3 V at 3/4.4 of the 4 us ramp
+    assert post.supply_good(columns)["supply_good_us"] == pytest.approx(4 * 3 / 4.4, rel=1e-3)
+    columns["v(voutn1)"] = np.zeros_like(time)
+    assert post.supply_good(columns) == {"supply_good_reached": 0}

@@ -6,7 +6,7 @@ Vp vp 0 2.2
 Vn vn 0 -2.2
 Vin src 0 pwl(0 0 20n 0 20.3n {vddl} 80n {vddl} 80.3n 0)
 Rsrc src in 2k
-Xdut in vdd vp vn 0 out lshift
+Xdut in vdd vp vn 0 vn out lshift
 Cload out vn 50f
 .control
 tran 20p 140n

@@ -1,0 +1,23 @@
+* oxdrv closes MOX at the crossing after an overvoltage, not at once, and opens it when the overvoltage ends
+.include ../../cells/oxdrv.spice
+Vp vp 0 2.2
+Vn vn 0 -2.2
+* zero crossings every 73.7 ns, the first positive half from 10 ns
+Vzp zpsrc 0 pulse(-2.2 2.2 10n 0.3n 0.3n 73.4n 147.5n)
+Vzn znsrc 0 pulse(2.2 -2.2 10n 0.3n 0.3n 73.4n 147.5n)
+Rzp zpsrc zp 500
+Rzn znsrc zn 500
+* overvoltage rises in the middle of the second positive half and falls in a later negative half
+Vov ovsrc 0 pwl(0 -2.2 190n -2.2 192n 2.2 420n 2.2 422n -2.2)
+Rov ovsrc ov 2k
+Xdut zp zn vn vn ov vp vn gox oxdrv
+Cmox gox vn 25p
+.control
+tran 50p 700n
+meas tran close_at when v(gox)=0 rise=1
+meas tran open_at when v(gox)=0 fall=1
+let close_after_falling_ns = (close_at - 231.5e-9)*1e9
+let open_after_ov_ns = (open_at - 421e-9)*1e9
+print close_after_falling_ns open_after_ov_ns
+.endc
+.end
