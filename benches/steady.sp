@@ -13,16 +13,16 @@ Cp2 voutp2 0 1u
 Cn1 voutn1 0 1u
 Csto vsto 0 1u
 
-* VSTO starts just short of its low tap, so its request must set and clear inside the window
-.ic v(voutp1)=2.2 v(voutp2)=1.1 v(voutn1)=-2.2 v(vsto)=-1.779
+* every output starts just short of its low tap, so its comparators must set and clear its request in the run
+.ic v(voutp1)=2.175 v(voutp2)=1.087 v(voutn1)=-2.175 v(vsto)=-1.779
 
 .control
 save v(tank) i(vsense) i(vcoil) v(voutp1) v(voutp2) v(voutn1) v(vsto) i(vpinp1) i(vpinp2) i(vpinn1) i(vpinsto)
 + v(below_p1) v(below_p2) v(below_n1) v(below_sto) v(above_p1) v(above_p2) v(above_n1) v(above_sto)
 + v(xdut.gp1) v(xdut.gp2) v(xdut.gn1) v(xdut.gn2) v(xdut.gox) v(vdd) i(vvdd) v(ref) i(vref) v(bias) i(vbias) i(vdrvp) i(vdrvn) v(zs)
-tran 0.2n 10u 0 2n
-meas tran vp1_mean avg v(voutp1) from=2u to=10u
-meas tran vn1_mean avg v(voutn1) from=2u to=10u
+tran 0.2n 12u 0 2n
+meas tran vp1_mean avg v(voutp1) from=3u to=12u
+meas tran vn1_mean avg v(voutn1) from=3u to=12u
 set wr_singlescale
 set wr_vecnames
 wrdata steady.dat v(tank) i(vsense) i(vcoil) v(voutp1) v(voutp2) v(voutn1) v(vsto) i(vpinp1) i(vpinp2) i(vpinn1) i(vpinsto)

@@ -37,9 +37,11 @@ Findings of the first review
      - With VDD or IBIAS late, nothing arms MOX and the rails reach 7.8 V.
      - device rating
      - ``ovp`` (three PMOS thresholds and one NMOS threshold, powered from the rails alone)
-       closes MOX through ``oxdrv``.
-     - ``benches/unit/ovp_dc.sp`` trips at 4.94 to 5.54 V over four corners. Not covered: the
-       start-up variant with VDD and IBIAS 20 us late.
+       disarms every active diode and closes MOX at the next zero crossing through ``oxdrv``.
+     - ``benches/unit/ovp_dc.sp`` trips at 4.94 to 5.54 V over four corners;
+       ``benches/unit/oxdrv_ov.sp`` closes MOX 0.7 ns after the crossing. Not covered: the
+       start-up variant with VDD and IBIAS 20 us late. The zero-crossing detector needs IBIAS,
+       so with IBIAS absent the overvoltage does not close MOX; that case is open.
    * - DR4
      - A ZCD on VDD stops at slow_cold, and MOX closes 25 ns late.
      - blocks function
@@ -91,8 +93,10 @@ Findings of the first review
    * - DR11
      - The steady deck needs 10 to 22 CPU-minutes a corner.
      - CI time
-     - A 2 us slice was timed and the whole-circuit runs were cut to 12 us.
-     - Every whole-circuit bench prints ``cpu_s``.
+     - A 2 us slice at tt took 132 s of CPU in the first circuit, so a 30 us deck would take
+       about 33 minutes. The solver is KLU, the tolerances are relaxed (reltol 2e-3), the
+       largest step is 2 ns, steady runs 12 us and xreg and startup 10 us.
+     - Every whole-circuit bench prints ``cpu_s`` (README, Simulation time).
    * - DR12
      - TM=3 with the tank driven collapses VOUTN1; on-resistance read with the coil in place.
      - minor, damaging
@@ -145,3 +149,29 @@ Cases of the second reading
      - ``steady`` precharges VSTO at its low tap and counts an output only if its request is
        set and cleared inside the window; ``xreg`` starts VSTO near the edge of its window.
      - ``steady.outputs_ok``, ``xreg.excursion_mv``.
+
+Changes after the review
+------------------------
+
+The first circuit departs from the reviewed plan in four places. None of them has had a
+review of its own yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - reason
+     - run that showed the need
+   * - The deep n-well under the NMOS is tied to GND, not to VOUTP1.
+     - The parasitic NPN of the VAC drains drained VOUTP1 below GND while the NMOS bodies
+       charged VOUTN1 at start-up.
+     - ``startup`` at tt (Design failures, Power stage)
+   * - MP2 sits in MP1's well, max(VAC, VOUTP1), instead of its own dynamic well.
+     - Its own well floated through every MP2 turn-on and stalled the simulator.
+     - ``steady`` at tt
+   * - An overvoltage closes MOX at the next zero crossing and disarms the active diodes.
+     - Closing MOX at once shorted the tank capacitor from 2.8 V.
+     - ``startup`` at tt
+   * - The nominal TX amplitude is 2.3 V, not the tank calculation's 2.11 V.
+     - VOUTP1 was short of charge at tt on transistors.
+     - ``steady`` at tt and slow_cold

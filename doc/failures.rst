@@ -149,3 +149,53 @@ Co-simulation module not found
   A hand run of the deck loaded no Icarus module (mismatched input counts 15/0) because
   ngspice lowers the case of a ``sim_args`` path and cannot open an absolute one here. The
   compiled module is linked into the run folder and named relative to it.
+
+Efficiency
+----------
+
+The efficiency row (75 % at every corner) is not met. Each attempt below is a schematic run of
+steady at the TX amplitude and circuit named; efficiency is the receive-side figure of the post
+script.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - circuit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - 1
+     - 2.11 V, first output comparator, 12 us
+     - 76.0 %
+     - not run
+     - not run
+     - not run
+   * - 2
+     - 2.3 V, first output comparator, 12 us
+     - 73.6 %
+     - 75.2 %
+     - not run
+     - not run
+   * - 3
+     - 2.3 V, 58 ns output comparator, 12 us
+     - 66.4 %
+     - 76.8 %
+     - 69.2 %
+     - 65.3 %
+   * - 4
+     - as 3, overvoltage taken at a crossing, 10 us
+     - 71.0 %
+     - 76.9 %
+     - 68.5 %
+     - 68.6 %
+
+Attempt 1 met 75 % at tt only because VOUTP1 took every half it was offered and the surplus was
+small. From attempt 2 on, the surplus at tt and at the +10 % drive corners is rejected by
+freewheel runs. Each entry traps the coil's peak current, about 0.5 A, and dissipates its
+21 nJ in the coil and MOX. In attempt 3 at tt there were 1.67 entries per microsecond, worth
+about 35 mW, against a budget of 3 mW. MP2 is the largest switch loss (9.0 mW at tt), since its
+halves end with VAC clamped at 1.1 V and carry the most charge. The next steps are fewer and
+cheaper freewheel entries (more free halves where the swing allows, and entries placed where
+the coil current is small) and a larger MP2.

@@ -54,7 +54,33 @@ daedal-rectifier is a 6.78 MHz single-stage bipolar quad-output regulating recti
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), simulated in ngspice by `signoff run signoff/rectifier.toml` with the steady window from 3 to 12 us, except where a row names another run. The TX amplitude is 2.3 V peak at tx_gain 1.0.
+
+| figure (specification limit) | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| outputs regulated, steady.outputs_ok (4) | 4 | 3 | 4 | 4 |
+| efficiency, % (75 min) | 72.0 | 79.1 | 62.0 | 67.3 |
+| ripple VOUTP1, mV (80 max) | 64.4 | 50.1 | 76.0 | 69.1 |
+| ripple VOUTP2, mV (80 max) | 62.1 | 46.6 | 70.7 | 73.9 |
+| ripple VOUTN1, mV (80 max) | 63.5 | 64.8 | 70.6 | 78.7 |
+| ripple VSTO, mV (80 max) | 64.0 | 49.8 | 51.5 | 59.8 |
+| regulation VOUTP1, % (3 max) | 0.28 | 0.90 | 0.34 | 0.32 |
+| regulation VOUTP2, % (3 max) | 0.23 | 0.08 | 0.41 | 0.69 |
+| regulation VOUTN1, % (3 max) | 0.12 | 0.02 | 0.08 | 0.19 |
+| regulation VSTO, % (3 max) | 1.13 | 0.54 | 1.32 | 1.60 |
+| reverse charge, % (5 max) | 0.49 | 0.59 | 6.84 | 4.20 |
+| cross-regulation, xreg.excursion_mv (30 max) | 19.2 | 4.4 | 12.0 | 18.9 |
+| controller and gate-drive power, mW (12 max at tt) | 4.35 | 4.90 | 3.78 | 3.73 |
+| start-up, outputs in their windows (4) | 1 | 1 | no value | 1 |
+| start-up, time to VOUTP1 - VOUTN1 = 3 V, us | 2.16 | 2.18 | no value | 2.10 |
+
+At slow_cold VOUTP1 is short of charge: its mean stays in its window but its request never clears, so it does not count as regulated. The start-up run at slow_hot stops with a timestep too small at 7 us. Efficiency, reverse charge at slow_hot, start-up into 10 nF and the rows that need the model, the mismatch run, the tester, the logic bench and the flow are open; `signoff/pending` lists each with its reason.
+
+Losses at tt (steady, same run): coil 24.6 mW, MP1 3.8, MP2 8.5, MN1 3.8, MN2 1.3, drivers and comparators from the outputs 4.3, freewheel and the rest 10.5. MOX closes 0.89 times a microsecond and traps 20.7 nJ each time.
+
+## Simulation time
+
+A 2 us slice of the steady deck at tt took 132 s of CPU in the first circuit, so the 30 us deck of the plan would have taken about 33 minutes a corner. The decks use KLU, reltol 2e-3 and a 2 ns largest step, steady runs 12 us (3 us settling, 9 us measured, 61 periods) and xreg and startup 10 us. In the run above, with eight decks in parallel, steady took 323 to 421 s of CPU, xreg 197 to 240 s and startup 161 to 257 s, each within the 10 CPU-minute budget. Every whole-circuit bench prints its own `cpu_s`.
 
 ## Running
 
