@@ -34,12 +34,18 @@ def run(deck, folder):
 
 
 def columns(text, names):
-    """Rows of the lines that wrdata writes with one scale, as dicts."""
+    """Rows of the lines that wrdata writes with one scale, as dicts. Any other line is an error."""
     rows = []
-    for line in text.split("\n"):
+    for number, line in enumerate(text.split("\n"), start=1):
         words = line.split()
-        if len(words) == len(names):
+        if not words:
+            continue
+        if len(words) != len(names):
+            raise RuntimeError(f"line {number}: {len(words)} values for {len(names)} columns")
+        try:
             rows.append(dict(zip(names, map(float, words))))
+        except ValueError:
+            raise RuntimeError(f"line {number}: not a number in '{line.strip()[:60]}'") from None
     return rows
 
 
@@ -66,6 +72,11 @@ wrdata sweep.dat {inner}[id] {inner}[gm] {inner}[cgg] {inner}[vth] {inner}[vdsat
     rows = columns((folder / "sweep.dat").read_text(), ["vgs", "id", "gm", "cgg", "vth", "vdsat"])
     if len(rows) < int(3.0 / STEP):
         raise RuntimeError(f"{kind} l={length}: only {len(rows)} points came back")
+    return table_rows(rows, length, vsb)
+
+
+def table_rows(rows, length, vsb):
+    """Per-micron current, gm/ID and fT of each swept point that conducts."""
     table = []
     for row in rows:
         current = abs(row["id"])
