@@ -161,6 +161,10 @@ The nominal amplitude is the lowest at which tx_gain 0.9 carries 105 % of the lo
 over 2.0 to 2.4 V in five halvings gives 2.1125 V, taken as 2.11 V peak. At 2.10 V, VSTO sits
 1.71 % low.
 
+The transistor circuit needs more. At 2.11 V VOUTP1 was short of charge at tt on transistors,
+and at 2.3 V the slow_cold corner delivers 130 mW, 105 % of the load (Design failures, Phase
+sequencer and transmitter). The benches use 2.3 V.
+
 Start-up into 10 nF
 -------------------
 
