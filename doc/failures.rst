@@ -125,6 +125,13 @@ Overvoltage dumped the tank capacitor into MOX
   zero-crossing detector needs IBIAS, so with IBIAS absent the overvoltage no longer closes
   MOX; that case is open.
 
+Start-up at slow_hot stops at 7 us (open)
+  In the 10 nF start-up at slow_hot the overvoltage comes while MN1 carries about 0.5 A. The
+  disarm turns MN1 off at once, VAC is driven through the NMOS bodies, and the run stops with a
+  timestep too small at 7.05 us (startup, slow_hot, signoff run). Without the disarm the
+  slow_hot run completes (hand run, nominal resistors), but the tt run then stops at 6.3 us,
+  so the disarm stays and the case is open.
+
 Overvoltage detector at the wrong level
   Four diode-connected PMOS at w = 1, l = 2 never tripped below 6.2 V. Three at w = 4, l = 1
   tripped at 4.38 V at ss 85 C, under the 4.44 V that the rails reach at their high taps, so
