@@ -187,7 +187,7 @@ def crossings(time, values, level, start, stop, rising=True):
 
 
 def steady(columns, start, stop, loads, tank_cap, log, events_from=None):
-    """events_from is where the request edges start to count, the release of reset by default the window's start."""
+    """events_from is where request edges start to count; without it, the window's start."""
     time = need(columns, "time")
     start, stop = whole_periods(start, stop)
     events_from = start if events_from is None else events_from
@@ -244,11 +244,9 @@ def losses(columns, start, stop, tank_in, out, control, drive):
     time = need(columns, "time")
     vac = need(columns, "v(tank)")
     found = {"loss_coil_mw": R_RX * mean(time, need(columns, "i(vcoil)") ** 2, start, stop) * 1e3}
-    switches = 0.0
     for name in OUTPUTS:
         loss = mean(time, (vac - need(columns, VOLTS[name])) * need(columns, f"i(vpin{name})"), start, stop)
         found[f"loss_sw_{name}_mw"] = loss * 1e3
-        switches += loss
     found["loss_drive_mw"] = drive * 1e3
     found["loss_control_mw"] = control * 1e3
     found["loss_rest_mw"] = (tank_in + control - out) * 1e3 - sum(found.values())

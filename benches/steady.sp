@@ -21,8 +21,6 @@ save v(tank) i(vsense) i(vcoil) v(voutp1) v(voutp2) v(voutn1) v(vsto) i(vpinp1) 
 + v(below_p1) v(below_p2) v(below_n1) v(below_sto) v(above_p1) v(above_p2) v(above_n1) v(above_sto)
 + v(xdut.gp1) v(xdut.gp2) v(xdut.gn1) v(xdut.gn2) v(xdut.gox) v(vdd) i(vvdd) v(ref) i(vref) v(bias) i(vbias) i(vdrvp) i(vdrvn) v(zs)
 tran 0.2n 12u 0 2n
-meas tran vp1_mean avg v(voutp1) from=3u to=12u
-meas tran vn1_mean avg v(voutn1) from=3u to=12u
 set wr_singlescale
 set wr_vecnames
 wrdata steady.dat v(tank) i(vsense) i(vcoil) v(voutp1) v(voutp2) v(voutn1) v(vsto) i(vpinp1) i(vpinp2) i(vpinn1) i(vpinsto)

@@ -138,6 +138,28 @@ Overvoltage detector at the wrong level
   MOX would have closed in normal operation. Three at w = 1, l = 1 trip between 4.94 and
   5.54 V over the four corners (ovp_dc).
 
+Measurement
+-----------
+
+Junction current read as reverse charge
+  The first post script counted any pin current above 5 mA as a conduction and integrated the
+  reverse current for half a period after it. Junction displacement currents of a few pC then
+  gave reverse charge of 1330 % (steady, tt, 2.11 V). A pulse now needs 0.1 nC of forward
+  charge, and the reverse charge is taken over the 20 ns after the turn-off.
+
+Regulation judged on too short a window
+  With the outputs precharged on their targets and a 10 us run, VOUTP1 at tt never fell back
+  to its low tap after its reset request cleared, so it was not counted as regulated (steady,
+  tt, 10 us). Starting every output just short of its low tap instead made the VOUTP1 ripple
+  read 85.7 mV at tt, because the window from 2 us still held the recovery. The run is 12 us,
+  the outputs start at their low taps and the window starts at 3 us.
+
+Start-up measure voided the run
+  The start-up deck measured the time to supply-good with a meas that a later line used. In a
+  hand run at tt whose rails never reached 3 V the measure failed and the later line warned of
+  a missing vector, which voids a run under signoff. The post script now finds the crossing in
+  the waveforms and prints supply_good_reached = 0 when there is none.
+
 Simulation
 ----------
 
