@@ -96,7 +96,8 @@ Findings of the first review
      - A 2 us slice at tt took 132 s of CPU in the first circuit, so a 30 us deck would take
        about 33 minutes. The solver is KLU, the tolerances are relaxed (reltol 2e-3), the
        largest step is 2 ns, steady runs 12 us and xreg and startup 10 us.
-     - Every whole-circuit bench prints ``cpu_s`` (README, Simulation time).
+     - Every whole-circuit bench prints ``cpu_s`` (README, Simulation time). Steady has taken up
+       to 756 s at slow_cold, so the 10-minute budget is not always held.
    * - DR12
      - TM=3 with the tank driven collapses VOUTN1; on-resistance read with the coil in place.
      - minor, damaging

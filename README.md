@@ -80,7 +80,7 @@ Losses at tt (steady, same run): coil 24.6 mW, MP1 3.8, MP2 8.5, MN1 3.8, MN2 1.
 
 ## Simulation time
 
-A 2 us slice of the steady deck at tt took 132 s of CPU in the first circuit, so the 30 us deck of the plan would have taken about 33 minutes a corner. The decks use KLU, reltol 2e-3 and a 2 ns largest step, steady runs 12 us (3 us settling, 9 us measured, 61 periods) and xreg and startup 10 us. Over two such runs with eight decks in parallel, steady took 323 to 421 s of CPU, xreg 197 to 282 s and startup 161 to 282 s, each within the 10 CPU-minute budget. Every whole-circuit bench prints its own `cpu_s`.
+A 2 us slice of the steady deck at tt took 132 s of CPU in the first circuit, so the 30 us deck of the plan would have taken about 33 minutes a corner. The decks use KLU, reltol 2e-3 and a 2 ns largest step, steady runs 12 us (3 us settling, 9 us measured, 61 periods) and xreg and startup 10 us. Over three such runs with eight decks in parallel, steady took 323 to 756 s of CPU, xreg 197 to 481 s and startup 161 to 462 s. The same decks gave the same figures each time, but the CPU time of one deck varied by up to a factor of two between runs on this machine. In the last run steady took 679 s at tt and 756 s at slow_cold, over the 10 CPU-minute budget; that budget is open. Every whole-circuit bench prints its own `cpu_s`.
 
 ## Running
 
