@@ -1,9 +1,11 @@
-.subckt oxdrv ZP ZN OXP OXN OV VDRVP VDRVN GOX
+.subckt oxdrv ZP ZN OXP OXN OV VDRVP VDRVN GOX QP QN
 
 * overvoltage taken at a crossing
 * Closing MOX at once would short the tank capacitor from up to 2.8 V. Each latch passes OV during the
 * half before the crossing it acts at, so MOX closes at the next zero crossing. Each latch output is
 * also gated by OV, so an undecided latch at low rails never closes MOX.
+* QP and QN also disarm the active diodes of the half in which MOX closes (level shifters' OFF),
+* so no switch is turned off while it conducts and MOX never closes beside a conducting diode.
 XPV OVB OV VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
 XNV OVB OV VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
 XTP1 MP ZP OV VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28

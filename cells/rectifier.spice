@@ -14,10 +14,11 @@ Xdn2 VAC VSTO VDRVP VDRVN NB DEN_N2 DBRN0 DBRN1 DBRN2 DBRN3 GN2 adiode_n
 * freewheel path
 Xzcd VAC GND VDRVP VDRVN VDD NB ZP ZN ZS zcd
 Xovp VDRVP VDRVN OV ovp
-Xox ZP ZN DOXP DOXN OV VDRVP VDRVN GOX oxdrv
+Xox ZP ZN DOXP DOXN OV VDRVP VDRVN GOX OVLP OVLN oxdrv
 
 * sequencer outputs, buffered and shifted
-* An overvoltage closes MOX at once, so it also disarms every active diode to avoid a crowbar through MOX.
+* An overvoltage closes MOX at the next crossing; the same latched signal (OVLP for a positive half,
+* OVLN for a negative one) disarms the active diodes of that half, never a diode that is conducting.
 Xb1 EN_P1 GND GND VDD VDD BEN_P1 sky130_fd_sc_hd__buf_1
 Xb2 EN_P2 GND GND VDD VDD BEN_P2 sky130_fd_sc_hd__buf_1
 Xb3 EN_N1 GND GND VDD VDD BEN_N1 sky130_fd_sc_hd__buf_1
@@ -32,10 +33,10 @@ Xb11 BRN2 GND GND VDD VDD BBRN2 sky130_fd_sc_hd__buf_1
 Xb12 BRN3 GND GND VDD VDD BBRN3 sky130_fd_sc_hd__buf_1
 Xb13 OXP GND GND VDD VDD BOXP sky130_fd_sc_hd__buf_1
 Xb14 OXN GND GND VDD VDD BOXN sky130_fd_sc_hd__buf_1
-Xs1 BEN_P1 VDD VDRVP VDRVN GND OV DEN_P1 lshift
-Xs2 BEN_P2 VDD VDRVP VDRVN GND OV DEN_P2 lshift
-Xs3 BEN_N1 VDD VDRVP VDRVN GND OV DEN_N1 lshift
-Xs4 BEN_N2 VDD VDRVP VDRVN GND OV DEN_N2 lshift
+Xs1 BEN_P1 VDD VDRVP VDRVN GND OVLP DEN_P1 lshift
+Xs2 BEN_P2 VDD VDRVP VDRVN GND OVLP DEN_P2 lshift
+Xs3 BEN_N1 VDD VDRVP VDRVN GND OVLN DEN_N1 lshift
+Xs4 BEN_N2 VDD VDRVP VDRVN GND OVLN DEN_N2 lshift
 Xs5 BBRP0 VDD VDRVP VDRVN GND VDRVN DBRP0 lshift
 Xs6 BBRP1 VDD VDRVP VDRVN GND VDRVN DBRP1 lshift
 Xs7 BBRP2 VDD VDRVP VDRVN GND VDRVN DBRP2 lshift

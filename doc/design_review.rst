@@ -170,9 +170,11 @@ review of its own yet.
    * - MP2 sits in MP1's well, max(VAC, VOUTP1), instead of its own dynamic well.
      - Its own well floated through every MP2 turn-on and stalled the simulator.
      - ``steady`` at tt
-   * - An overvoltage closes MOX at the next zero crossing and disarms the active diodes.
-     - Closing MOX at once shorted the tank capacitor from 2.8 V.
-     - ``startup`` at tt
+   * - An overvoltage closes MOX at the next zero crossing, and the same latched signal disarms
+       the active diodes of the half in which MOX closes (oxdrv gains the outputs QP and QN).
+     - Closing MOX at once shorted the tank capacitor from 2.8 V; disarming the diodes at once
+       turned off a conducting MN1 and stalled the simulator.
+     - ``startup`` at tt and slow_hot, ``oxdrv_ov``
    * - The nominal TX amplitude is 2.3 V, not the tank calculation's 2.11 V.
      - VOUTP1 was short of charge at tt on transistors.
      - ``steady`` at tt and slow_cold

@@ -125,12 +125,21 @@ Overvoltage dumped the tank capacitor into MOX
   zero-crossing detector needs IBIAS, so with IBIAS absent the overvoltage no longer closes
   MOX; that case is open.
 
-Start-up at slow_hot stops at 7 us (open)
-  In the 10 nF start-up at slow_hot the overvoltage comes while MN1 carries about 0.5 A. The
-  disarm turns MN1 off at once, VAC is driven through the NMOS bodies, and the run stops with a
-  timestep too small at 7.05 us (startup, slow_hot, signoff run). Without the disarm the
-  slow_hot run completes (hand run, nominal resistors), but the tt run then stops at 6.3 us,
-  so the disarm stays and the case is open.
+Start-up at slow_hot stopped at 7 us
+  In the 10 nF start-up at slow_hot the overvoltage came while MN1 carried about 0.5 A. The
+  level shifters' OFF input took the raw overvoltage, so MN1's enable fell at once, its gate
+  stalled half-way with both devices of the last driver stage conducting (0.33 A from the
+  driver rails), and the run stopped with a timestep too small at 7.05 us after 14 minutes
+  (startup, slow_hot, signoff run; the stall itself was traced in a hand run). Without the
+  disarm the tt run stopped at 6.3 us, because MOX then closed at the next crossing beside an
+  active diode that was turning on. The enables of the positive diodes are now disarmed by
+  the latched overvoltage of the positive half (QP of oxdrv) and those of the negative diodes
+  by QN, the same signals that close MOX: a diode is disarmed only before the half in which
+  MOX closes, never while it conducts (oxdrv_ov: QN 0.56 ns after an overvoltage in a positive
+  half, QP 0.27 ns after the following crossing, tt). Both start-up runs then complete
+  (signoff sim, slow_hot 335 s and tt 414 s of CPU). The half in which the overvoltage
+  trips now charges to its end, so the 10 nF rails reach 5.60 V at slow_hot and 5.43 V at
+  tt, over the 5.5 V rating (listed with the detector's level).
 
 Overvoltage detector at the wrong level
   Four diode-connected PMOS at w = 1, l = 2 never tripped below 6.2 V. Three at w = 4, l = 1
