@@ -7,8 +7,8 @@ XRupper3 upper2 upper3 0 sky130_fd_pr__res_high_po w=1.41 l=170.11
 XRupper4 upper3 upper4 0 sky130_fd_pr__res_high_po w=1.41 l=170.11
 XRupper5 upper4 LOW 0 sky130_fd_pr__res_high_po w=1.41 l=170.11
 
-* window
-XRwindow LOW HIGH 0 sky130_fd_pr__res_high_po w=1.41 l=19.61
+* window, 1.4 % of the target wide (0.7 % each side), centred by the trim
+XRwindow LOW HIGH 0 sky130_fd_pr__res_high_po w=1.41 l=13.31
 
 * lower string
 XRlower1 HIGH lower1 0 sky130_fd_pr__res_high_po w=1.41 l=170.11
@@ -16,7 +16,7 @@ XRlower2 lower1 lower2 0 sky130_fd_pr__res_high_po w=1.41 l=170.11
 XRlower3 lower2 lower3 0 sky130_fd_pr__res_high_po w=1.41 l=170.11
 XRlower4 lower3 lower4 0 sky130_fd_pr__res_high_po w=1.41 l=170.11
 XRlower5 lower4 lower5 0 sky130_fd_pr__res_high_po w=1.41 l=170.11
-XRtrim lower5 REF 0 sky130_fd_pr__res_high_po w=1.41 l=172.42 ; one unit plus the centring trim
+XRtrim lower5 REF 0 sky130_fd_pr__res_high_po w=1.41 l=171.67 ; one unit plus the centring trim
 
 .ends odiv_p1
 
@@ -29,8 +29,8 @@ XRupper3 upper2 upper3 0 sky130_fd_pr__res_high_po w=1.41 l=84.45
 XRupper4 upper3 upper4 0 sky130_fd_pr__res_high_po w=1.41 l=84.45
 XRupper5 upper4 LOW 0 sky130_fd_pr__res_high_po w=1.41 l=84.45
 
-* window
-XRwindow LOW HIGH 0 sky130_fd_pr__res_high_po w=1.41 l=9.20
+* window, 1.4 % of the target wide (0.7 % each side), centred by the trim
+XRwindow LOW HIGH 0 sky130_fd_pr__res_high_po w=1.41 l=6.05
 
 * lower string
 XRlower1 HIGH lower1 0 sky130_fd_pr__res_high_po w=1.41 l=84.45
@@ -38,7 +38,7 @@ XRlower2 lower1 lower2 0 sky130_fd_pr__res_high_po w=1.41 l=84.45
 XRlower3 lower2 lower3 0 sky130_fd_pr__res_high_po w=1.41 l=84.45
 XRlower4 lower3 lower4 0 sky130_fd_pr__res_high_po w=1.41 l=84.45
 XRlower5 lower4 lower5 0 sky130_fd_pr__res_high_po w=1.41 l=84.45
-XRtrim lower5 REF 0 sky130_fd_pr__res_high_po w=1.41 l=85.61 ; one unit plus the centring trim
+XRtrim lower5 REF 0 sky130_fd_pr__res_high_po w=1.41 l=85.23 ; one unit plus the centring trim
 
 .ends odiv_p2
 
@@ -52,8 +52,8 @@ XRupper4 upper3 upper4 0 sky130_fd_pr__res_high_po w=1.41 l=171.10
 XRupper5 upper4 upper5 0 sky130_fd_pr__res_high_po w=1.41 l=171.10
 XRupper6 upper5 HIGH 0 sky130_fd_pr__res_high_po w=1.41 l=171.10
 
-* window
-XRwindow HIGH LOW 0 sky130_fd_pr__res_high_po w=1.41 l=12.26
+* window, 1.4 % of the target wide (0.7 % each side), centred by the trim
+XRwindow HIGH LOW 0 sky130_fd_pr__res_high_po w=1.41 l=8.21
 
 * lower string
 XRlower1 LOW lower1 0 sky130_fd_pr__res_high_po w=1.41 l=171.10
@@ -66,7 +66,7 @@ XRlower7 lower6 lower7 0 sky130_fd_pr__res_high_po w=1.41 l=171.10
 XRlower8 lower7 lower8 0 sky130_fd_pr__res_high_po w=1.41 l=171.10
 XRlower9 lower8 lower9 0 sky130_fd_pr__res_high_po w=1.41 l=171.10
 XRlower10 lower9 lower10 0 sky130_fd_pr__res_high_po w=1.41 l=171.10
-XRtrim lower10 OUT 0 sky130_fd_pr__res_high_po w=1.41 l=176.58 ; one unit plus the centring trim
+XRtrim lower10 OUT 0 sky130_fd_pr__res_high_po w=1.41 l=174.96 ; one unit plus the centring trim
 
 .ends odiv_n1
 
@@ -80,8 +80,8 @@ XRupper4 upper3 upper4 0 sky130_fd_pr__res_high_po w=1.41 l=171.18
 XRupper5 upper4 upper5 0 sky130_fd_pr__res_high_po w=1.41 l=171.18
 XRupper6 upper5 HIGH 0 sky130_fd_pr__res_high_po w=1.41 l=171.18
 
-* window
-XRwindow HIGH LOW 0 sky130_fd_pr__res_high_po w=1.41 l=11.28
+* window, 1.4 % of the target wide (0.7 % each side), centred by the trim
+XRwindow HIGH LOW 0 sky130_fd_pr__res_high_po w=1.41 l=7.52
 
 * lower string
 XRlower1 LOW lower1 0 sky130_fd_pr__res_high_po w=1.41 l=171.18
@@ -92,7 +92,7 @@ XRlower5 lower4 lower5 0 sky130_fd_pr__res_high_po w=1.41 l=171.18
 XRlower6 lower5 lower6 0 sky130_fd_pr__res_high_po w=1.41 l=171.18
 XRlower7 lower6 lower7 0 sky130_fd_pr__res_high_po w=1.41 l=171.18
 XRlower8 lower7 lower8 0 sky130_fd_pr__res_high_po w=1.41 l=171.18
-XRtrim lower8 OUT 0 sky130_fd_pr__res_high_po w=1.41 l=174.20 ; one unit plus the centring trim
+XRtrim lower8 OUT 0 sky130_fd_pr__res_high_po w=1.41 l=173.32 ; one unit plus the centring trim
 
 .ends odiv_sto
 

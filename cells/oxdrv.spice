@@ -3,7 +3,9 @@
 * overvoltage taken at a crossing
 * Closing MOX at once would short the tank capacitor from up to 2.8 V. Each latch passes OV during the
 * half before the crossing it acts at, so MOX closes at the next zero crossing. Each latch output is
-* also gated by OV, so an undecided latch at low rails never closes MOX.
+* also gated by OV, so an undecided latch at low rails never closes MOX, and each latch holds
+* through its gated output, so an overvoltage that ends clears it: one that returns later in
+* the same half waits for the next crossing too.
 * QP and QN also disarm the active diodes of the half in which MOX closes (level shifters' OFF),
 * so no switch is turned off while it conducts and MOX never closes beside a conducting diode.
 XPV OVB OV VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
@@ -12,10 +14,8 @@ XTP1 MP ZP OV VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 
 XTP2 MP ZN OV VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
 XPIP BP MP VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
 XNIP BP MP VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
-XPKP FP BP VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
-XNKP FP BP VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
-XTP3 MP ZN FP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
-XTP4 MP ZP FP VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
+XTP3 MP ZN QP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28 ; held through QP = MP and OV, so the latch clears when OV falls
+XTP4 MP ZP QP VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
 XPOP QP BP R3 VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
 XPOQ R3 OVB VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
 XNOP QP BP VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
@@ -24,10 +24,8 @@ XTN1 MN ZN OV VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 
 XTN2 MN ZP OV VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
 XPIN BN MN VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
 XNIN BN MN VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
-XPKN FN BN VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
-XNKN FN BN VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
-XTN3 MN ZP FN VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
-XTN4 MN ZN FN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
+XTN3 MN ZP QN VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28 ; held through QN, cleared when OV falls
+XTN4 MN ZN QN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
 XPON QN BN R4 VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
 XPOR R4 OVB VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
 XNON QN BN VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28

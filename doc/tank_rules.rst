@@ -29,7 +29,10 @@ NMOS bodies       VAC < VOUTN1 - 0.6 V                         VOUTN1
 MN2 channel       VAC < VSTO - 0.9 V (gate held on VSTO)       VSTO
 ================  ===========================================  ==================
 
-The output comparators have taps at 1 % either side of each target. The power into the
+The output comparators have taps at 1 % either side of each target in this calculation
+(``Tank.tap``); the figures below were made so. The dividers on transistors were later
+narrowed to 0.7 % either side to hold the ripple limit (Design failures, Output comparators).
+The power into the
 tank is the coil loss plus the power into VAC, corrected by the change of energy stored in
 the coil and the tank capacitor, and the output power is corrected by the change of energy
 in the output capacitors. The freewheel loss is the energy dissipated in MOX and in the coil
@@ -93,6 +96,18 @@ coil current reverses. A run is held for at least two halves (one whole period) 
 long as no output requests. It ends when one of the two ox outputs is dropped, so MOX opens
 at the next current reversal and the tank restarts empty with no stored energy lost. The
 first half of a run lasts from the crossing to the first reversal.
+
+A run ends on a half that can charge one of its requests, or else on the half opposite to the
+requests. Only VOUTP2 can be charged by the restart half, so when VOUTN1, VSTO or VOUTP1 alone
+requests, a run that would restart on that output's own polarity is held one half longer: the
+restart half is then free on the other polarity, and the output charges in the half after it.
+Without this rule the restart half was free on the requesting polarity, the following spare
+half found only a free half before it and went back into a freewheel, and the request waited
+for a second run. In the transistor steady run at fast_cold (signoff run, schematic) VOUTN1
+waited four periods that way after its request and its ripple reached 83.0 mV. In the tank
+calculation at 2.3 V the case did not arise in the 25 us runs at tx_gain 0.9, 1.0 and 1.1, and
+the acceptance figures are the same with and without the rule (``python3 -m model.tank accept
+--rules chosen restart_same``); the tests step the sequencer model through the case.
 
 Compensation branch
 -------------------

@@ -210,6 +210,9 @@ class Rules:
     free_after: tuple = ((LOW, FREEWHEEL), (LOW, FREEWHEEL))
     # outputs that the first half after a freewheel may charge
     after_freewheel: tuple = ("p2",)
+    # a run that would restart on a half that can charge none of its requests, while the other
+    # polarity requests nothing, is held one half longer, so the restart half is the other one
+    restart_opposite: bool = True
 
     def __post_init__(self):
         if self.spare not in ("table", "freewheel", "free"):
@@ -275,6 +278,11 @@ class Sequencer:
         if previous == FREEWHEEL:
             run_short = self.rules.min_run >= 2 and last != FREEWHEEL
             if request == 0 or run_short:
+                return FREEWHEEL
+            other = request >> (2 * (1 - polarity)) & 0b11
+            stuck = ((high and not self.reachable(polarity, HIGH, previous))
+                     or not high) and ((low and not self.reachable(polarity, LOW, previous)) or not low)
+            if self.rules.restart_opposite and (high or low) and stuck and not other:
                 return FREEWHEEL
 
         if high and low:
@@ -644,6 +652,7 @@ RULE_SETS = {
     "plan": Rules(free_after=((LOW, FREE, FREEWHEEL), (LOW, FREE, FREEWHEEL))),
     "freewheel": Rules(spare="freewheel"),
     "free": Rules(spare="free"),
+    "restart_same": Rules(restart_opposite=False),
 }
 
 

@@ -80,6 +80,7 @@ module sequencer (
     logic [1:0] choice, other;
     logic [1:0] high_index, low_index;
     logic [3:0] free_after;
+    logic [1:0] other_word;
 
     high_index = negative ? 2'd2 : 2'd0;
     low_index  = negative ? 2'd3 : 2'd1;
@@ -89,6 +90,14 @@ module sequencer (
 
     // a freewheel run lasts a whole period, and longer while nothing is requested
     if (previous == FREEWHEEL && (word == 4'b0000 || last != FREEWHEEL))
+      return FREEWHEEL;
+
+    // A run that would restart on a half that can charge none of its requests, while the other
+    // polarity requests nothing, is held one half longer: the restart half is then the other
+    // one, and the requesting output charges in the half after it.
+    other_word = negative ? word[1:0] : word[3:2];
+    if (previous == FREEWHEEL && (high || low) && other_word == 2'b00
+        && !(high && reachable(high_index, previous)) && !(low && reachable(low_index, previous)))
       return FREEWHEEL;
 
     if (high && low) begin

@@ -85,6 +85,29 @@ def test_freewheel_run_lasts_a_period_and_restarts_on_voutp2():
     assert after[1] != HIGH
 
 
+def restart_after_voutn1_request(rules):
+    sequencer = Sequencer(rules)
+    rising = False
+    log = []
+    for count in range(16):
+        rising = not rising
+        above = 0b1111 if count < 8 else 0
+        below = 0b0100 if count >= 8 else 0
+        log.append(sequencer.crossing(rising, below, above))
+    last = max(index for index, (_, action) in enumerate(log[:10]) if action == FREEWHEEL)
+    while log[last + 1][1] == FREEWHEEL:
+        last += 1
+    return log[last + 1:last + 3]
+
+
+def test_voutn1_alone_restarts_the_tank_on_a_positive_half():
+    assert restart_after_voutn1_request(Rules()) == [(POSITIVE, FREE), (NEGATIVE, HIGH)]
+
+
+def test_restart_on_the_requesting_polarity_falls_back_into_a_freewheel():
+    assert restart_after_voutn1_request(Rules(restart_opposite=False)) == [(NEGATIVE, FREE), (POSITIVE, FREEWHEEL)]
+
+
 def make_result(charges, requests):
     tank = Tank()
     halves = []

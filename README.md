@@ -80,7 +80,9 @@ Losses at tt (steady, same run): coil 24.6 mW, MP1 3.8, MP2 8.5, MN1 3.8, MN2 1.
 
 ## Simulation time
 
-A 2 us slice of the steady deck at tt took 132 s of CPU in the first circuit, so the 30 us deck of the plan would have taken about 33 minutes a corner. The decks use KLU, reltol 2e-3 and a 2 ns largest step, steady runs 12 us (3 us settling, 9 us measured, 61 periods) and xreg and startup 10 us. Over three such runs with eight decks in parallel, steady took 323 to 756 s of CPU, xreg 197 to 481 s and startup 161 to 462 s. The same decks gave the same figures each time, but the CPU time of one deck varied by up to a factor of two between runs on this machine. In the last run steady took 679 s at tt and 756 s at slow_cold, over the 10 CPU-minute budget; that budget is open. Every whole-circuit bench prints its own `cpu_s`.
+A 2 us slice of the steady deck at tt took 132 s of CPU in the first circuit, so the 30 us deck of the plan would have taken about 33 minutes a corner. The decks use KLU, reltol 2e-3 and a 2 ns largest step, steady runs 12 us (3 us settling, 9 us measured, 61 periods) and xreg and startup 10 us. Over three such runs with eight decks in parallel, steady took 323 to 756 s of CPU, xreg 197 to 481 s and startup 161 to 462 s. The same decks gave the same figures each time, but the CPU time of one deck varied by up to a factor of two between runs on this machine: the first 3 us of steady at tt (hand runs of the signoff deck, schematic) took 236 s with seven runs in parallel and 154 to 161 s with three, for the same 10,000 accepted time points. The budget of 10 CPU-minutes a whole-circuit run is open. Every whole-circuit bench prints its own `cpu_s`, and signoff's watchdog of a run is set to 30 minutes, so that a run on a loaded machine is not cut short.
+
+ngspice lowers the truncation-error factor trtol from 7 to 1 when a deck holds XSPICE devices (the sequencer's bridges). Setting it back (option xtrtol = 7) made the same 3 us slice 2.5 times faster, but the power left over after every listed loss rose from 1.8 to 18.2 mW and the reverse charge from 0.26 to 6.9 %, so the decks keep trtol at 1. A 1 ns first step and 300 ps bridge edges changed neither the number of time points nor the CPU time.
 
 ## Running
 
