@@ -9,12 +9,21 @@ module sequencer_cosim (
     output wire [13:0] dout
 );
 
+  // A comparator output still between the bridge's thresholds at a crossing reaches Icarus as x.
+  // A flip-flop resolves such a level to 0 or 1; here each input bit keeps its last defined value,
+  // so no x enters the both-edge flip-flops, where it would stay until the next reset.
+  reg [14:0] held;
+  integer i;
+  always @(din)
+    for (i = 0; i < 15; i = i + 1)
+      if (din[i] === 1'b0 || din[i] === 1'b1) held[i] = din[i];
+
   sequencer core (
-      .rst_n(din[0]),
-      .zcd  (din[1]),
-      .below(din[5:2]),
-      .above(din[9:6]),
-      .tm   (din[14:10]),
+      .rst_n(held[0]),
+      .zcd  (held[1]),
+      .below(held[5:2]),
+      .above(held[9:6]),
+      .tm   (held[14:10]),
       .en_p1(dout[0]),
       .en_p2(dout[1]),
       .en_n1(dout[2]),
