@@ -37,9 +37,11 @@ Findings of the first review
      - With VDD or IBIAS late, nothing arms MOX and the rails reach 7.8 V.
      - device rating
      - ``ovp`` (three PMOS thresholds and one NMOS threshold, powered from the rails alone)
-       disarms every active diode and closes MOX at the next zero crossing through ``oxdrv``.
+       closes MOX at the next zero crossing through ``oxdrv``, whose latched overvoltage also
+       disarms the active diodes of that half; an overvoltage that ends clears the latches.
      - ``benches/unit/ovp_dc.sp`` trips at 4.94 to 5.54 V over four corners;
-       ``benches/unit/oxdrv_ov.sp`` closes MOX 0.7 ns after the crossing. Not covered: the
+       ``benches/unit/oxdrv_ov.sp`` closes MOX 0.7 ns after the crossing, and 1.0 ns after the
+       next crossing when the overvoltage returns in the half in which it fell. Not covered: the
        start-up variant with VDD and IBIAS 20 us late. The zero-crossing detector needs IBIAS,
        so with IBIAS absent the overvoltage does not close MOX; that case is open.
    * - DR4
@@ -97,7 +99,8 @@ Findings of the first review
        about 33 minutes. The solver is KLU, the tolerances are relaxed (reltol 2e-3), the
        largest step is 2 ns, steady runs 12 us and xreg and startup 10 us.
      - Every whole-circuit bench prints ``cpu_s`` (README, Simulation time). Steady has taken up
-       to 756 s at slow_cold, so the 10-minute budget is not always held.
+       to 756 s at slow_cold, and 627 to 692 s at tt and slow_cold in the last CI run, so the
+       10-minute budget is not held.
    * - DR12
      - TM=3 with the tank driven collapses VOUTN1; on-resistance read with the coil in place.
      - minor, damaging
@@ -139,8 +142,9 @@ Cases of the second reading
      - The sequencer stores the action taken (2.2 V output, VOUTP2 or VSTO, free, freewheel)
        and arms the branch from it. A half whose comparator declined to turn on is still
        stored as a charging half.
-     - The RTL matched its tank-calculation twin over 4000 random crossings. The logic bench
-       is not built.
+     - The RTL matched its tank-calculation twin over 4000 random crossings, and again after the
+       freewheel restart rule was added to both (hand runs in Icarus; 259 of the 4000 halves are
+       decided differently with the rule off). The logic bench is not built.
    * - R5
      - MN2 conducts in free negative halves with its gate at VSTO.
      - Every off gate, MN2 and MOX included, is driven and held at VOUTN1.
@@ -175,6 +179,16 @@ review of its own yet.
      - Closing MOX at once shorted the tank capacitor from 2.8 V; disarming the diodes at once
        turned off a conducting MN1 and stalled the simulator.
      - ``startup`` at tt and slow_hot, ``oxdrv_ov``
+   * - The output dividers' windows are 0.7 % either side of each target, not the tank
+       calculation's 1 %.
+     - The outputs pass their taps by one or two conducting halves, and VOUTN1's ripple reached
+       83 mV at fast_cold.
+     - ``steady`` at fast_cold, ``odiv_dc``
+   * - A freewheel run that would restart on a half that can charge none of its requests, while
+       the other polarity requests nothing, is held one half longer.
+     - The restart half was free and the following spare half went back into a freewheel, so a
+       lone VOUTN1 request waited four periods.
+     - ``steady`` at fast_cold, ``tests/test_tank.py``
    * - The nominal TX amplitude is 2.3 V, not the tank calculation's 2.11 V.
      - VOUTP1 was short of charge at tt on transistors.
      - ``steady`` at tt and slow_cold

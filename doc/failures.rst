@@ -87,6 +87,17 @@ Comparator too slow for VSTO
   the output passed its high tap, and VSTO overshot by 47 mV. A 2 uA tail, a 20 um2 input pair
   and shorter loads bring the delay to 58 ns (ocmp_dc, tt, 3.1 uA from VDD).
 
+Ripple of VOUTN1 past its limit at fast_cold
+  With the taps 1 % either side of each target (a 44 mV window at 2.2 V), each output passed
+  its taps by one or two more conducting halves, about 20 nC or 20 mV each at fast_cold,
+  because the sequencer acts two crossings after a comparator changes. VOUTN1's ripple was
+  78.7 mV, then 83.0 mV after an unrelated change in the overvoltage path (steady, fast_cold,
+  signoff run), and 81.3 mV with the freewheel restart rule below (signoff sim). The dividers'
+  windows are now 0.7 % either side (odiv_dc, tt: 2.1846 to 2.2154 V, 1.0923 to 1.1077 V,
+  -2.1846 to -2.2154 V and -1.7874 to -1.8126 V), with the trims recomputed to keep each
+  window centred. In the last CI run the largest ripple is 71.7 mV (VOUTP2, fast_cold) and
+  VOUTN1's is 53.2 to 68.2 mV over the corners.
+
 Phase sequencer and transmitter
 -------------------------------
 
@@ -106,6 +117,26 @@ Reset never reached the Icarus bench
   Declaring rst_n as 0 at time zero gives no negative edge, so the asynchronous reset never
   fired and the outputs read X. The bench now pulses reset after time zero.
 
+Freewheel re-entered after its restart half
+  When VOUTN1 alone requested after a freewheel run, the restart half (negative, which may
+  charge only VOUTP2) was free, the following positive spare half went back into a freewheel
+  because it followed a free half, and the run then lasted another whole period. VOUTN1 waited
+  four periods after its request (steady, fast_cold, signoff run). A run that would restart on
+  a half that can charge none of its requests, while the other polarity requests nothing, is
+  now held one half longer, so the restart half is the other one (Tank rules, Freewheel runs;
+  the sequencer model's tests step through both rules).
+
+Request lost to an unknown level in the co-simulation
+  With the narrower windows, ABOVE_P2 was still between the bridge's thresholds at the crossing
+  at 4.13 us (steady, tt, signoff run). Icarus took it as x, and in the both-edge flip-flops
+  x stays x until reset, so VOUTP2's request never set again: the sequencer armed VOUTP1 in
+  every positive half, VOUTP2 fell to 0.96 V, and steady counted 3 outputs at tt (ripple
+  159 mV, regulation 4.76 %). The RTL alone, fed the run's comparator levels crossing by
+  crossing, alternated VOUTP1 and VOUTP2 as it should; a hand test with x on one input at one
+  crossing reproduced the stuck request. A flip-flop resolves a level between its thresholds
+  to 0 or 1, so the bench's wrapper now keeps each input bit's last defined value; the RTL is
+  unchanged.
+
 Freewheel path
 --------------
 
@@ -121,7 +152,8 @@ Overvoltage dumped the tank capacitor into MOX
   shorted the tank capacitor from 2.8 V (several amperes through 0.6 ohm) and the run stalled
   at 2.76 us. The overvoltage now passes through two latches clocked by the zero-crossing
   detector, so MOX closes at the next crossing (0.7 ns after it, oxdrv_ov) and opens at one.
-  An overvoltage also disarms every active diode through the level shifters' OFF input. The
+  An overvoltage also disarms the active diodes through the level shifters' OFF input (since
+  then through the latched overvoltage of each half, below). The
   zero-crossing detector needs IBIAS, so with IBIAS absent the overvoltage no longer closes
   MOX; that case is open.
 
@@ -137,9 +169,21 @@ Start-up at slow_hot stopped at 7 us
   by QN, the same signals that close MOX: a diode is disarmed only before the half in which
   MOX closes, never while it conducts (oxdrv_ov: QN 0.56 ns after an overvoltage in a positive
   half, QP 0.27 ns after the following crossing, tt). Both start-up runs then complete
-  (signoff sim, slow_hot 335 s and tt 414 s of CPU). The half in which the overvoltage
-  trips now charges to its end, so the 10 nF rails reach 5.60 V at slow_hot and 5.43 V at
-  tt, over the 5.5 V rating (listed with the detector's level).
+  (signoff sim, slow_hot 335 s and tt 414 s of CPU); fast_cold then stopped on the stale
+  latch below. With that fixed too, all four start-up runs complete (last CI run, 403 to 438 s
+  of CPU). The half in which the overvoltage trips now charges to its end, and the 10 nF rails
+  reach 5.33 to 5.55 V, over the 5.5 V rating at fast_cold (listed with the detector's level).
+
+Overvoltage latch kept a stale state
+  In the 10 nF start-up at fast_cold the overvoltage fell and returned within one negative
+  half. The negative half's latch still held the overvoltage it had taken in the positive
+  half before, and its output was gated only by the present overvoltage, so MOX closed and
+  MN1 was disarmed in the middle of a conducting half. The run stopped with a timestep too
+  small at 2.80 us (hand run of the signoff deck); signoff's run had not finished after 30
+  minutes. Each latch now holds through its gated output (QP, QN), so it clears when the
+  overvoltage ends. oxdrv_ov now returns the overvoltage later in the half in which it fell:
+  MOX closes 1.0 ns after the next crossing, where the former latch closed it 10.9 ns before
+  that crossing (tt).
 
 Overvoltage detector at the wrong level
   Four diode-connected PMOS at w = 1, l = 2 never tripped below 6.2 V. Three at w = 4, l = 1
@@ -228,6 +272,13 @@ script.
      - 76.9 %
      - 68.5 %
      - 68.6 %
+   * - 5
+     - as 4 at 12 us, with the windows at 0.7 % and the freewheel restart rule; not aimed at
+       efficiency (last CI run)
+     - 71.1 %
+     - 77.3 %
+     - 62.2 %
+     - 66.6 %
 
 Attempt 1 met 75 % at tt only because VOUTP1 took every half it was offered and the surplus was
 small. From attempt 2 on, the surplus at tt and at the +10 % drive corners is rejected by

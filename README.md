@@ -54,33 +54,34 @@ daedal-rectifier is a 6.78 MHz single-stage bipolar quad-output regulating recti
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice by `signoff run signoff/rectifier.toml` with the steady window from 3 to 12 us, except where a row names another run. The TX amplitude is 2.3 V peak at tx_gain 1.0.
+Every figure below is from the schematic (no block is drawn yet), simulated in ngspice by `signoff run signoff/rectifier.toml` in the last CI run (a clean clone, `.ci/run`), with the steady window from 3 to 12 us. The TX amplitude is 2.3 V peak at tx_gain 1.0.
 
 | figure (specification limit) | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
 | outputs regulated, steady.outputs_ok (4) | 4 | 3 | 4 | 4 |
-| efficiency, % (75 min) | 72.0 | 79.1 | 62.0 | 67.3 |
-| ripple VOUTP1, mV (80 max) | 64.4 | 50.1 | 76.0 | 69.1 |
-| ripple VOUTP2, mV (80 max) | 62.1 | 46.6 | 70.7 | 73.9 |
-| ripple VOUTN1, mV (80 max) | 63.5 | 64.8 | 70.6 | 78.7 |
-| ripple VSTO, mV (80 max) | 64.0 | 49.8 | 51.5 | 59.8 |
-| regulation VOUTP1, % (3 max) | 0.28 | 0.90 | 0.34 | 0.32 |
-| regulation VOUTP2, % (3 max) | 0.23 | 0.08 | 0.41 | 0.69 |
-| regulation VOUTN1, % (3 max) | 0.12 | 0.02 | 0.08 | 0.19 |
-| regulation VSTO, % (3 max) | 1.13 | 0.54 | 1.32 | 1.60 |
-| reverse charge, % (5 max) | 0.49 | 0.59 | 6.84 | 4.20 |
-| cross-regulation, xreg.excursion_mv (30 max) | 19.2 | 4.4 | 12.0 | 18.9 |
-| controller and gate-drive power, mW (12 max at tt) | 4.35 | 4.90 | 3.78 | 3.73 |
-| start-up, outputs in their windows (4) | 1 | 1 | no value | 1 |
-| start-up, time to VOUTP1 - VOUTN1 = 3 V, us | 2.16 | 2.18 | no value | 2.10 |
+| efficiency, % (75 min) | 71.1 | 77.3 | 62.2 | 66.6 |
+| ripple VOUTP1, mV (80 max) | 53.2 | 39.2 | 58.9 | 49.3 |
+| ripple VOUTP2, mV (80 max) | 57.8 | 38.8 | 64.8 | 71.7 |
+| ripple VOUTN1, mV (80 max) | 63.9 | 53.2 | 68.2 | 63.0 |
+| ripple VSTO, mV (80 max) | 45.6 | 45.7 | 48.1 | 40.4 |
+| regulation VOUTP1, % (3 max) | 0.01 | 0.99 | 0.12 | 0.10 |
+| regulation VOUTP2, % (3 max) | 0.26 | 0.04 | 0.81 | 0.80 |
+| regulation VOUTN1, % (3 max) | 0.06 | 0.40 | 0.10 | 0.12 |
+| regulation VSTO, % (3 max) | 0.64 | 0.27 | 1.28 | 0.80 |
+| reverse charge, % (5 max) | 0.50 | 0.52 | 9.00 | 3.47 |
+| cross-regulation, xreg.excursion_mv (30 max) | 22.7 | 1.5 | 15.2 | 19.1 |
+| controller and gate-drive power, mW (12 max at tt) | 4.21 | 4.67 | 3.64 | 3.65 |
+| start-up, outputs in their windows (4) | 0 | 1 | 0 | 0 |
+| start-up, time to VOUTP1 - VOUTN1 = 3 V, us | 2.16 | 2.54 | 2.16 | 2.10 |
+| start-up, largest VOUTP1 - VOUTN1, V | 5.43 | 5.33 | 5.40 | 5.55 |
 
-At slow_cold VOUTP1 is short of charge: its mean stays in its window but its request never clears, so it does not count as regulated. The start-up run at slow_hot stops with a timestep too small at 7 us. Efficiency, reverse charge at slow_hot, start-up into 10 nF and the rows that need the model, the mismatch run, the tester, the logic bench and the flow are open; `signoff/pending` lists each with its reason.
+At slow_cold VOUTP1 is short of charge: its mean stays 0.99 % low, inside its 3 % window but under its low tap, so its request never clears and it does not count as regulated. The start-up into 10 nF completes at every corner but holds at most one output in its window, and at fast_cold the rails pass the 5.5 V rating of the devices. Efficiency, reverse charge at slow_hot, start-up into 10 nF and the rows that need the model, the mismatch run, the tester, the logic bench and the flow are open; `signoff/pending` lists each with its reason.
 
-Losses at tt (steady, same run): coil 24.6 mW, MP1 3.8, MP2 8.5, MN1 3.8, MN2 1.3, drivers and comparators from the outputs 4.3, freewheel and the rest 10.5. MOX closes 0.89 times a microsecond and traps 20.7 nJ each time.
+Losses at tt (steady, same run): coil 24.9 mW, MP1 4.3, MP2 7.6, MN1 3.8, MN2 0.9, drivers and comparators from the outputs 4.1, freewheel and the rest 11.7. MOX closes 1.1 times a microsecond and traps 20.7 nJ each time.
 
 ## Simulation time
 
-A 2 us slice of the steady deck at tt took 132 s of CPU in the first circuit, so the 30 us deck of the plan would have taken about 33 minutes a corner. The decks use KLU, reltol 2e-3 and a 2 ns largest step, steady runs 12 us (3 us settling, 9 us measured, 61 periods) and xreg and startup 10 us. Over three such runs with eight decks in parallel, steady took 323 to 756 s of CPU, xreg 197 to 481 s and startup 161 to 462 s. The same decks gave the same figures each time, but the CPU time of one deck varied by up to a factor of two between runs on this machine: the first 3 us of steady at tt (hand runs of the signoff deck, schematic) took 236 s with seven runs in parallel and 154 to 161 s with three, for the same 10,000 accepted time points. The budget of 10 CPU-minutes a whole-circuit run is open. Every whole-circuit bench prints its own `cpu_s`, and signoff's watchdog of a run is set to 30 minutes, so that a run on a loaded machine is not cut short.
+A 2 us slice of the steady deck at tt took 132 s of CPU in the first circuit, so the 30 us deck of the plan would have taken about 33 minutes a corner. The decks use KLU, reltol 2e-3 and a 2 ns largest step, steady runs 12 us (3 us settling, 9 us measured, 61 periods) and xreg and startup 10 us. In the last CI run, with eight decks in parallel, steady took 591 to 692 s of CPU, xreg 365 to 419 s and startup 403 to 438 s. The same decks gave the same figures each time, but the CPU time of one deck varied by up to a factor of two between runs on this machine: the first 3 us of steady at tt (hand runs of the signoff deck, schematic) took 236 s with seven runs in parallel and 154 to 161 s with three, for the same 10,000 accepted time points. The budget of 10 CPU-minutes a whole-circuit run is open (steady at tt and slow_cold are over it). Every whole-circuit bench prints its own `cpu_s`, and signoff's watchdog of a run is set to 30 minutes, so that a run on a loaded machine is not cut short.
 
 ngspice lowers the truncation-error factor trtol from 7 to 1 when a deck holds XSPICE devices (the sequencer's bridges). Setting it back (option xtrtol = 7) made the same 3 us slice 2.5 times faster, but the power left over after every listed loss rose from 1.8 to 18.2 mW and the reverse charge from 0.26 to 6.9 %, so the decks keep trtol at 1. A 1 ns first step and 300 ps bridge edges changed neither the number of time points nor the CPU time.
 
