@@ -280,9 +280,9 @@ class Sequencer:
             if request == 0 or run_short:
                 return FREEWHEEL
             other = request >> (2 * (1 - polarity)) & 0b11
-            stuck = ((high and not self.reachable(polarity, HIGH, previous))
-                     or not high) and ((low and not self.reachable(polarity, LOW, previous)) or not low)
-            if self.rules.restart_opposite and (high or low) and stuck and not other:
+            chargeable = ((high and self.reachable(polarity, HIGH, previous))
+                          or (low and self.reachable(polarity, LOW, previous)))
+            if self.rules.restart_opposite and (high or low) and not chargeable and not other:
                 return FREEWHEEL
 
         if high and low:
