@@ -99,7 +99,7 @@ Findings of the first review
        about 33 minutes. The solver is KLU, the tolerances are relaxed (reltol 2e-3), the
        largest step is 2 ns, steady runs 12 us and xreg and startup 10 us.
      - Every whole-circuit bench prints ``cpu_s`` (README, Simulation time). Steady has taken up
-       to 756 s at slow_cold; on the present circuit it took 459 to 692 s over two CI runs, so
+       to 756 s at slow_cold; on the present circuit it took 459 to 956 s over three CI runs, so
        the 10-minute budget is not held reliably.
    * - DR12
      - TM=3 with the tank driven collapses VOUTN1; on-resistance read with the coil in place.

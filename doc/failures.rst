@@ -95,7 +95,7 @@ Ripple of VOUTN1 past its limit at fast_cold
   signoff run), and 81.3 mV with the freewheel restart rule below (signoff sim). The dividers'
   windows are now 0.7 % either side (odiv_dc, tt: 2.1846 to 2.2154 V, 1.0923 to 1.1077 V,
   -2.1846 to -2.2154 V and -1.7874 to -1.8126 V), with the trims recomputed to keep each
-  window centred. In the last two CI runs the largest ripple is 71.7 mV (VOUTP2, fast_cold) and
+  window centred. In the last three CI runs the largest ripple is 71.7 mV (VOUTP2, fast_cold) and
   VOUTN1's is 53.2 to 68.2 mV over the corners.
 
 Phase sequencer and transmitter
@@ -170,7 +170,7 @@ Start-up at slow_hot stopped at 7 us
   MOX closes, never while it conducts (oxdrv_ov: QN 0.56 ns after an overvoltage in a positive
   half, QP 0.27 ns after the following crossing, tt). Both start-up runs then complete
   (signoff sim, slow_hot 335 s and tt 414 s of CPU); fast_cold then stopped on the stale
-  latch below. With that fixed too, all four start-up runs complete (last two CI runs, 368 to 438 s
+  latch below. With that fixed too, all four start-up runs complete (last three CI runs, 368 to 563 s
   of CPU). The half in which the overvoltage trips now charges to its end, and the 10 nF rails
   reach 5.33 to 5.55 V, over the 5.5 V rating at fast_cold (listed with the detector's level).
 
@@ -274,7 +274,7 @@ script.
      - 68.6 %
    * - 5
      - as 4 at 12 us, with the windows at 0.7 % and the freewheel restart rule; not aimed at
-       efficiency (last two CI runs)
+       efficiency (last three CI runs)
      - 71.1 %
      - 77.3 %
      - 62.2 %

@@ -54,7 +54,7 @@ daedal-rectifier is a 6.78 MHz single-stage bipolar quad-output regulating recti
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice by `signoff run signoff/rectifier.toml` in the last two CI runs (clean clones, `.ci/run`; both gave the same figures), with the steady window from 3 to 12 us. The TX amplitude is 2.3 V peak at tx_gain 1.0.
+Every figure below is from the schematic (no block is drawn yet), simulated in ngspice by `signoff run signoff/rectifier.toml` in the last three CI runs (clean clones, `.ci/run`; all gave the same figures), with the steady window from 3 to 12 us. The TX amplitude is 2.3 V peak at tx_gain 1.0.
 
 | figure (specification limit) | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ Losses at tt (steady, same run): coil 24.9 mW, MP1 4.3, MP2 7.6, MN1 3.8, MN2 0.
 
 ## Simulation time
 
-A 2 us slice of the steady deck at tt took 132 s of CPU in the first circuit, so the 30 us deck of the plan would have taken about 33 minutes a corner. The decks use KLU, reltol 2e-3 and a 2 ns largest step, steady runs 12 us (3 us settling, 9 us measured, 61 periods) and xreg and startup 10 us. In the last two CI runs of the same circuit, with eight decks in parallel, steady took 591 to 692 s and then 459 to 574 s of CPU, xreg 365 to 419 s and then 284 to 341 s, and startup 403 to 438 s and then 368 to 425 s. The same decks gave the same figures each time, but the CPU time of one deck varied by up to a factor of two between runs on this machine: the first 3 us of steady at tt (hand runs of the signoff deck, schematic) took 236 s with seven runs in parallel and 154 to 161 s with three, for the same 10,000 accepted time points. The budget of 10 CPU-minutes a whole-circuit run is open: steady at tt and slow_cold passed it in the first of those runs. Every whole-circuit bench prints its own `cpu_s`, and signoff's watchdog of a run is set to 30 minutes, so that a run on a loaded machine is not cut short.
+A 2 us slice of the steady deck at tt took 132 s of CPU in the first circuit, so the 30 us deck of the plan would have taken about 33 minutes a corner. The decks use KLU, reltol 2e-3 and a 2 ns largest step, steady runs 12 us (3 us settling, 9 us measured, 61 periods) and xreg and startup 10 us. In three CI runs of the same circuit, with eight decks in parallel, steady took 591 to 692 s, 459 to 574 s and 757 to 956 s of CPU, xreg 284 to 575 s and startup 368 to 563 s. The same decks gave the same figures each time, but the CPU time of one deck varied by up to a factor of two between runs on this machine: the first 3 us of steady at tt (hand runs of the signoff deck, schematic) took 236 s with seven runs in parallel and 154 to 161 s with three, for the same 10,000 accepted time points. The budget of 10 CPU-minutes a whole-circuit run is open: steady passed it in two of those runs. With the former 15-minute watchdog the slowest of them (956 s, slow_cold) would have been cut short. Every whole-circuit bench prints its own `cpu_s`, and signoff's watchdog of a run is set to 30 minutes, so that a run on a loaded machine is not cut short.
 
 ngspice lowers the truncation-error factor trtol from 7 to 1 when a deck holds XSPICE devices (the sequencer's bridges). Setting it back (option xtrtol = 7) made the same 3 us slice 2.5 times faster, but the power left over after every listed loss rose from 1.8 to 18.2 mW and the reverse charge from 0.26 to 6.9 %, so the decks keep trtol at 1. A 1 ns first step and 300 ps bridge edges changed neither the number of time points nor the CPU time.
 
