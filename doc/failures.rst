@@ -232,6 +232,14 @@ Co-simulation module not found
   ngspice lowers the case of a ``sim_args`` path and cannot open an absolute one here. The
   compiled module is linked into the run folder and named relative to it.
 
+Runs cut by the watchdog
+  With eight decks in parallel the CPU time of one deck varies by up to a factor of two with
+  the machine's load. In a clean-clone run steady at slow_cold took 760 s and the stalled
+  start-up at slow_hot 864 s, against a watchdog of 15 minutes a run, and a CI run then
+  failed (its log showed only the last lines; the cause is taken from those times). The
+  watchdog is now 30 minutes, the most signoff allows, and the CPU budget stays a separate,
+  open figure; a later CI run of the present circuit took 956 s for steady at slow_cold.
+
 Efficiency
 ----------
 

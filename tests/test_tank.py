@@ -65,15 +65,21 @@ def test_all_requests_give_the_four_phase_cycle():
     assert actions[start:start + 8] == pattern * 2
 
 
-def test_freewheel_run_lasts_a_period_and_restarts_on_voutp2():
-    sequencer = Sequencer()
+def freewheel_then_request(rules, below_after):
+    """Eight crossings with every output above its tap, then eight with `below_after` requesting."""
+    sequencer = Sequencer(rules)
     rising = False
     log = []
     for count in range(16):
         rising = not rising
         above = 0b1111 if count < 8 else 0
-        below = 0b0010 if count >= 8 else 0
+        below = below_after if count >= 8 else 0
         log.append(sequencer.crossing(rising, below, above))
+    return log
+
+
+def test_freewheel_run_lasts_a_period_and_restarts_on_voutp2():
+    log = freewheel_then_request(Rules(), 0b0010)
     run = [action for _, action in log]
     assert FREEWHEEL in run
     first = run.index(FREEWHEEL)
@@ -86,14 +92,7 @@ def test_freewheel_run_lasts_a_period_and_restarts_on_voutp2():
 
 
 def restart_after_voutn1_request(rules):
-    sequencer = Sequencer(rules)
-    rising = False
-    log = []
-    for count in range(16):
-        rising = not rising
-        above = 0b1111 if count < 8 else 0
-        below = 0b0100 if count >= 8 else 0
-        log.append(sequencer.crossing(rising, below, above))
+    log = freewheel_then_request(rules, 0b0100)
     last = max(index for index, (_, action) in enumerate(log[:10]) if action == FREEWHEEL)
     while log[last + 1][1] == FREEWHEEL:
         last += 1
