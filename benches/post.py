@@ -18,11 +18,20 @@ WINDOW_PCT = 3.0
 OUTPUT_CAP = 1e-6
 VOLTS = {"p1": "v(voutp1)", "p2": "v(voutp2)", "n1": "v(voutn1)", "sto": "v(vsto)"}
 GATES = {"p1": "v(xdut.gp1)", "p2": "v(xdut.gp2)", "n1": "v(xdut.gn1)", "sto": "v(xdut.gn2)", "ox": "v(xdut.gox)"}
-# forward current that starts a conduction pulse, and the least charge that counts as one
-PULSE_A = 5e-3
-PULSE_C = 0.1e-9
+SOURCES = {"p1": "v(xdut.sp1)", "p2": "v(xdut.sp2)", "n1": "v(xdut.sn1)", "sto": "v(xdut.sn2)", "ox": "v(xdut.sox)"}
+# switch currents through the output straps, positive from the switch into its output
+STRAPS = {"p1": "@r.xdut.rsp1[i]", "p2": "@r.xdut.rsp2[i]", "n1": "@r.xdut.rsn1[i]", "sto": "@r.xdut.rsn2[i]",
+          "ox": "@r.xdut.rsox[i]"}
+# comparator sense lines and divider feeds, positive into the block
+SENSE_OUT = {"p1": "@r.xdut.rkop1[i]", "p2": "@r.xdut.rkop2[i]", "n1": "@r.xdut.rkon1[i]", "sto": "@r.xdut.rkon2[i]"}
+SENSE_VAC = ("@r.xdut.rkap1[i]", "@r.xdut.rkap2[i]", "@r.xdut.rkan1[i]", "@r.xdut.rkan2[i]")
+DIVIDERS = {"p1": "@r.xdut.rdvp1[i]", "p2": "@r.xdut.rdvp2[i]", "n1": "@r.xdut.rdvn1[i]", "sto": "@r.xdut.rdvst[i]"}
+# p-well tie, positive from the p-well into VOUTN1, so body conduction into VAC reads negative
+WELL = "@r.xdut.rpw[i]"
 # reverse current after a turn-off is integrated over this long at most
 REVERSE_S = 20e-9
+# the output capacitors' energy term allowed in a steady window, in % of the load power
+CAP_TERM_PCT = 2.0
 
 
 class BadInput(Exception):
@@ -131,53 +140,115 @@ def drivers(columns, start, stop):
                for rail, side in (("p1", "p"), ("n1", "n")))
 
 
-def pulses(time, current, start, stop):
-    """Conduction pulses of one switch: (start, end, forward charge, reverse charge after it).
+def sensing(columns, start, stop):
+    """Power that the comparators take from their output sense lines, and the dividers from the outputs."""
+    time = need(columns, "time")
+    comparators = sum(mean(time, need(columns, VOLTS[name]) * need(columns, SENSE_OUT[name]), start, stop)
+                      for name in OUTPUTS)
+    dividers = sum(mean(time, need(columns, VOLTS[name]) * need(columns, DIVIDERS[name]), start, stop)
+                   for name in OUTPUTS)
+    return comparators, dividers
 
-    A pulse of less than PULSE_C is the displacement current of a junction, not a conduction. The reverse charge
-    is what flows back in the REVERSE_S after the forward pulse ends, or until the next pulse if that comes first.
+
+def gate_on(columns, name):
+    """Where a switch's gate is driven on: past the middle of the driver rails, low for a PMOS."""
+    gate = need(columns, GATES[name])
+    middle = 0.5 * (need(columns, "v(voutp1)") + need(columns, "v(voutn1)"))
+    return gate < middle if name in ("p1", "p2") else gate > middle
+
+
+def turn_offs(time, on, current, start, stop, reverse_s=REVERSE_S):
+    """Every turn-off of a driven switch whose gate's off edge lies inside the window.
+
+    current is the switch current, signed forward. The forward charge is what flows forward while the gate is on.
+    The reverse charge runs from the last instant at which the current was still forward before the off edge, until
+    reverse_s after that edge or the next turn-on. Conduction with the gate off (a body or passive path) is no
+    turn-off and is not counted.
     """
-    forward = current > PULSE_A
-    edges = np.flatnonzero(np.diff(forward.astype(int)))
-    rises = [index + 1 for index in edges if forward[index + 1]]
+    edges = np.flatnonzero(np.diff(on.astype(int)))
+    rises = [index + 1 for index in edges if on[index + 1]]
+    falls = [index + 1 for index in edges if not on[index + 1]]
     found = []
-    for rise in rises:
-        if time[rise] < start or time[rise] > stop:
+    for fall in falls:
+        if not start <= time[fall] <= stop:
             continue
-        end = rise
-        while end + 1 < len(time) and current[end + 1] > 0:
-            end += 1
-        begin = rise
-        while begin > 0 and current[begin - 1] > 0:
-            begin -= 1
-        if end + 1 >= len(time):
+        earlier = [rise for rise in rises if rise < fall]
+        if not earlier:
             continue
-        q_forward = integral(time, np.clip(current, 0, None), time[begin], time[end + 1])
-        if q_forward < PULSE_C:
-            continue
-        later = [r for r in rises if r > end]
-        limit = min(time[later[0]] if later else time[-1], time[end] + REVERSE_S, time[-1])
-        q_reverse = integral(time, np.clip(-current, 0, None), time[end], limit) if limit > time[end] else 0.0
-        found.append((time[begin], time[end], q_forward, q_reverse))
+        rise = earlier[-1]
+        t_on, t_off = time[rise], time[fall]
+        forward = integral(time, np.clip(current, 0, None), t_on, t_off)
+        still = np.flatnonzero(current[rise:fall + 1] >= 0)
+        t_reverse = time[rise + still[-1]] if still.size else t_on
+        later = [index for index in rises if index > fall]
+        end = min(t_off + reverse_s, time[later[0]] if later else time[-1])
+        reverse = integral(time, np.clip(-current, 0, None), t_reverse, end) if end > t_reverse else 0.0
+        found.append((t_on, t_off, forward, reverse))
     return found
 
 
+def share_pct(forward, reverse):
+    if forward > 0:
+        return 100 * reverse / forward
+    return 0.0 if reverse == 0 else math.inf
+
+
 def switching(columns, start, stop):
-    """Every conduction pulse in the window, named by output and by the output charged in the half before."""
+    """Every turn-off of the four active diodes, named by output and by the output charged in the half before."""
     time = need(columns, "time")
     events = []
     for name, target in OUTPUTS.items():
-        current = need(columns, f"i(vpin{name})")
         sign = 1 if target > 0 else -1
-        for begin, end, q_forward, q_reverse in pulses(time, sign * current, start, stop):
-            events.append({"output": name, "begin": begin, "end": end, "forward": q_forward, "reverse": q_reverse})
+        current = sign * need(columns, STRAPS[name])
+        for t_on, t_off, forward, reverse in turn_offs(time, gate_on(columns, name), current, start, stop):
+            events.append({"output": name, "begin": t_on, "end": t_off, "forward": forward, "reverse": reverse})
     events.sort(key=lambda event: event["begin"])
     half = 0.5 / F0
     for index, event in enumerate(events):
-        before = [other for other in events[:index] if event["begin"] - other["end"] < 1.5 * half and other["output"] != event["output"]
+        before = [other for other in events[:index] if event["begin"] - other["end"] < 1.5 * half
                   and (OUTPUTS[other["output"]] > 0) != (OUTPUTS[event["output"]] > 0)]
         event["after"] = before[-1]["output"] if before else "free"
     return events
+
+
+def body_charge(columns, start, stop):
+    """Charge through the NMOS bodies into VAC, in nC per us of the window."""
+    time = need(columns, "time")
+    charge = integral(time, np.clip(-need(columns, WELL), 0, None), start, stop)
+    return {"body_charge_nc_per_us": charge * 1e9 / ((stop - start) * 1e6)}
+
+
+def stress(columns, start, stop):
+    """Largest rail span, and the largest gate-source and gate-drain voltage of every switch, as magnitudes."""
+    time = need(columns, "time")
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise BadInput("no sample inside the window")
+    drain = need(columns, "v(xdut.vaci)")[inside]
+    span = need(columns, "v(voutp1)")[inside] - need(columns, "v(voutn1)")[inside]
+    figures = {"rail_span_max_v": float(np.max(span))}
+    for name in GATES:
+        gate = need(columns, GATES[name])[inside]
+        figures[f"vgs_{name}_max_v"] = float(np.max(np.abs(gate - need(columns, SOURCES[name])[inside])))
+        figures[f"vgd_{name}_max_v"] = float(np.max(np.abs(gate - drain)))
+    figures["gate_stress_max_v"] = max(value for key, value in figures.items() if key.startswith("vg"))
+    return figures
+
+
+def cap_energy(columns, instant):
+    time = need(columns, "time")
+    return sum(0.5 * OUTPUT_CAP * at(time, need(columns, VOLTS[name]), instant) ** 2 for name in OUTPUTS)
+
+
+def settled_window(columns, start, stop, shortest):
+    """Whole periods from start, ending by stop and no sooner than shortest after start, where the energy stored in
+    the output capacitors comes back nearest to its value at start."""
+    first, last = max(1, math.ceil(shortest * F0 - 1e-9)), math.floor((stop - start) * F0 + 1e-9)
+    if first > last:
+        raise BadInput(f"the run from {start:g} to {stop:g} s holds fewer than {shortest:g} s of whole periods")
+    initial = cap_energy(columns, start)
+    ends = [start + periods / F0 for periods in range(first, last + 1)]
+    return start, min(ends, key=lambda end: abs(cap_energy(columns, end) - initial))
 
 
 def crossings(time, values, level, start, stop, rising=True):
@@ -186,18 +257,24 @@ def crossings(time, values, level, start, stop, rising=True):
     return [time[i] for i in index if start <= time[i] <= stop]
 
 
-def steady(columns, start, stop, loads, tank_cap, log, events_from=None):
-    """events_from is where request edges start to count; without it, the window's start."""
+def steady(columns, start, stop, loads, tank_cap, log, events_from=None, shortest=None):
+    """events_from is where request edges start to count (default: the window's start). With shortest, the window
+    ends where the output capacitors' energy returns nearest its start, at least shortest after start."""
     time = need(columns, "time")
-    start, stop = whole_periods(start, stop)
+    start, stop = whole_periods(start, stop) if shortest is None else settled_window(columns, start, stop, shortest)
     events_from = start if events_from is None else events_from
-    figures = {}
+    figures = {"window_us": (stop - start) * 1e6}
     eff, tank_in, out, control = efficiency(columns, start, stop, loads, tank_cap)
+    load_power = sum(mean(time, need(columns, VOLTS[name]) ** 2, start, stop) / resistance
+                     for name, resistance in loads.items())
     figures["eff_pct"] = eff
     figures["p_tank_mw"] = tank_in * 1e3
     figures["p_out_mw"] = out * 1e3
+    figures["p_load_mw"] = load_power * 1e3
+    figures["cap_term_pct"] = 100 * abs(out - load_power) / load_power
     drive = drivers(columns, start, stop)
-    figures["ctrl_mw"] = (control + drive) * 1e3
+    comparators, dividers = sensing(columns, start, stop)
+    figures["ctrl_mw"] = (control + drive + comparators + dividers) * 1e3
     events = switching(columns, start, stop)
     ok = 0
     for name, target in OUTPUTS.items():
@@ -212,26 +289,24 @@ def steady(columns, start, stop, loads, tank_cap, log, events_from=None):
         below = need(columns, f"v(below_{name})")
         requested = crossings(time, below, level, events_from, stop) + [events_from] * int(at(time, below, events_from) > level)
         satisfied = crossings(time, need(columns, f"v(above_{name})"), level, events_from, stop)
-        gate = need(columns, GATES[name])
-        toggles = crossings(time, gate, 0.0, start, stop) + crossings(time, gate, 0.0, start, stop, rising=False)
         charged = [event for event in events if event["output"] == name]
-        figures[f"pulses_{name}"] = len(charged)
+        figures[f"turn_offs_{name}"] = len(charged)
         figures[f"requests_{name}"] = len(requested)
         figures[f"clears_{name}"] = len(satisfied)
-        if figures[f"reg_{name}_pct"] <= WINDOW_PCT and requested and satisfied and toggles and charged:
+        if figures[f"reg_{name}_pct"] <= WINDOW_PCT and requested and satisfied and charged:
             ok += 1
     figures["outputs_ok"] = ok
     worst = {}
     for event in events:
-        if event["forward"] > 0:
-            share = 100 * event["reverse"] / event["forward"]
-            worst[event["after"]] = max(worst.get(event["after"], 0.0), share)
+        worst[event["after"]] = max(worst.get(event["after"], 0.0), share_pct(event["forward"], event["reverse"]))
     figures["revq_pct"] = max(worst.values()) if worst else float("nan")
     for after, share in sorted(worst.items()):
         figures[f"revq_after_{after}_pct"] = share
     figures["q_forward_min_nc"] = min((event["forward"] for event in events), default=float("nan")) * 1e9
-    figures.update(losses(columns, start, stop, tank_in, out, control, drive))
+    figures.update(body_charge(columns, start, stop))
+    figures.update(losses(columns, start, stop, tank_in, out, control))
     figures.update(freewheel(columns, start, stop))
+    figures.update(stress(columns, start, stop))
     vac = need(columns, "v(tank)")
     inside = (time >= start) & (time <= stop)
     figures["overshoot_p1_mv"] = max(0.0, float(np.max(vac[inside] - need(columns, "v(voutp1)")[inside]))) * 1e3
@@ -240,16 +315,30 @@ def steady(columns, start, stop, loads, tank_cap, log, events_from=None):
     return figures
 
 
-def losses(columns, start, stop, tank_in, out, control, drive):
+def losses(columns, start, stop, tank_in, out, control):
+    """Where the input power goes. Each switch's loss includes its straps; the rest is what no item explains."""
     time = need(columns, "time")
     vac = need(columns, "v(tank)")
     found = {"loss_coil_mw": R_RX * mean(time, need(columns, "i(vcoil)") ** 2, start, stop) * 1e3}
-    for name in OUTPUTS:
-        loss = mean(time, (vac - need(columns, VOLTS[name])) * need(columns, f"i(vpin{name})"), start, stop)
-        found[f"loss_sw_{name}_mw"] = loss * 1e3
-    found["loss_drive_mw"] = drive * 1e3
+    for name in (*OUTPUTS, "ox"):
+        node = VOLTS[name] if name in OUTPUTS else None
+        drop = vac - need(columns, node) if node else vac
+        key = "loss_mox_mw" if name == "ox" else f"loss_sw_{name}_mw"
+        found[key] = mean(time, drop * need(columns, STRAPS[name]), start, stop) * 1e3
+    found["loss_body_mw"] = mean(time, (vac - need(columns, "v(voutn1)")) * need(columns, WELL), start, stop) * 1e3
+    # parasitic npn: collector from GND, base from VOUTN1, emitter on VAC
+    collector, base = need(columns, "i(vnpnc)"), need(columns, "i(vnpnb)")
+    found["loss_npn_mw"] = mean(time, -collector * vac + base * (need(columns, "v(voutn1)") - vac), start, stop) * 1e3
+    found["npn_collector_ma"] = mean(time, collector, start, stop) * 1e3
+    found["loss_drive_mw"] = drivers(columns, start, stop) * 1e3
+    comparators, dividers = sensing(columns, start, stop)
+    sensed_vac = sum(mean(time, vac * need(columns, name), start, stop) for name in SENSE_VAC)
+    found["loss_comparators_mw"] = (comparators + sensed_vac) * 1e3
+    found["loss_dividers_mw"] = dividers * 1e3
     found["loss_control_mw"] = control * 1e3
-    found["loss_rest_mw"] = (tank_in + control - out) * 1e3 - sum(found.values())
+    explained = sum(value for key, value in found.items() if key.startswith("loss_"))
+    found["loss_rest_mw"] = (tank_in + control - out) * 1e3 - explained
+    found["loss_rest_abs_mw"] = abs(found["loss_rest_mw"])
     return found
 
 
@@ -348,6 +437,8 @@ def main(argv=None):
     parser.add_argument("--start", type=float, required=True)
     parser.add_argument("--stop", type=float, required=True)
     parser.add_argument("--events-from", type=float, default=None)
+    parser.add_argument("--shortest", type=float, default=None,
+                        help="steady: end the window where the output capacitors' energy returns, at least this long")
     parser.add_argument("--loads", default="p1=100,p2=50,n1=100,sto=1000")
     parser.add_argument("--tank-cap", type=float, default=1 / ((2 * math.pi * F0) ** 2 * L_RX))
     args = parser.parse_args(argv)
@@ -356,11 +447,16 @@ def main(argv=None):
         columns = read(folder / (args.data or f"{args.bench}.dat"))
         if args.bench == "steady":
             figures = steady(columns, args.start, args.stop, parse_loads(args.loads), args.tank_cap, folder / args.log,
-                             args.events_from)
+                             args.events_from, args.shortest)
+            if figures["cap_term_pct"] > CAP_TERM_PCT:
+                print(f"warning: the output capacitors' energy term is {figures['cap_term_pct']:.2f} % of the load "
+                      f"power, over the {CAP_TERM_PCT:g} % of a steady window", file=sys.stderr)
         elif args.bench == "xreg":
             figures = excursion(columns, args.start, args.stop) | cpu(folder / args.log)
         else:
-            figures = cycle_means(columns, args.start, args.stop) | supply_good(columns) | cpu(folder / args.log)
+            time = need(columns, "time")
+            figures = (cycle_means(columns, args.start, args.stop) | supply_good(columns)
+                       | stress(columns, time[0], time[-1]) | cpu(folder / args.log))
     except BadInput as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

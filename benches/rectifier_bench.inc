@@ -70,4 +70,6 @@ Rq12 s_oxp oxp 1k
 Rq13 s_oxn oxn 1k
 
 * parasitic NPN of the VAC n+ diffusions (MN1, MN2 and MOX drains, 6080 um2), p-well base, deep n-well on GND
-Xnpn 0 drvn vac 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=6080
+Vnpnc 0 npnc 0
+Vnpnb voutn1 npnb 0
+Xnpn npnc npnb vac 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=6080

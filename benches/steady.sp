@@ -13,19 +13,32 @@ Cp2 voutp2 0 1u
 Cn1 voutn1 0 1u
 Csto vsto 0 1u
 
-* every output starts just short of its low tap, so its comparators must set and clear its request in the run
-.ic v(voutp1)=2.175 v(voutp2)=1.087 v(voutn1)=-2.175 v(vsto)=-1.779
+* VOUTP1, VOUTP2 and VOUTN1 start inside their windows and cycle within 2 us. VSTO's cycle at 1 kohm is about
+* 14 us, longer than the run, so it starts just under its low tap to set and clear its request once.
+.ic v(voutp1)=2.1934 v(voutp2)=1.0967 v(voutn1)=-2.1934 v(vsto)=-1.7856
 
 .control
-save v(tank) i(vsense) i(vcoil) v(voutp1) v(voutp2) v(voutn1) v(vsto) i(vpinp1) i(vpinp2) i(vpinn1) i(vpinsto)
+save v(tank) i(vsense) i(vcoil) v(voutp1) v(voutp2) v(voutn1) v(vsto)
++ v(xdut.gp1) v(xdut.gp2) v(xdut.gn1) v(xdut.gn2) v(xdut.gox)
++ v(xdut.sp1) v(xdut.sp2) v(xdut.sn1) v(xdut.sn2) v(xdut.sox) v(xdut.vaci)
++ @r.xdut.rsp1[i] @r.xdut.rsp2[i] @r.xdut.rsn1[i] @r.xdut.rsn2[i] @r.xdut.rsox[i] @r.xdut.rpw[i]
++ @r.xdut.rkop1[i] @r.xdut.rkop2[i] @r.xdut.rkon1[i] @r.xdut.rkon2[i]
++ @r.xdut.rkap1[i] @r.xdut.rkap2[i] @r.xdut.rkan1[i] @r.xdut.rkan2[i]
++ @r.xdut.rdvp1[i] @r.xdut.rdvp2[i] @r.xdut.rdvn1[i] @r.xdut.rdvst[i] i(vnpnc) i(vnpnb)
++ v(vdd) i(vvdd) v(ref) i(vref) v(bias) i(vbias) i(vdrvp) i(vdrvn) v(zs)
 + v(below_p1) v(below_p2) v(below_n1) v(below_sto) v(above_p1) v(above_p2) v(above_n1) v(above_sto)
-+ v(xdut.gp1) v(xdut.gp2) v(xdut.gn1) v(xdut.gn2) v(xdut.gox) v(vdd) i(vvdd) v(ref) i(vref) v(bias) i(vbias) i(vdrvp) i(vdrvn) v(zs)
 tran 0.2n 12u 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata steady.dat v(tank) i(vsense) i(vcoil) v(voutp1) v(voutp2) v(voutn1) v(vsto) i(vpinp1) i(vpinp2) i(vpinn1) i(vpinsto)
+wrdata steady.dat v(tank) i(vsense) i(vcoil) v(voutp1) v(voutp2) v(voutn1) v(vsto)
++ v(xdut.gp1) v(xdut.gp2) v(xdut.gn1) v(xdut.gn2) v(xdut.gox)
++ v(xdut.sp1) v(xdut.sp2) v(xdut.sn1) v(xdut.sn2) v(xdut.sox) v(xdut.vaci)
++ @r.xdut.rsp1[i] @r.xdut.rsp2[i] @r.xdut.rsn1[i] @r.xdut.rsn2[i] @r.xdut.rsox[i] @r.xdut.rpw[i]
++ @r.xdut.rkop1[i] @r.xdut.rkop2[i] @r.xdut.rkon1[i] @r.xdut.rkon2[i]
++ @r.xdut.rkap1[i] @r.xdut.rkap2[i] @r.xdut.rkan1[i] @r.xdut.rkan2[i]
++ @r.xdut.rdvp1[i] @r.xdut.rdvp2[i] @r.xdut.rdvn1[i] @r.xdut.rdvst[i] i(vnpnc) i(vnpnb)
++ v(vdd) i(vvdd) v(ref) i(vref) v(bias) i(vbias) i(vdrvp) i(vdrvn) v(zs)
 + v(below_p1) v(below_p2) v(below_n1) v(below_sto) v(above_p1) v(above_p2) v(above_n1) v(above_sto)
-+ v(xdut.gp1) v(xdut.gp2) v(xdut.gn1) v(xdut.gn2) v(xdut.gox) v(vdd) i(vvdd) v(ref) i(vref) v(bias) i(vbias) i(vdrvp) i(vdrvn) v(zs)
 rusage all
 .endc
 .end

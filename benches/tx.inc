@@ -4,8 +4,8 @@
 .param tx_amp=2.3 tx_gain=1.0 f0=6.78e6
 .param w0={2*3.14159265358979*f0}
 .param ltx=1.137e-6 lrx=166e-9
-* the switches add about 40 pF at VAC, taken off the tank capacitor
-.param ctx={1/(w0*w0*ltx)} crx={1/(w0*w0*lrx)-40e-12}
+* the switches add about 47 pF at VAC, taken off the tank capacitor
+.param ctx={1/(w0*w0*ltx)} crx={1/(w0*w0*lrx)-47e-12}
 
 .subckt txlink VAC GND COLD
 Vtx drive GND sin(0 {tx_amp*tx_gain} {f0})

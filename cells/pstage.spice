@@ -1,8 +1,8 @@
-.subckt pstage VAC GND VOUTP1 VOUTP2 VOUTN1 VSTO GP1 GP2 GN1 GN2 GOX
+.subckt pstage VAC GND SOX VOUTP1 VOUTP2 VOUTN1 VSTO PW GP1 GP2 GN1 GN2 GOX
 
 * positive switches
 XMP1 VAC GP1 VOUTP1 WP1 sky130_fd_pr__pfet_g5v0d10v5 w=12000 l=0.5 nf=600 ad=3840 as=3852.8 pd=12384 ps=12425.3 ; 0.5 ohm at 4.4 V, conduction and gate charge near equal
-XMP2 VAC GP2 VOUTP2 WP1 sky130_fd_pr__pfet_g5v0d10v5 w=8000 l=0.5 nf=400 ad=2560 as=2572.8 pd=8256 ps=8297.3 ; 3.3 V drive only, lighter duty than MP1
+XMP2 VAC GP2 VOUTP2 WP1 sky130_fd_pr__pfet_g5v0d10v5 w=24000 l=0.5 nf=1200 ad=7680 as=7692.8 pd=24768 ps=24809.3 ; 3.3 V of drive and the most charge, at the optimum of conduction and gate charge
 
 * dynamic body bias
 * MP2 shares MP1's well, max(VAC, VOUTP1). Its own well at max(VAC, VOUTP2) floated through every
@@ -12,21 +12,22 @@ XMW1B VOUTP1 VAC WP1 WP1 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=38.4 a
 
 * well junctions to the substrate
 * The kit's ps2dn model stalled the simulator on this node, so the pw2nd junction stands for the n-well.
-XJW1 GND WP1 sky130_fd_pr__diode_pw2nd_05v5 area=42000 perim=1100 ; n-well under MP1 and MP2
+XJW1 GND WP1 sky130_fd_pr__diode_pw2nd_05v5 area=60000 perim=1300 ; n-well under MP1 and MP2
 
 * negative switches and freewheel
-* The p-wells sit on VOUTN1 in a deep n-well tied to GND. With the deep n-well on VOUTP1 the parasitic NPN of
-* the VAC drains (beta about 39) pulled VOUTP1 below GND while the NMOS bodies charged VOUTN1 at start-up.
-XMN1 VAC GN1 VOUTN1 VOUTN1 sky130_fd_pr__nfet_g5v0d10v5 w=5000 l=0.5 nf=250 ad=1600 as=1612.8 pd=5160 ps=5201.3 ; 0.4 ohm at 4.4 V
-XMN2 VAC GN2 VSTO VOUTN1 sky130_fd_pr__nfet_g5v0d10v5 w=4000 l=0.5 nf=200 ad=1280 as=1292.8 pd=4128 ps=4169.3 ; rare halves, same peak current as MN1
-XMOX VAC GOX GND VOUTN1 sky130_fd_pr__nfet_g5v0d10v5 w=10000 l=0.5 nf=500 ad=3200 as=3212.8 pd=10320 ps=10361.3 ; 2.2 V drive with 2.2 V of body bias
+* The p-well (PW) is tied to VOUTN1 at the top level and sits in a deep n-well tied to GND. With the
+* deep n-well on VOUTP1 the parasitic NPN of the VAC drains (beta about 39) pulled VOUTP1 below GND
+* while the NMOS bodies charged VOUTN1 at start-up.
+XMN1 VAC GN1 VOUTN1 PW sky130_fd_pr__nfet_g5v0d10v5 w=5000 l=0.5 nf=250 ad=1600 as=1612.8 pd=5160 ps=5201.3 ; 0.4 ohm at 4.4 V
+XMN2 VAC GN2 VSTO PW sky130_fd_pr__nfet_g5v0d10v5 w=4000 l=0.5 nf=200 ad=1280 as=1292.8 pd=4128 ps=4169.3 ; rare halves, same peak current as MN1
+XMOX VAC GOX SOX PW sky130_fd_pr__nfet_g5v0d10v5 w=10000 l=0.5 nf=500 ad=3200 as=3212.8 pd=10320 ps=10361.3 ; 2.2 V drive with 2.2 V of body bias
 
 * off-level holders
 * Each gate is pulled to its off level by a long device that is on as soon as the rails part, so every switch
 * is a diode before the drivers have a supply. MP2 is held at MP1's well so that it stays off in the passive phase.
 XHP1 GP1 GND VOUTP1 VOUTP1 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28 ; about 1 uA against the driver
 XHP2 GP2 GND WP1 WP1 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
-XHN1 GN1 GND VOUTN1 VOUTN1 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
-XHN2 GN2 GND VOUTN1 VOUTN1 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
-XHOX GOX GND VOUTN1 VOUTN1 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
+XHN1 GN1 GND VOUTN1 PW sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
+XHN2 GN2 GND VOUTN1 PW sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
+XHOX GOX GND VOUTN1 PW sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
 .ends pstage

@@ -3,18 +3,59 @@
 + ZS BELOW_P1 BELOW_P2 BELOW_N1 BELOW_STO ABOVE_P1 ABOVE_P2 ABOVE_N1 ABOVE_STO
 
 * power stage
-Xpower VAC GND VOUTP1 VOUTP2 VOUTN1 VSTO GP1 GP2 GN1 GN2 GOX pstage
+Xpower VACI GND SOX SP1 SP2 SN1 SN2 PW GP1 GP2 GN1 GN2 GOX pstage
 
-* active diodes
-Xdp1 VAC VOUTP1 VDRVP VDRVN NB DEN_P1 DBRP0 DBRP1 DBRP2 DBRP3 GP1 adiode_p
-Xdp2 VAC VOUTP2 VDRVP VDRVN NB DEN_P2 DBRP0 DBRP1 DBRP2 DBRP3 GP2 adiode_p
-Xdn1 VAC VOUTN1 VDRVP VDRVN NB DEN_N1 DBRN0 DBRN1 DBRN2 DBRN3 GN1 adiode_n
-Xdn2 VAC VSTO VDRVP VDRVN NB DEN_N2 DBRN0 DBRN1 DBRN2 DBRN3 GN2 adiode_n
+* power straps, met4 and met5 (floorplan sketch)
+RVAC VAC VACI 0.025
+RSP1 SP1 VOUTP1 0.025
+RSP2 SP2 VOUTP2 0.025
+RSN1 SN1 VOUTN1 0.025
+RSN2 SN2 VSTO 0.025
+RSOX SOX GND 0.025
+RPW PW VOUTN1 0.05 ; p-well taps around the NMOS
+CVAC VACI GND 231f
+
+* active diodes, each sensing across its own switch
+Xdp1 KAP1 KOP1 VDRVP VDRVN NB DEN_P1 DBRP0 DBRP1 DBRP2 DBRP3 GDP1 adiode_p
+Xdp2 KAP2 KOP2 VDRVP VDRVN NB DEN_P2 DBRP0 DBRP1 DBRP2 DBRP3 GDP2 adiode_p
+Xdn1 KAN1 KON1 VDRVP VDRVN NB DEN_N1 DBRN0 DBRN1 DBRN2 DBRN3 GDN1 adiode_n
+Xdn2 KAN2 KON2 VDRVP VDRVN NB DEN_N2 DBRN0 DBRN1 DBRN2 DBRN3 GDN2 adiode_n
+
+* sense lines, met1 4 um wide, 150 um
+RKAP1 VACI KAP1 4.7
+RKOP1 SP1 KOP1 4.7
+RKAP2 VACI KAP2 4.7
+RKOP2 SP2 KOP2 4.7
+RKAN1 VACI KAN1 4.7
+RKON1 SN1 KON1 4.7
+RKAN2 VACI KAN2 4.7
+RKON2 SN2 KON2 4.7
+CKAP1 KAP1 GND 28f
+CKOP1 KOP1 GND 28f
+CKAP2 KAP2 GND 28f
+CKOP2 KOP2 GND 28f
+CKAN1 KAN1 GND 28f
+CKON1 KON1 GND 28f
+CKAN2 KAN2 GND 28f
+CKON2 KON2 GND 28f
+
+* gate buses, met3 10 um wide
+* Each bus feeds its fingers along its length, so half its resistance is in series with the gate.
+RGP1 GDP1 GP1 0.6
+RGP2 GDP2 GP2 0.95
+RGN1 GDN1 GN1 0.5
+RGN2 GDN2 GN2 0.45
+RGOX GDOX GOX 0.6
+CGP1 GP1 GND 51f
+CGP2 GP2 GND 82f
+CGN1 GN1 GND 41f
+CGN2 GN2 GND 37f
+CGOX GOX GND 51f
 
 * freewheel path
-Xzcd VAC GND VDRVP VDRVN VDD NB ZP ZN ZS zcd
+Xzcd VACI GND VDRVP VDRVN VDD NB ZP ZN ZS zcd
 Xovp VDRVP VDRVN OV ovp
-Xox ZP ZN DOXP DOXN OV VDRVP VDRVN GOX OVLP OVLN oxdrv
+Xox ZP ZN DOXP DOXN OV VDRVP VDRVN GDOX OVLP OVLN oxdrv
 
 * sequencer outputs, buffered and shifted
 * An overvoltage closes MOX at the next crossing; the same latched signal (OVLP for a positive half,
@@ -50,10 +91,14 @@ Xs14 BOXN VDD VDRVP VDRVN GND VDRVN DOXN lshift
 
 * output sensing
 Xhalf VREF GND VHALF odiv_half
-Xvp1 VOUTP1 GND TP1L TP1H odiv_p1
-Xvp2 VOUTP2 GND TP2L TP2H odiv_p2
-Xvn1 VOUTN1 VREF TN1L TN1H odiv_n1
-Xvst VSTO VREF TSTL TSTH odiv_sto
+Xvp1 DVP1 GND TP1L TP1H odiv_p1
+Xvp2 DVP2 GND TP2L TP2H odiv_p2
+Xvn1 DVN1 VREF TN1L TN1H odiv_n1
+Xvst DVST VREF TSTL TSTH odiv_sto
+RDVP1 VOUTP1 DVP1 37.5
+RDVP2 VOUTP2 DVP2 37.5
+RDVN1 VOUTN1 DVN1 37.5
+RDVST VSTO DVST 37.5
 Xc1 VREF TP1L VDD VDRVN NB BELOW_P1 ocmp
 Xc2 TP1H VREF VDD VDRVN NB ABOVE_P1 ocmp
 Xc3 VHALF TP2L VDD VDRVN NB BELOW_P2 ocmp
@@ -66,4 +111,58 @@ Xc8 GND TSTH VDD VDRVN NB ABOVE_STO ocmp
 * bias and test access
 Xbias IBIAS VDRVN NB bias
 Xtest TP1L TP1H TP2L TP2H TN1L TN1H TSTL TSTH VDRVP VDRVP VDRVP VDRVP VDRVP VDRVP VDRVP VDRVP VDRVP VDRVN ATEST atest
+
+* signal wires between blocks, metal capacitance from the floorplan sketch
+CNB NB GND 214f
+CZP ZP GND 48f
+CZN ZN GND 48f
+CZS ZS GND 32f
+COV OV GND 64f
+COVLP OVLP GND 75f
+COVLN OVLN GND 75f
+CDENP1 DEN_P1 GND 16f
+CDENP2 DEN_P2 GND 16f
+CDENN1 DEN_N1 GND 16f
+CDENN2 DEN_N2 GND 16f
+CDBRP0 DBRP0 GND 48f
+CDBRP1 DBRP1 GND 48f
+CDBRP2 DBRP2 GND 48f
+CDBRP3 DBRP3 GND 48f
+CDBRN0 DBRN0 GND 32f
+CDBRN1 DBRN1 GND 32f
+CDBRN2 DBRN2 GND 32f
+CDBRN3 DBRN3 GND 32f
+CDOXP DOXP GND 21f
+CDOXN DOXN GND 21f
+CTP1L TP1L GND 37f
+CTP1H TP1H GND 37f
+CTP2L TP2L GND 37f
+CTP2H TP2H GND 37f
+CTN1L TN1L GND 37f
+CTN1H TN1H GND 37f
+CTSTL TSTL GND 37f
+CTSTH TSTH GND 37f
+CVHALF VHALF GND 21f
+CBP1 BELOW_P1 GND 32f
+CBP2 BELOW_P2 GND 32f
+CBN1 BELOW_N1 GND 32f
+CBST BELOW_STO GND 32f
+CAP1 ABOVE_P1 GND 32f
+CAP2 ABOVE_P2 GND 32f
+CAN1 ABOVE_N1 GND 32f
+CAST ABOVE_STO GND 32f
+CENP1 EN_P1 GND 23f
+CENP2 EN_P2 GND 23f
+CENN1 EN_N1 GND 23f
+CENN2 EN_N2 GND 23f
+CBRP0 BRP0 GND 23f
+CBRP1 BRP1 GND 23f
+CBRP2 BRP2 GND 23f
+CBRP3 BRP3 GND 23f
+CBRN0 BRN0 GND 23f
+CBRN1 BRN1 GND 23f
+CBRN2 BRN2 GND 23f
+CBRN3 BRN3 GND 23f
+COXP OXP GND 23f
+COXN OXN GND 23f
 .ends rectifier

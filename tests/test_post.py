@@ -21,13 +21,25 @@ def base(periods=210.0, points_per_period=200, phase=0.0):
     # 40 mW real into VAC (3 V x 26.67 mA / 2) and a reactive part five times larger
     columns["i(vsense)"] = 0.026667 * np.sin(W * time + phase) + 0.15 * np.cos(W * time + phase)
     columns["i(vcoil)"] = 0.3 * np.cos(W * time + phase)
+    columns["v(xdut.vaci)"] = columns["v(tank)"].copy()
     for name, target in TARGETS.items():
         columns[post.VOLTS[name]] = np.full_like(time, target)
-        columns[f"i(vpin{name})"] = np.zeros_like(time)
+        columns[post.SOURCES[name]] = np.full_like(time, target)
+        columns[post.STRAPS[name]] = np.zeros_like(time)
+        columns[post.SENSE_OUT[name]] = np.zeros_like(time)
+        columns[post.DIVIDERS[name]] = np.zeros_like(time)
         columns[f"v(below_{name})"] = np.zeros_like(time)
         columns[f"v(above_{name})"] = np.zeros_like(time)
-        columns[post.GATES[name]] = np.full_like(time, 2.2)
+        # every gate at its off level
+        columns[post.GATES[name]] = np.full_like(time, 2.2 if target > 0 else -2.2)
     columns[post.GATES["ox"]] = np.full_like(time, -2.2)
+    columns[post.SOURCES["ox"]] = np.zeros_like(time)
+    columns[post.STRAPS["ox"]] = np.zeros_like(time)
+    for name in post.SENSE_VAC:
+        columns[name] = np.zeros_like(time)
+    columns[post.WELL] = np.zeros_like(time)
+    columns["i(vnpnc)"] = np.zeros_like(time)
+    columns["i(vnpnb)"] = np.zeros_like(time)
     columns["v(vdd)"] = np.full_like(time, 1.8)
     columns["v(zs)"] = 1.8 * (np.sin(W * time + phase) > 0)
     columns["i(vvdd)"] = np.full_like(time, -1e-3)
@@ -35,7 +47,6 @@ def base(periods=210.0, points_per_period=200, phase=0.0):
     columns["i(vref)"] = np.full_like(time, -5e-6)
     columns["v(bias)"] = np.full_like(time, -1.1)
     columns["i(vbias)"] = np.full_like(time, 10e-6)
-    columns["v(voutp1)"] = np.full_like(time, 2.2)
     columns["i(vdrvp)"] = np.full_like(time, 1e-3)
     columns["i(vdrvn)"] = np.full_like(time, -1e-3)
     return columns
@@ -107,38 +118,151 @@ def triangle(time, begin, width, charge):
     return np.clip(peak * (1 - np.abs(time - begin - width / 2) / (width / 2)), 0, None)
 
 
-def pulse_columns(reverse_shares):
-    """VOUTP1 pulses, each followed by a reverse pulse of the given share of its 6 nC."""
-    columns = base(periods=40.0, points_per_period=2000)
+def drive(columns, name, pulses):
+    """Turn a switch on for each (begin, width, forward charge, reverse charge): its gate is driven on over the
+    forward pulse, and the reverse pulse of 5 ns follows the forward one before the gate's off edge."""
     time = columns["time"]
-    current = np.zeros_like(time)
-    for index, share in enumerate(reverse_shares):
-        begin = (2 * index + 10) / F0
-        current += triangle(time, begin, 40e-9, 6e-9)
-        current -= triangle(time, begin + 40e-9, 5e-9, share * 6e-9)
-    columns["i(vpinp1)"] = current
-    return columns
+    sign = 1 if post.OUTPUTS[name] > 0 else -1
+    current = columns[post.STRAPS[name]] / sign
+    gate = columns[post.GATES[name]].copy()
+    for begin, width, forward, reverse in pulses:
+        current = current + triangle(time, begin, width, forward) - triangle(time, begin + width, 5e-9, reverse)
+        gate[(time >= begin - 1e-9) & (time < begin + width + 3e-9)] = -2.2 * sign
+    columns[post.STRAPS[name]] = sign * current
+    columns[post.GATES[name]] = gate
 
 
 @pytest.mark.parametrize("shares", [(0.02, 0.04), (0.04, 0.02)])
 def test_reverse_charge_worst_in_both_orders(shares):
-    columns = pulse_columns(shares)
+    columns = base(periods=40.0, points_per_period=2000)
+    drive(columns, "p1", [((2 * index + 10) / F0, 40e-9, 6e-9, share * 6e-9) for index, share in enumerate(shares)])
     events = post.switching(columns, 0.0, columns["time"][-1])
     assert len(events) == 2
     assert events[0]["forward"] == pytest.approx(6e-9, rel=2e-2)
-    worst = max(100 * event["reverse"] / event["forward"] for event in events)
+    worst = max(post.share_pct(event["forward"], event["reverse"]) for event in events)
     assert worst == pytest.approx(4.0, rel=5e-2)
 
 
-def test_negative_output_pulses_count_forward():
+def test_negative_output_turn_off_counts_forward():
     columns = base(periods=40.0, points_per_period=2000)
-    time = columns["time"]
     # charging VOUTN1 pulls current out of the output into the rectifier
-    columns["i(vpinn1)"] = -triangle(time, 10 / F0, 40e-9, 5e-9) + triangle(time, 10 / F0 + 40e-9, 5e-9, 0.1e-9)
-    events = post.switching(columns, 0.0, time[-1])
+    drive(columns, "n1", [(10 / F0, 40e-9, 5e-9, 0.1e-9)])
+    events = post.switching(columns, 0.0, columns["time"][-1])
     assert [event["output"] for event in events] == ["n1"]
     assert events[0]["forward"] == pytest.approx(5e-9, rel=2e-2)
-    assert 100 * events[0]["reverse"] / events[0]["forward"] == pytest.approx(2.0, rel=5e-2)
+    assert post.share_pct(events[0]["forward"], events[0]["reverse"]) == pytest.approx(2.0, rel=5e-2)
+
+
+def test_passive_pulse_is_no_turn_off():
+    columns = base(periods=40.0, points_per_period=2000)
+    time = columns["time"]
+    # body conduction into VOUTN1 with its gate held off, and the junction's displacement current after it
+    columns[post.STRAPS["n1"]] = -triangle(time, 10 / F0, 40e-9, 3e-9) + triangle(time, 10 / F0 + 40e-9, 5e-9, 1e-9)
+    assert post.switching(columns, 0.0, time[-1]) == []
+
+
+def test_small_driven_pulse_counts():
+    columns = base(periods=40.0, points_per_period=4000)
+    drive(columns, "p2", [(10 / F0, 10e-9, 0.05e-9, 0.005e-9)])
+    events = post.switching(columns, 0.0, columns["time"][-1])
+    assert len(events) == 1
+    assert events[0]["forward"] == pytest.approx(0.05e-9, rel=5e-2)
+    assert post.share_pct(events[0]["forward"], events[0]["reverse"]) == pytest.approx(10.0, rel=0.1)
+
+
+def test_reverse_window_runs_from_the_last_forward_instant_to_20_ns_after_the_off_edge():
+    columns = base(periods=40.0, points_per_period=4000)
+    time = columns["time"]
+    drive(columns, "p1", [(10 / F0, 40e-9, 6e-9, 0.12e-9)])
+    # gate charge at turn-on and a junction current 40 ns after the turn-off are neither forward nor reverse
+    columns[post.STRAPS["p1"]] += -triangle(time, 10 / F0 - 1e-9, 2e-9, 0.05e-9) - triangle(time, 10 / F0 + 85e-9, 5e-9, 1e-9)
+    events = post.switching(columns, 0.0, time[-1])
+    assert len(events) == 1
+    assert post.share_pct(events[0]["forward"], events[0]["reverse"]) == pytest.approx(2.0, rel=5e-2)
+
+
+def test_share_of_a_reverse_without_forward_is_infinite():
+    assert post.share_pct(0.0, 1e-12) == math.inf
+    assert post.share_pct(0.0, 0.0) == 0.0
+
+
+def test_body_charge_counts_only_conduction_into_vac():
+    columns = base(periods=100.0, points_per_period=2000)
+    time = columns["time"]
+    # 2 nC through the bodies into VAC, and 1 nC of displacement the other way
+    columns[post.WELL] = -triangle(time, 20 / F0, 30e-9, 2e-9) + triangle(time, 40 / F0, 30e-9, 1e-9)
+    start, stop = 0.0, 100 / F0
+    figure = post.body_charge(columns, start, stop)["body_charge_nc_per_us"]
+    assert figure == pytest.approx(2.0 / (stop * 1e6), rel=1e-2)
+
+
+@pytest.mark.parametrize("peaks", [(4.8, 5.2), (5.2, 4.8)])
+def test_gate_stress_worst_in_both_orders(peaks):
+    columns = base(periods=100.0, points_per_period=400)
+    time = columns["time"]
+    gate = np.full_like(time, 2.2)
+    gate[(time > 20 / F0) & (time < 21 / F0)] = 2.2 - peaks[0]
+    gate[(time > 60 / F0) & (time < 61 / F0)] = 2.2 - peaks[1]
+    columns[post.GATES["p1"]] = gate
+    # the drain swings 3 V below GND while the gate sits on VOUTP1
+    columns["v(xdut.vaci)"] = np.where((time > 80 / F0) & (time < 80.5 / F0), -3.0, 0.0)
+    figures = post.stress(columns, 0.0, time[-1])
+    assert figures["vgs_p1_max_v"] == pytest.approx(5.2, rel=1e-6)
+    assert figures["vgd_p1_max_v"] == pytest.approx(5.2, rel=1e-6)
+    # VOUTN1's gate sits at -2.2 V, so its widest gate-drain span is to a drain at GND
+    assert figures["vgd_n1_max_v"] == pytest.approx(2.2, rel=1e-6)
+    assert figures["rail_span_max_v"] == pytest.approx(4.4)
+    assert figures["gate_stress_max_v"] == pytest.approx(5.2, rel=1e-6)
+
+
+def test_energy_term_of_a_known_charging_ramp():
+    columns = base(periods=220.0)
+    time = columns["time"]
+    # VOUTP1 charges at 10 mV/us: its capacitor takes 1 uF x 2.2 V x 10 kV/s = 22 mW on top of the loads
+    columns["v(voutp1)"] = 2.2 + 1e4 * (time - 3e-6)
+    columns[post.SOURCES["p1"]] = columns["v(voutp1)"]
+    start, stop = post.whole_periods(3e-6, 3e-6 + 20 / F0)
+    figures = post.steady(columns, start, stop, LOADS, 1e-9, None)
+    load = sum(target ** 2 / LOADS[name] for name, target in TARGETS.items())
+    assert figures["cap_term_pct"] == pytest.approx(100 * 22e-3 / load, rel=2e-2)
+
+
+def test_window_ends_where_the_stored_energy_returns():
+    columns = base(periods=100.0, points_per_period=200)
+    time = columns["time"]
+    # VOUTP1 rises 30 mV and falls back over a 3 us regulation cycle from the window's start at 1 us
+    columns["v(voutp1)"] = 2.2 + 0.015 * (1 - np.cos(2 * math.pi * (time - 1e-6) / 3e-6))
+    start, stop = post.settled_window(columns, 1e-6, 9.5e-6, 4e-6)
+    assert (stop - start) * F0 == pytest.approx(round((stop - start) * F0))
+    assert stop - start == pytest.approx(6e-6, abs=0.6 / F0)
+    with pytest.raises(post.BadInput):
+        post.settled_window(columns, 1e-6, 4e-6, 4e-6)
+
+
+def test_losses_name_mox_and_the_npn():
+    columns = base(periods=220.0)
+    time = columns["time"]
+    vac = columns["v(tank)"]
+    # 0.1 A through MOX in phase with VAC, and 1 mA of collector current from GND while VAC is below -2.8 V
+    columns[post.STRAPS["ox"]] = 0.1 * vac / 3.0
+    columns["i(vnpnc)"] = np.where(vac < -2.8, 1e-3, 0.0)
+    start, stop = post.whole_periods(5e-6, 30e-6)
+    found = post.losses(columns, start, stop, 0.1, 0.05, 0.0)
+    assert found["loss_mox_mw"] == pytest.approx(1e3 * 0.1 * 3.0 / 2, rel=1e-2)
+    expected = 1e3 * post.mean(time, np.where(vac < -2.8, -1e-3 * vac, 0.0), start, stop)
+    assert found["loss_npn_mw"] == pytest.approx(expected, rel=1e-6)
+    assert expected > 0
+
+
+def test_ctrl_includes_the_comparators_and_dividers():
+    columns = base(periods=220.0)
+    start, stop = post.whole_periods(5e-6, 30e-6)
+    before = post.steady(columns, start, stop, LOADS, 1e-9, None)["ctrl_mw"]
+    # 100 uA into the VOUTP1 comparator and 100 uA out of VOUTN1's: 2.2 V x 0.1 mA each
+    columns[post.SENSE_OUT["p1"]] = np.full_like(columns["time"], 1e-4)
+    columns[post.SENSE_OUT["n1"]] = np.full_like(columns["time"], -1e-4)
+    after = post.steady(columns, start, stop, LOADS, 1e-9, None)["ctrl_mw"]
+    assert after - before == pytest.approx(0.44, rel=1e-6)
 
 
 def test_ripple_and_regulation():
@@ -205,34 +329,10 @@ def test_garbled_input_fails(tmp_path, damage):
     assert post.main(["xreg", "--folder", str(tmp_path), "--start", "1e-6", "--stop", "30e-6"]) == 1
 
 
-def test_junction_displacement_is_not_a_pulse():
-    columns = base(periods=40.0, points_per_period=2000)
-    time = columns["time"]
-    # 50 pC over 10 ns peaks at 10 mA, above the start level but below the least conduction charge
-    columns["i(vpinp1)"] = triangle(time, 10 / F0, 10e-9, 0.05e-9) + triangle(time, 20 / F0, 40e-9, 6e-9)
-    events = post.switching(columns, 0.0, time[-1])
-    assert len(events) == 1
-    assert events[0]["begin"] > 19 / F0
-
-
-def test_reverse_charge_window_ends_after_the_turn_off():
-    columns = base(periods=40.0, points_per_period=2000)
-    time = columns["time"]
-    # junction current 40 ns after the turn-off is not reverse charge of that turn-off
-    columns["i(vpinp1)"] = triangle(time, 10 / F0, 40e-9, 6e-9) - triangle(time, 10 / F0 + 80e-9, 5e-9, 1e-9)
-    events = post.switching(columns, 0.0, time[-1])
-    assert events[0]["reverse"] < 1e-12
-
-
 def regulated_output(columns, name, cleared=True):
     """An output that is charged every period, toggles its gate and has its request set and cleared."""
     time = columns["time"]
-    sign = 1 if post.OUTPUTS[name] > 0 else -1
-    current = np.zeros_like(time)
-    for period in range(20, 200):
-        current += triangle(time, period / F0, 40e-9, 3e-9)
-    columns[f"i(vpin{name})"] = sign * current
-    columns[post.GATES[name]] = 2.2 * np.sign(np.sin(W * time))
+    drive(columns, name, [(period / F0, 40e-9, 3e-9, 0.0) for period in range(20, 200)])
     columns[f"v(below_{name})"] = np.where((time > 4e-6) & (time < 5e-6), 1.8, 0.0)
     if cleared:
         columns[f"v(above_{name})"] = np.where((time > 8e-6) & (time < 9e-6), 1.8, 0.0)
@@ -246,7 +346,7 @@ def test_outputs_ok_needs_a_cleared_request(order):
     start, stop = post.whole_periods(3e-6, 30e-6)
     figures = post.steady(columns, start, stop, LOADS, 1e-9, None)
     assert figures["outputs_ok"] == 1
-    assert figures[f"pulses_{order[0]}"] == figures[f"pulses_{order[1]}"] > 150
+    assert figures[f"turn_offs_{order[0]}"] == figures[f"turn_offs_{order[1]}"] > 150
 
 
 def test_outputs_ok_needs_the_mean_in_its_window():
