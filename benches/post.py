@@ -403,14 +403,15 @@ def cycle_means(columns, start, stop):
     return figures
 
 
-def supply_good(columns, level=3.0):
-    """When VOUTP1 - VOUTN1 first passes the supply-good level; reached is 0 if it never does."""
+def release(columns):
+    """When the power-on reset first releases the sequencer (POR_N rising); released is 0 if it never does."""
     time = need(columns, "time")
-    span = need(columns, "v(voutp1)") - need(columns, "v(voutn1)")
-    found = crossings(time, span, level, time[0], time[-1])
+    level = 0.5 * need(columns, "v(vdd)").max()
+    found = crossings(time, need(columns, "v(por_n)"), level, time[0], time[-1])
     if not found:
-        return {"supply_good_reached": 0}
-    return {"supply_good_reached": 1, "supply_good_us": found[0] * 1e6}
+        return {"released": 0}
+    span = at(time, need(columns, "v(voutp1)") - need(columns, "v(voutn1)"), found[0])
+    return {"released": 1, "release_us": found[0] * 1e6, "release_span_v": span}
 
 
 def parse_loads(text):
@@ -455,7 +456,7 @@ def main(argv=None):
             figures = excursion(columns, args.start, args.stop) | cpu(folder / args.log)
         else:
             time = need(columns, "time")
-            figures = (cycle_means(columns, args.start, args.stop) | supply_good(columns)
+            figures = (cycle_means(columns, args.start, args.stop) | release(columns)
                        | stress(columns, time[0], time[-1]) | cpu(folder / args.log))
     except BadInput as error:
         print(f"error: {error}", file=sys.stderr)

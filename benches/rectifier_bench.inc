@@ -10,6 +10,7 @@
 .include ../cells/odiv.spice
 .include ../cells/bias.spice
 .include ../cells/atest.spice
+.include ../cells/por.spice
 .include ../cells/rectifier.spice
 .include tx.inc
 
@@ -19,9 +20,11 @@ Vcoil cold 0 0
 Vsense tank vac 0
 
 * supplies and references from the bench
-Vvdd vdd 0 {vdd}
+* early = 0 holds VDD and IBIAS off until t_supply, then ramps them in over 1 us
+.param early=1 t_supply=0
+Vvdd vdd 0 pwl(0 {vdd*early} {t_supply+1n} {vdd*early} {t_supply+1u} {vdd})
 Vref ref 0 1.2
-Ibias 0 biasin 10u
+Ibias 0 biasin pwl(0 {10u*early} {t_supply+1n} {10u*early} {t_supply+1u} 10u)
 Vbias biasin bias 0
 
 * outputs through ammeters
@@ -34,7 +37,7 @@ Vdrvn voutn1 drvn 0
 
 Xdut vac 0 pinp1 pinp2 pinn1 pinsto drvp drvn vdd ref bias atest
 + en_p1 en_p2 en_n1 en_n2 brp0 brp1 brp2 brp3 brn0 brn1 brn2 brn3 oxp oxn
-+ zs below_p1 below_p2 below_n1 below_sto above_p1 above_p2 above_n1 above_sto rectifier
++ zs below_p1 below_p2 below_n1 below_sto above_p1 above_p2 above_n1 above_sto por_n rectifier
 Ratest atest 0 1meg
 
 * sequencer, Icarus through d_cosim
@@ -42,11 +45,11 @@ Ratest atest 0 1meg
 Vrst rstsrc 0 pwl(0 0 {rst_time} 0 {rst_time+2n} {vdd})
 Rrst rstsrc rst_n 1k
 Vtm tm 0 0
-abridge [tm tm tm tm tm above_sto above_n1 above_p2 above_p1 below_sto below_n1 below_p2 below_p1 zs rst_n]
-+ [d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] tologic
+abridge [por_n tm tm tm tm tm above_sto above_n1 above_p2 above_p1 below_sto below_n1 below_p2 below_p1 zs rst_n]
++ [d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] tologic
 * thresholds apart, so that a logic input held near mid-rail cannot toggle the event loop forever
 .model tologic adc_bridge(in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=50p fall_delay=50p)
-acore [d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
+acore [d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
 + [q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] null sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer_cosim.vvp"] delay=300p
 aout [q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]

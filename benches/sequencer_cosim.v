@@ -2,24 +2,25 @@
 // any step back longer than one tick as an error, so the tick is a whole nanosecond.
 `timescale 1ns/1ns
 
-// din  [0] rst_n, [1] zcd, [5:2] below, [9:6] above, [14:10] tm
+// din  [0] rst_n, [1] zcd, [5:2] below, [9:6] above, [14:10] tm, [15] por_n
 // dout [0] en_p1, [1] en_p2, [2] en_n1, [3] en_n2, [7:4] brp, [11:8] brn, [12] oxp, [13] oxn
 module sequencer_cosim (
-    input  wire [14:0] din,
+    input  wire [15:0] din,
     output wire [13:0] dout
 );
 
   // A comparator output still between the bridge's thresholds at a crossing reaches Icarus as x.
   // A flip-flop resolves such a level to 0 or 1; here each input bit keeps its last defined value,
   // so no x enters the both-edge flip-flops, where it would stay until the next reset.
-  reg [14:0] held;
+  reg [15:0] held;
   integer i;
   always @(din)
-    for (i = 0; i < 15; i = i + 1)
+    for (i = 0; i < 16; i = i + 1)
       if (din[i] === 1'b0 || din[i] === 1'b1) held[i] = din[i];
 
   sequencer core (
       .rst_n(held[0]),
+      .por_n(held[15]),
       .zcd  (held[1]),
       .below(held[5:2]),
       .above(held[9:6]),

@@ -1,6 +1,6 @@
 .subckt rectifier VAC GND VOUTP1 VOUTP2 VOUTN1 VSTO VDRVP VDRVN VDD VREF IBIAS ATEST
 + EN_P1 EN_P2 EN_N1 EN_N2 BRP0 BRP1 BRP2 BRP3 BRN0 BRN1 BRN2 BRN3 OXP OXN
-+ ZS BELOW_P1 BELOW_P2 BELOW_N1 BELOW_STO ABOVE_P1 ABOVE_P2 ABOVE_N1 ABOVE_STO
++ ZS BELOW_P1 BELOW_P2 BELOW_N1 BELOW_STO ABOVE_P1 ABOVE_P2 ABOVE_N1 ABOVE_STO POR_N
 
 * power stage
 Xpower VACI GND SOX SP1 SP2 SN1 SN2 PW GP1 GP2 GN1 GN2 GOX pstage
@@ -74,20 +74,20 @@ Xb11 BRN2 GND GND VDD VDD BBRN2 sky130_fd_sc_hd__buf_1
 Xb12 BRN3 GND GND VDD VDD BBRN3 sky130_fd_sc_hd__buf_1
 Xb13 OXP GND GND VDD VDD BOXP sky130_fd_sc_hd__buf_1
 Xb14 OXN GND GND VDD VDD BOXN sky130_fd_sc_hd__buf_1
-Xs1 BEN_P1 VDD VDRVP VDRVN GND OVLP DEN_P1 lshift
-Xs2 BEN_P2 VDD VDRVP VDRVN GND OVLP DEN_P2 lshift
-Xs3 BEN_N1 VDD VDRVP VDRVN GND OVLN DEN_N1 lshift
-Xs4 BEN_N2 VDD VDRVP VDRVN GND OVLN DEN_N2 lshift
-Xs5 BBRP0 VDD VDRVP VDRVN GND VDRVN DBRP0 lshift
-Xs6 BBRP1 VDD VDRVP VDRVN GND VDRVN DBRP1 lshift
-Xs7 BBRP2 VDD VDRVP VDRVN GND VDRVN DBRP2 lshift
-Xs8 BBRP3 VDD VDRVP VDRVN GND VDRVN DBRP3 lshift
-Xs9 BBRN0 VDD VDRVP VDRVN GND VDRVN DBRN0 lshift
-Xs10 BBRN1 VDD VDRVP VDRVN GND VDRVN DBRN1 lshift
-Xs11 BBRN2 VDD VDRVP VDRVN GND VDRVN DBRN2 lshift
-Xs12 BBRN3 VDD VDRVP VDRVN GND VDRVN DBRN3 lshift
-Xs13 BOXP VDD VDRVP VDRVN GND VDRVN DOXP lshift
-Xs14 BOXN VDD VDRVP VDRVN GND VDRVN DOXN lshift
+Xs1 BEN_P1 VDD VDRVP VDRVN GND OVLP HOLD DEN_P1 lshift
+Xs2 BEN_P2 VDD VDRVP VDRVN GND OVLP HOLD DEN_P2 lshift
+Xs3 BEN_N1 VDD VDRVP VDRVN GND OVLN HOLD DEN_N1 lshift
+Xs4 BEN_N2 VDD VDRVP VDRVN GND OVLN HOLD DEN_N2 lshift
+Xs5 BBRP0 VDD VDRVP VDRVN GND VDRVN HOLD DBRP0 lshift
+Xs6 BBRP1 VDD VDRVP VDRVN GND VDRVN HOLD DBRP1 lshift
+Xs7 BBRP2 VDD VDRVP VDRVN GND VDRVN HOLD DBRP2 lshift
+Xs8 BBRP3 VDD VDRVP VDRVN GND VDRVN HOLD DBRP3 lshift
+Xs9 BBRN0 VDD VDRVP VDRVN GND VDRVN HOLD DBRN0 lshift
+Xs10 BBRN1 VDD VDRVP VDRVN GND VDRVN HOLD DBRN1 lshift
+Xs11 BBRN2 VDD VDRVP VDRVN GND VDRVN HOLD DBRN2 lshift
+Xs12 BBRN3 VDD VDRVP VDRVN GND VDRVN HOLD DBRN3 lshift
+Xs13 BOXP VDD VDRVP VDRVN GND VDRVN HOLD DOXP lshift
+Xs14 BOXN VDD VDRVP VDRVN GND VDRVN HOLD DOXN lshift
 
 * output sensing
 Xhalf VREF GND VHALF odiv_half
@@ -107,6 +107,11 @@ Xc5 TN1L GND VDD VDRVN NB BELOW_N1 ocmp
 Xc6 GND TN1H VDD VDRVN NB ABOVE_N1 ocmp
 Xc7 TSTL GND VDD VDRVN NB BELOW_STO ocmp
 Xc8 GND TSTH VDD VDRVN NB ABOVE_STO ocmp
+
+* power-on reset
+* HOLD keeps every shifter output low until the rails span enough for the drivers, and POR_N keeps the
+* sequencer in reset until VDD is valid too.
+Xpor VDRVP VDRVN VDD GND HOLD POR_N por
 
 * bias and test access
 Xbias IBIAS VDRVN NB bias
@@ -165,4 +170,6 @@ CBRN2 BRN2 GND 23f
 CBRN3 BRN3 GND 23f
 COXP OXP GND 23f
 COXN OXN GND 23f
+CHOLD HOLD GND 96f
+CPORN POR_N GND 32f
 .ends rectifier

@@ -1,5 +1,6 @@
 module sequencer (
     input  logic       rst_n,
+    input  logic       por_n,
     input  logic       zcd,
     input  logic [3:0] below,
     input  logic [3:0] above,
@@ -13,6 +14,10 @@ module sequencer (
     output logic       oxp,
     output logic       oxn
 );
+
+  // held in reset by the pin and by the power-on reset until VDD and the rails are valid
+  logic reset_n;
+  assign reset_n = rst_n & por_n;
 
   // action codes, equal to the branch that the following half selects
   localparam logic [1:0] HIGH      = 2'd0;
@@ -40,8 +45,8 @@ module sequencer (
   assign request      = request_rise ^ request_fall;
   assign request_next = (request | second[3:0]) & ~second[7:4];
 
-  always_ff @(posedge zcd or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge zcd or negedge reset_n) begin
+    if (!reset_n) begin
       first_rise   <= '0;
       second_rise  <= '0;
       request_rise <= 4'b1111;
@@ -52,8 +57,8 @@ module sequencer (
     end
   end
 
-  always_ff @(negedge zcd or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge zcd or negedge reset_n) begin
+    if (!reset_n) begin
       first_fall   <= '0;
       second_fall  <= '0;
       request_fall <= '0;
@@ -135,8 +140,8 @@ module sequencer (
   assign next_positive = decide(1'b0, action_negative, action_positive, request_next, alternate);
 
   // rising crossing: the coming negative half
-  always_ff @(posedge zcd or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge zcd or negedge reset_n) begin
+    if (!reset_n) begin
       action_negative <= FREE;
       en_n1           <= 1'b0;
       en_n2           <= 1'b0;
@@ -152,8 +157,8 @@ module sequencer (
   end
 
   // falling crossing: the coming positive half
-  always_ff @(negedge zcd or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge zcd or negedge reset_n) begin
+    if (!reset_n) begin
       action_positive <= FREE;
       alternate       <= 1'b0;
       en_p1           <= 1'b0;

@@ -391,12 +391,14 @@ def test_request_edges_before_the_window_count_from_events_from():
     assert post.steady(columns, start, stop, LOADS, 1e-9, None, events_from=0.2e-6)["outputs_ok"] == 1
 
 
-def test_supply_good_time_and_absence():
+def test_release_time_span_and_absence():
     columns = base(periods=100.0)
     time = columns["time"]
     columns["v(voutp1)"] = np.clip(time / 4e-6, 0, 1) * 2.2
     columns["v(voutn1)"] = -np.clip(time / 4e-6, 0, 1) * 2.2
-    # the span passes 3 V at 3/4.4 of the 4 us ramp
-    assert post.supply_good(columns)["supply_good_us"] == pytest.approx(4 * 3 / 4.4, rel=1e-3)
-    columns["v(voutn1)"] = np.zeros_like(time)
-    assert post.supply_good(columns) == {"supply_good_reached": 0}
+    columns["v(por_n)"] = np.where(time > 3e-6, 1.8, 0.0)
+    found = post.release(columns)
+    assert found["release_us"] == pytest.approx(3.0, abs=0.01)
+    assert found["release_span_v"] == pytest.approx(3.3, abs=0.01)
+    columns["v(por_n)"] = np.zeros_like(time)
+    assert post.release(columns) == {"released": 0}
