@@ -24,6 +24,7 @@ sim: cosim
 
 corners: cosim
 	for corner in $(CORNERS); do $(SIGNOFF) sim signoff/rectifier.toml steady --corner $$corner || exit 1; done
+	$(SIGNOFF) sim signoff/rectifier.toml mismatch --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -75,9 +75,24 @@ Every figure below is from the schematic (no block is drawn yet), simulated in n
 | start-up, time to VOUTP1 - VOUTN1 = 3 V, us | 2.16 | 2.54 | 2.16 | 2.10 |
 | start-up, largest VOUTP1 - VOUTN1, V | 5.43 | 5.33 | 5.40 | 5.55 |
 
-At slow_cold VOUTP1 is short of charge: its mean stays 0.99 % low, inside its 3 % window but under its low tap, so its request never clears and it does not count as regulated. The start-up into 10 nF completes at every corner but holds at most one output in its window, and at fast_cold the rails pass the 5.5 V rating of the devices. Efficiency, reverse charge at slow_hot, start-up into 10 nF and the rows that need the model, the mismatch run, the tester, the logic bench and the flow are open; `signoff/pending` lists each with its reason.
+At slow_cold VOUTP1 is short of charge: its mean stays 0.99 % low, inside its 3 % window but under its low tap, so its request never clears and it does not count as regulated. The start-up into 10 nF completes at every corner but holds at most one output in its window, and at fast_cold the rails pass the 5.5 V rating of the devices. Efficiency, reverse charge at slow_hot, start-up into 10 nF and the rows that need the model, the tester, the logic bench and the flow are open; `signoff/pending` lists each with its reason.
 
 Losses at tt (steady, same run): coil 24.9 mW, MP1 4.3, MP2 7.6, MN1 3.8, MN2 0.9, drivers and comparators from the outputs 4.1, freewheel and the rest 11.7. MOX closes 1.1 times a microsecond and traps 20.7 nJ each time.
+
+### Regulation under mismatch
+
+The mismatch bench (`benches/mismatch.py`) holds every output comparator and divider of the rectifier as its own instance, with the bias block, the test mux on the taps and a sky130_fd_sc_hd buffer on each comparator. Each output ramps slowly from 5 % under its target to 5 % over it and back. The bench takes the output voltage at which ABOVE rises on the way up and at which BELOW rises on the way down, the two edges that clear and set the request. The model (`model/regulation.py`) places the output's mean midway between them, or on the ABOVE threshold where the window is inverted, because the sequencer clears a request whenever ABOVE is asserted.
+
+The figures below are from `signoff sim signoff/rectifier.toml mismatch --corner tt --samples 30` (30 seeds, schematic). Each sample took 6.3 to 12.0 s of ngspice CPU time with two samples in parallel.
+
+| output | nominal error, % | mean error of 30 samples, % | sigma, % | mean - 3 sigma, % | mean + 3 sigma, % | window sigma, mV |
+|---|---|---|---|---|---|---|
+| VOUTP1 | -0.011 | -0.071 | 0.270 | -0.88 | 0.74 | 10.5 |
+| VOUTP2 | -0.013 | 0.037 | 0.473 | -1.38 | 1.46 | 9.9 |
+| VOUTN1 | -0.014 | 0.004 | 0.385 | -1.15 | 1.16 | 17.4 |
+| VSTO | -0.013 | 0.040 | 0.433 | -1.26 | 1.34 | 13.7 |
+
+The comparators dominate. In hand runs of the same bench on 30 seeds with the comparators' mismatch switched off in a copy of the cells, the error sigma is 0.04 to 0.09 %. Five of the 120 windows are inverted (three of VOUTP2, two of VSTO), which `signoff/pending` lists under ocmp_offset.
 
 ## Simulation time
 
@@ -87,7 +102,7 @@ ngspice lowers the truncation-error factor trtol from 7 to 1 when a deck holds X
 
 ## Running
 
-`make sim` runs the steady bench at typical through `signoff sim`. `make corners` runs it at the four corners of the specification. `make test` runs the tests of the measurement scripts and the tank calculation. `make tables` remakes the gm/ID and delay tables under `tables/`. The targets `layout`, `model`, `longruns`, `datasheet` and `testmode` are not built yet and fail with a message.
+`make sim` runs the steady bench at typical through `signoff sim`. `make corners` runs it at the four corners of the specification, and the 30-seed mismatch bench at typical. `make test` runs the tests of the measurement scripts, the tank calculation and the regulation model. `make tables` remakes the gm/ID and delay tables under `tables/`. The targets `layout`, `model`, `longruns`, `datasheet` and `testmode` are not built yet and fail with a message.
 
 CI (`.ci/run`) installs what it uses (Debian's make, patch and python3-venv where missing, and numpy and pytest from PyPI into a virtual environment), checks that the machine's ngspice, Icarus Verilog, Yosys, signoff and the sky130A kit are present, and runs `make check`.
 
