@@ -1,11 +1,12 @@
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_cold slow_hot fast_cold
 export TMPDIR := /tmp
 
-.PHONY: all cosim tables sim corners test check pending layout model longruns datasheet testmode clean
+.PHONY: all cosim tables sim corners test check pending layout layout-plot model longruns datasheet testmode clean
 
 all: cosim
 
@@ -28,14 +29,21 @@ corners: cosim
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: cosim test
+# drawn comparator, and its picture in doc/
+layout:
+	$(PYTHON) layout/adiode_p.py --out build/gds/adiode_p.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/adiode_p.gds doc/adiode_p_layout.png
+
+check: cosim test layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pending:
 	@cat signoff/pending
 
-layout model longruns datasheet testmode:
+model longruns datasheet testmode:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 clean:
