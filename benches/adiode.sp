@@ -1,7 +1,7 @@
 * adiode: adiode_p driving MP1 and MP2 from tank-like current ramps, one run a branch
 .include ../cells/adiode_p.spice
 .include ../cells/lshift.spice
-.option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6
+.option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6
 
 * current slope at turn-off after each branch's state, A/s
 .param slope0=20e6 slope1=17e6 slope2=23e6 slope3=14e6
@@ -9,15 +9,15 @@
 * power switches
 .param mp1_w=12000 mp1_nf=600 mp2_w=8000 mp2_nf=400 switch_l=0.5
 
-* tank current: rise, plateau, fall through zero at the selected branch's slope
-.param ipeak=0.465 ifinal=0.1 tfall=45n
+* tank current: rise, plateau, fall through zero at the selected branch's slope to the opposite peak
+.param ipeak=0.465 tfall=45n
 .param branch=0
 .param slope={branch == 0 ? slope0 : branch == 1 ? slope1 : branch == 2 ? slope2 : slope3}
-.param tstop={tfall + ipeak / min(min(slope0, slope1), min(slope2, slope3)) + 12n}
+.param tstop={tfall + ipeak / min(min(slope0, slope1), min(slope2, slope3)) + 20n}
 .csparam tstop={tstop}
 
-* rail for a run by hand; each corner sets its own
-.param vrail=2.2
+* rails for a run by hand; each corner sets its own
+.param vrail=2.2 vdd=1.8
 
 * a pmos switch with even nf: every diffusion strip 0.64 um wide, sources at both ends
 .subckt pswitch D G S B w=12000 nf=600
@@ -28,7 +28,7 @@ XM D G S B sky130_fd_pr__pfet_g5v0d10v5 w={w} l={switch_l} nf={nf}
 
 * tank of 3.32 nF charged by the coil current, resting at -1 V before the half
 .subckt tank VAC
-ICOIL 0 VAC pwl(0 0 20n 0 21n {ipeak} {tfall} {ipeak} {tfall + (ipeak + ifinal) / slope} {-ifinal})
+ICOIL 0 VAC pwl(0 0 20n 0 21n {ipeak} {tfall} {ipeak} {tfall + 2 * ipeak / slope} {-ipeak})
 CTANK VAC 0 3.32n
 RBLEED VAC REST 10k
 VREST REST 0 -1
