@@ -7,7 +7,7 @@
 .param slope0=20e6 slope1=17e6 slope2=23e6 slope3=14e6
 
 * power switches
-.param mp1_w=12000 mp1_nf=600 mp2_w=8000 mp2_nf=400 switch_l=0.5
+.param mp1_w=12000 mp1_nf=600 mp2_w=24000 mp2_nf=1200 switch_l=0.5
 
 * tank current: rise, plateau, fall through zero at the selected branch's slope to the opposite peak
 .param ipeak=0.465 tfall=45n
@@ -45,7 +45,7 @@ XBIAS NB NB VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=1.28 as=1.2
 VDD VDD 0 {vdd}
 VEN ENS 0 pwl(0 0 1n 0 1.3n {vdd})
 REN ENS ENL 2k
-XLS ENL VDD VDRVP VDRVN 0 VDRVN EN lshift
+XLS ENL VDD VDRVP VDRVN 0 VDRVN VDRVN EN lshift
 VBR0 BR0S 0 pwl(0 {-vrail} 2n {-vrail} 4n {(2 * (branch == 0) - 1) * vrail})
 RBR0 BR0S BR0 3k
 VBR1 BR1S 0 pwl(0 {-vrail} 2n {-vrail} 4n {(2 * (branch == 1) - 1) * vrail})
