@@ -6,6 +6,8 @@ import numpy as np
 OUTPUTS = ("p1", "p2", "n1", "sto")
 POSITIVE, NEGATIVE = 0, 1
 HIGH, LOW, FREE, FREEWHEEL = 0, 1, 2, 3
+# under the dwell rule the fourth action is a free half that begins with MOX closed for a fixed time
+DWELL = FREEWHEEL
 ACTION_NAMES = ("high", "low", "free", "freewheel")
 
 # state vector
@@ -39,6 +41,7 @@ class Tank:
     channel_clamp: float = 0.9
     clamp_resistance: float = 2.0
     min_slope: float = 0.07e9
+    dwell: float = 30e-9
     steps_per_period: int = 1024
 
     def __post_init__(self):
@@ -215,7 +218,7 @@ class Rules:
     restart_opposite: bool = True
 
     def __post_init__(self):
-        if self.spare not in ("table", "freewheel", "free"):
+        if self.spare not in ("table", "freewheel", "free", "dwell"):
             raise ValueError(f"unknown spare rule {self.spare!r}")
         if self.min_run < 1:
             raise ValueError("a freewheel run lasts at least one half")
@@ -256,13 +259,19 @@ class Sequencer:
         self.decided[polarity] = self.request
         return polarity, action
 
+    @property
+    def dwells(self):
+        return self.rules.spare == "dwell"
+
     def reachable(self, polarity, action, previous):
-        if previous != FREEWHEEL:
+        if previous != FREEWHEEL or self.dwells:
             return True
         name = OUTPUTS[2 * polarity + action]
         return name in self.rules.after_freewheel
 
     def spare(self, polarity, previous, request):
+        if self.dwells:
+            return DWELL if previous == HIGH or request == 0 else FREE
         if request == 0:
             return FREEWHEEL
         if self.rules.spare == "freewheel":
@@ -275,7 +284,7 @@ class Sequencer:
         high = request >> (2 * polarity) & 1
         low = request >> (2 * polarity + 1) & 1
 
-        if previous == FREEWHEEL:
+        if previous == FREEWHEEL and not self.dwells:
             run_short = self.rules.min_run >= 2 and last != FREEWHEEL
             if request == 0 or run_short:
                 return FREEWHEEL
@@ -288,6 +297,8 @@ class Sequencer:
         if high and low:
             if polarity == POSITIVE:
                 choice = HIGH if self.alternate else LOW
+            elif self.dwells:
+                choice = LOW if previous == LOW else HIGH
             else:
                 choice = HIGH if previous in (HIGH, FREE) else LOW
             if self.reachable(polarity, choice, previous):
@@ -301,7 +312,7 @@ class Sequencer:
             if self.reachable(polarity, choice, previous):
                 return choice
             return FREE
-        if previous == FREEWHEEL:
+        if previous == FREEWHEEL and not self.dwells:
             return FREE
         return self.spare(polarity, previous, request)
 
@@ -382,6 +393,7 @@ def simulate(tank, rules=Rules(), duration=30e-6, settle=5e-6, outputs=None,
     dt = circuit.dt
 
     configuration = 0
+    dwell_end = -1.0
     zcd = 1 if state[V_AC] > 0 else 0
     armed = [0, 0]
     ox = [0, 0]
@@ -508,8 +520,13 @@ def simulate(tank, rules=Rules(), duration=30e-6, settle=5e-6, outputs=None,
                               sequencer.branch[starting] if not in_reset else FREE,
                               request=sequencer.decided[starting] if not in_reset else 0)
             used = [False] * 4
+            if sequencer.dwells and ox[starting]:
+                dwell_end = time + tank.dwell
 
-        mox = (ox[POSITIVE] and zcd) or (ox[NEGATIVE] and not zcd)
+        if sequencer.dwells:
+            mox = time < dwell_end - 0.5 * dt
+        else:
+            mox = (ox[POSITIVE] and zcd) or (ox[NEGATIVE] and not zcd)
         if mox:
             new_configuration |= 1 << MOX
         else:
@@ -585,6 +602,7 @@ def figures(result):
         freewheel_entries_per_us=sum(1 for a, b in zip(inside, inside[1:])
                                      if b.action == FREEWHEEL and a.action != FREEWHEEL) / ((stop - start) * 1e6),
         declined=sum(1 for h in inside if h.declined),
+        fourth_action_halves_per_us=sum(1 for h in inside if h.action == FREEWHEEL) / ((stop - start) * 1e6),
     )
 
 
@@ -651,6 +669,7 @@ RULE_SETS = {
     "chosen": Rules(),
     "plan": Rules(free_after=((LOW, FREE, FREEWHEEL), (LOW, FREE, FREEWHEEL))),
     "freewheel": Rules(spare="freewheel"),
+    "dwell": Rules(spare="dwell"),
     "free": Rules(spare="free"),
     "restart_same": Rules(restart_opposite=False),
 }

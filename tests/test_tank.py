@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.tank import (COSINE, FREE, FREEWHEEL, HIGH, LOW, NEGATIVE, ONE, POSITIVE, V_AC,
+from model.tank import (COSINE, DWELL, FREE, FREEWHEEL, HIGH, LOW, NEGATIVE, ONE, POSITIVE, V_AC,
                         Circuit, HalfRecord, Result, Rules, Sequencer, Tank, longest_miss, simulate)
 
 
@@ -151,3 +151,49 @@ def test_garbled_rules_are_refused():
         Rules(after_freewheel=("p3",))
     with pytest.raises(ValueError):
         simulate(Tank(), duration=1e-7, settle=1e-7)
+
+
+def dwell_log(requests):
+    """Actions of the dwell rule over crossings fed (below, above) pairs in turn."""
+    sequencer = Sequencer(Rules(spare="dwell"))
+    rising = False
+    log = []
+    for below, above in requests:
+        rising = not rising
+        log.append(sequencer.crossing(rising, below, above))
+    return log
+
+
+def test_dwell_in_every_half_while_nothing_is_requested():
+    log = dwell_log([(0, 0b1111)] * 12)
+    # the reset requests clear two crossings after the comparators say so
+    assert [action for _, action in log[4:]] == [DWELL] * 8
+
+
+def test_spare_half_dwells_after_a_2v2_half_and_resonates_after_a_low_one():
+    # VOUTP1 alone requests: each negative half follows a 2.2 V half and dwells
+    log = dwell_log([(0b0001, 0b1110)] * 12)
+    assert [action for polarity, action in log[6:] if polarity == NEGATIVE] == [DWELL] * 3
+    # VOUTP2 alone: each negative half follows a 1.1 V half and resonates freely
+    log = dwell_log([(0b0010, 0b1101)] * 12)
+    assert [action for polarity, action in log[6:] if polarity == NEGATIVE] == [FREE] * 3
+
+
+def test_dwell_half_counts_as_free_for_the_negative_alternation():
+    sequencer = Sequencer(Rules(spare="dwell"))
+    assert sequencer.decide(NEGATIVE, DWELL, FREE, 0b1100) == HIGH
+    assert sequencer.decide(NEGATIVE, LOW, FREE, 0b1100) == LOW
+    assert sequencer.decide(NEGATIVE, HIGH, FREE, 0b1100) == HIGH
+
+
+def test_dwell_closes_mox_for_its_length_only():
+    tank = Tank(amplitude=2.3, steps_per_period=256)
+    # every output above its window: every half dwells, and MOX never holds a half through
+    result = simulate(tank, Rules(spare="dwell"), duration=3e-6, settle=1e-6,
+                      requests=lambda time, vout: (0, 0b1111))
+    inside = [half for half in result.halves if half.start > 1.5e-6]
+    assert all(half.action == DWELL for half in inside)
+    lengths = np.diff([half.start for half in inside])
+    # a 30 ns dwell holds the tank without a crossing, so no half is shorter than the dwell
+    assert lengths.min() > tank.dwell
+    assert result.energy["freewheel"] > 0
