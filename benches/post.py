@@ -204,10 +204,12 @@ def switching(columns, start, stop):
             events.append({"output": name, "begin": t_on, "end": t_off, "forward": forward, "reverse": reverse})
     events.sort(key=lambda event: event["begin"])
     half = 0.5 / F0
+    mox = crossings(time, gate_on(columns, "ox").astype(float), 0.5, time[0], time[-1])
     for index, event in enumerate(events):
         before = [other for other in events[:index] if event["begin"] - other["end"] < 1.5 * half
                   and (OUTPUTS[other["output"]] > 0) != (OUTPUTS[event["output"]] > 0)]
-        event["after"] = before[-1]["output"] if before else "free"
+        dwelled = any(event["begin"] - 1.5 * half < instant < event["begin"] for instant in mox)
+        event["after"] = before[-1]["output"] if before else "dwell" if dwelled else "free"
     return events
 
 

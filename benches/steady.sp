@@ -4,10 +4,12 @@
 .param vdd=1.8
 
 * default loads
-Rp1 voutp1 0 100
-Rp2 voutp2 0 50
-Rn1 voutn1 0 100
-Rsto vsto 0 1k
+* load_scale above 1 takes that much more power, for the amplitude rule
+.param load_scale=1
+Rp1 voutp1 0 {100/load_scale}
+Rp2 voutp2 0 {50/load_scale}
+Rn1 voutn1 0 {100/load_scale}
+Rsto vsto 0 {1k/load_scale}
 Cp1 voutp1 0 1u
 Cp2 voutp2 0 1u
 Cn1 voutn1 0 1u

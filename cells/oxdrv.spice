@@ -1,4 +1,4 @@
-.subckt oxdrv ZP ZN OXP OXN OV VDRVP VDRVN NB GND GOX QP QN
+.subckt oxdrv ZP ZN OXP OXN OV VDRVP VDRVN GOX QP QN
 
 * overvoltage taken at a crossing
 * Closing MOX at once would short the tank capacitor from up to 2.8 V. Each latch passes OV during the
@@ -31,55 +31,16 @@ XPOR R4 OVB VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2
 XNON QN BN VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
 XNOR QN OVB VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
 
-* dwell one-shots
-* Each crossing starts a ramp of 33 kohm into 1.1 pF from VDRVN. The ramp passes GND, the middle of the
-* regulated rails, after 0.69 RC whatever the rails and thresholds, and the comparator then ends the
-* armed dwell (AXP, AXN). The other crossing clears the ramp.
-XDRP ZP RAMPP VDRVN sky130_fd_pr__res_high_po_0p35 l=32.8 ; 33 kohm, the narrow body spreads least over corners
-XDCP VDRVP RAMPP VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 nf=1 ad=10 as=10 pd=41 ps=41 ; 1.1 pF of gate, inverted all through the ramp
-XDKP RAMPP ZN VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
-XDTP1 TAILP NB VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
-XDTP2 TAILP NB VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
-XDIP1 DAP RAMPP TAILP VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=5.12 as=5.12 pd=17.28 ps=17.28
-XDIP2 DBP GND TAILP VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=5.12 as=5.12 pd=17.28 ps=17.28
-XDLP1 DAP DAP VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=1.92 as=1.92 pd=7.28 ps=7.28
-XDLP2 DBP DAP VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=1.92 as=1.92 pd=7.28 ps=7.28
-XDEPP DEP DBP VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
-XDEPN DEP DBP VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
-XDWPP1 DWP OXP VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
-XDWPP2 DWP DEP VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
-XDWPN1 DWP OXP DSP VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
-XDWPN2 DSP DEP VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
-XDXPP AXP DWP VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
-XDXPN AXP DWP VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
-XDRN ZN RAMPN VDRVN sky130_fd_pr__res_high_po_0p35 l=32.8 ; 33 kohm, the narrow body spreads least over corners
-XDCN VDRVP RAMPN VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 nf=1 ad=10 as=10 pd=41 ps=41 ; 1.1 pF of gate, inverted all through the ramp
-XDKN RAMPN ZP VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
-XDTN1 TAILN NB VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
-XDTN2 TAILN NB VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
-XDIN1 DAN RAMPN TAILN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=5.12 as=5.12 pd=17.28 ps=17.28
-XDIN2 DBN GND TAILN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=5.12 as=5.12 pd=17.28 ps=17.28
-XDLN1 DAN DAN VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=1.92 as=1.92 pd=7.28 ps=7.28
-XDLN2 DBN DAN VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=1.92 as=1.92 pd=7.28 ps=7.28
-XDENP DEN DBN VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
-XDENN DEN DBN VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
-XDWNP1 DWN OXN VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
-XDWNP2 DWN DEN VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
-XDWNN1 DWN OXN DSN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
-XDWNN2 DSN DEN VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
-XDXNP AXN DWN VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
-XDXNN AXN DWN VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
-
-* armed by the sequencer for a dwell or by overvoltage for the whole half
-XPO1 R1 AXP VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
+* armed by the sequencer or by overvoltage
+XPO1 R1 OXP VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
 XPO2 RP QP R1 VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
-XNO1 RP AXP VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
+XNO1 RP OXP VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
 XNO2 RP QP VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
 XPSP OP RP VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
 XNSP OP RP VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
-XPO3 R2 AXN VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
+XPO3 R2 OXN VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
 XPO4 RN QN R2 VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
-XNO3 RN AXN VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
+XNO3 RN OXN VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
 XNO4 RN QN VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
 XPSN ON RN VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
 XNSN ON RN VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28

@@ -55,7 +55,7 @@ CGOX GOX GND 51f
 * freewheel path
 Xzcd VACI GND VDRVP VDRVN VDD NB ZP ZN ZS zcd
 Xovp VDRVP VDRVN OV ovp
-Xox ZP ZN DOXP DOXN OV VDRVP VDRVN NB GND GDOX OVLP OVLN oxdrv
+Xox ZP ZN DOXP DOXN OV VDRVP VDRVN GDOX OVLP OVLN oxdrv
 
 * sequencer outputs, buffered and shifted
 * An overvoltage closes MOX at the next crossing; the same latched signal (OVLP for a positive half,

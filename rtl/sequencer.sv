@@ -20,10 +20,17 @@ module sequencer (
   assign reset_n = rst_n & por_n;
 
   // action codes, equal to the branch that the following half selects
-  localparam logic [1:0] HIGH  = 2'd0;
-  localparam logic [1:0] LOW   = 2'd1;
-  localparam logic [1:0] FREE  = 2'd2;
-  localparam logic [1:0] DWELL = 2'd3;
+  localparam logic [1:0] HIGH      = 2'd0;
+  localparam logic [1:0] LOW       = 2'd1;
+  localparam logic [1:0] FREE      = 2'd2;
+  localparam logic [1:0] FREEWHEEL = 2'd3;
+
+  // spare-half rules, one bit per action of the preceding half
+  localparam logic [3:0] FREE_AFTER_POSITIVE = 4'b1010;
+  localparam logic [3:0] FREE_AFTER_NEGATIVE = 4'b1010;
+
+  // outputs that a half starting from an empty tank can charge (bit order of below)
+  localparam logic [3:0] AFTER_FREEWHEEL = 4'b0010;
 
   // both-edge flip-flops
   // Every crossing is an active edge, so each stage is a rising and a falling flop whose
@@ -63,40 +70,74 @@ module sequencer (
   end
 
   // action table
-  // A half with no request of its polarity is free. It begins with a dwell (MOX closed for a
-  // fixed time at its crossing) after a 2.2 V half and whenever nothing at all is requested,
-  // so that the tank takes in less power in the halves that follow.
+  function automatic logic reachable(input logic [1:0] output_index, input logic [1:0] previous);
+    return previous != FREEWHEEL || AFTER_FREEWHEEL[output_index];
+  endfunction
+
   function automatic logic [1:0] decide(
       input logic       negative,
       input logic [1:0] previous,
+      input logic [1:0] last,
       input logic [3:0] word,
       input logic       alternate
   );
-    logic high, low;
+    logic       high, low;
+    logic [1:0] choice, other;
+    logic [1:0] high_index, low_index;
+    logic [3:0] free_after;
+    logic [1:0] other_word;
 
-    high = negative ? word[2] : word[0];
-    low  = negative ? word[3] : word[1];
+    high_index = negative ? 2'd2 : 2'd0;
+    low_index  = negative ? 2'd3 : 2'd1;
+    high       = word[high_index];
+    low        = word[low_index];
+    free_after = negative ? FREE_AFTER_NEGATIVE : FREE_AFTER_POSITIVE;
+
+    // a freewheel run lasts a whole period, and longer while nothing is requested
+    if (previous == FREEWHEEL && (word == 4'b0000 || last != FREEWHEEL))
+      return FREEWHEEL;
+
+    // A run that would restart on a half that can charge none of its requests, while the other
+    // polarity requests nothing, is held one half longer: the restart half is then the other
+    // one, and the requesting output charges in the half after it.
+    other_word = negative ? word[1:0] : word[3:2];
+    if (previous == FREEWHEEL && (high || low) && other_word == 2'b00
+        && !(high && reachable(high_index, previous)) && !(low && reachable(low_index, previous)))
+      return FREEWHEEL;
 
     if (high && low) begin
       if (!negative)
-        return alternate ? HIGH : LOW;
-      return previous == LOW ? LOW : HIGH;
+        choice = alternate ? HIGH : LOW;
+      else
+        choice = (previous == HIGH || previous == FREE) ? HIGH : LOW;
+      other = (choice == HIGH) ? LOW : HIGH;
+      if (reachable(choice == HIGH ? high_index : low_index, previous))
+        return choice;
+      if (reachable(other == HIGH ? high_index : low_index, previous))
+        return other;
+      return FREE;
     end
-    if (high)
-      return HIGH;
-    if (low)
-      return LOW;
-    if (previous == HIGH || word == 4'b0000)
-      return DWELL;
-    return FREE;
+
+    if (high || low) begin
+      choice = high ? HIGH : LOW;
+      if (reachable(high ? high_index : low_index, previous))
+        return choice;
+      return FREE;
+    end
+
+    if (previous == FREEWHEEL)
+      return FREE;
+    if (word == 4'b0000)
+      return FREEWHEEL;
+    return free_after[previous] ? FREE : FREEWHEEL;
   endfunction
 
   logic [1:0] action_positive, action_negative;
   logic [1:0] next_positive, next_negative;
   logic       alternate;
 
-  assign next_negative = decide(1'b1, action_positive, request_next, alternate);
-  assign next_positive = decide(1'b0, action_negative, request_next, alternate);
+  assign next_negative = decide(1'b1, action_positive, action_negative, request_next, alternate);
+  assign next_positive = decide(1'b0, action_negative, action_positive, request_next, alternate);
 
   // rising crossing: the coming negative half
   always_ff @(posedge zcd or negedge reset_n) begin
@@ -110,7 +151,7 @@ module sequencer (
       action_negative <= next_negative;
       en_n1           <= next_negative == HIGH;
       en_n2           <= next_negative == LOW;
-      oxn             <= next_negative == DWELL;
+      oxn             <= next_negative == FREEWHEEL;
       brn             <= 4'b0001 << action_positive;
     end
   end
@@ -130,7 +171,7 @@ module sequencer (
         alternate <= next_positive == LOW;
       en_p1 <= next_positive == HIGH;
       en_p2 <= next_positive == LOW;
-      oxp   <= next_positive == DWELL;
+      oxp   <= next_positive == FREEWHEEL;
       brp   <= 4'b0001 << action_negative;
     end
   end

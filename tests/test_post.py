@@ -402,3 +402,14 @@ def test_release_time_span_and_absence():
     assert found["release_span_v"] == pytest.approx(3.3, abs=0.01)
     columns["v(por_n)"] = np.zeros_like(time)
     assert post.release(columns) == {"released": 0}
+
+
+def test_turn_off_after_a_dwell_is_named_so():
+    columns = base(periods=40.0, points_per_period=2000)
+    time = columns["time"]
+    # MOX closes for 30 ns at the crossing before a VOUTP1 half, and a VOUTN1 half precedes a later one
+    columns[post.GATES["ox"]] = np.where((time > 9.5 / F0) & (time < 9.5 / F0 + 30e-9), 2.2, -2.2)
+    drive(columns, "p1", [(10 / F0, 40e-9, 6e-9, 0.06e-9), (20 / F0, 40e-9, 6e-9, 0.12e-9)])
+    drive(columns, "n1", [(19.5 / F0, 40e-9, 5e-9, 0.0)])
+    events = [event for event in post.switching(columns, 0.0, time[-1]) if event["output"] == "p1"]
+    assert [event["after"] for event in events] == ["dwell", "n1"]
