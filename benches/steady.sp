@@ -29,7 +29,7 @@ save v(tank) i(vsense) i(vcoil) v(voutp1) v(voutp2) v(voutn1) v(vsto)
 + @r.xdut.rdvp1[i] @r.xdut.rdvp2[i] @r.xdut.rdvn1[i] @r.xdut.rdvst[i] i(vnpnc) i(vnpnb)
 + v(vdd) i(vvdd) v(ref) i(vref) v(bias) i(vbias) i(vdrvp) i(vdrvn) v(zs)
 + v(below_p1) v(below_p2) v(below_n1) v(below_sto) v(above_p1) v(above_p2) v(above_n1) v(above_sto)
-tran 0.2n 12u 0 2n
+tran 0.2n 9u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata steady.dat v(tank) i(vsense) i(vcoil) v(voutp1) v(voutp2) v(voutn1) v(vsto)

@@ -19,8 +19,8 @@ Csto vsto 0 1u
 
 .control
 save v(voutp1) v(voutp2) v(voutn1) v(vsto)
-tran 0.2n 10u 0 2n
-meas tran p1_min min v(voutp1) from=3u to=10u
+tran 0.2n 8u 0 2n
+meas tran p1_min min v(voutp1) from=3u to=8u
 set wr_singlescale
 set wr_vecnames
 wrdata xreg.dat v(voutp1) v(voutp2) v(voutn1) v(vsto)
