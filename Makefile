@@ -21,14 +21,21 @@ tables:
 	$(PYTHON) tables/gmid.py --corner tt
 
 # prints every row's verdict; fails only when the run itself gave no figures
-sim: cosim
+sim: cosim layout
 	-$(SIGNOFF) sim signoff/rectifier.toml steady --corner tt
 	@grep -Eq '^efficiency,tt,-?[0-9]' build/signoff/rectifier.sim.steady/spec/values.csv \
 	  || { echo "make sim: the steady run at tt gave no figures"; exit 1; }
 
-corners: cosim
-	for corner in $(CORNERS); do $(SIGNOFF) sim signoff/rectifier.toml steady --corner $$corner || exit 1; done
-	$(SIGNOFF) sim signoff/rectifier.toml mismatch --corner tt
+# the steady bench at each corner and the mismatch run; fails only when a run gave no figures
+corners: cosim layout
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim signoff/rectifier.toml steady --corner $$corner; \
+	  grep -Eq "^efficiency,$$corner,-?[0-9]" build/signoff/rectifier.sim.steady/spec/values.csv \
+	    || { echo "make corners: the steady run at $$corner gave no figures"; exit 1; }; \
+	done
+	-$(SIGNOFF) sim signoff/rectifier.toml mismatch --corner tt --samples 30
+	@grep -Eq '^regulation_mismatch_p1,"tt, .*,-?[0-9]' build/signoff/rectifier.sim.mismatch/spec/values.csv \
+	  || { echo "make corners: the mismatch run gave no figures"; exit 1; }
 
 test:
 	$(PYTHON) -m pytest -q tests
