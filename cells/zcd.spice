@@ -30,6 +30,18 @@ XNB2 ZN H VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.5
 XPB3 ZP ZN VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.56 as=5.12 pd=8.64 ps=17.28
 XNB3 ZP ZN VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
 
+* fallback without IBIAS
+* With IBIAS absent NB rests at VDRVN and neither the tail nor the gain-stage sink conducts, so the
+* overvoltage latches of oxdrv would never see a crossing. NBX rises when NB is absent and switches
+* resistor loads in their place, which keeps the detector alive from the rails alone.
+XFS NBX NB VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28 ; on from NB near 1.1 V
+XFP1 NBX GND FP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28 ; two in series, about 0.3 uA with IBIAS present
+XFP2 FP GND VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
+XFT TAIL NBX FT VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
+XRFT FT VDRVN VDRVN sky130_fd_pr__res_high_po_0p35 l=25 ; near 40 uA with the inputs at GND
+XFG G NBX FG VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
+XRFG FG VDRVN VDRVN sky130_fd_pr__res_high_po_0p35 l=50
+
 * down-shifted copy for the sequencer
 * The NMOS sits in a p-well on GND, so a driver-domain high of 2.2 V turns it fully on.
 XPS ZS ZN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28

@@ -1,35 +1,68 @@
-* oxdrv closes MOX at the crossing after an overvoltage, not at once, and opens it when the overvoltage ends
+* oxdrv: an overvoltage closes MOX at the next crossing, with IBIAS and with neither IBIAS nor VDD
+.include ../../cells/zcd.spice
+.include ../../cells/bias.spice
 .include ../../cells/oxdrv.spice
+
+* driver rails and logic rail
 Vp vp 0 2.2
 Vn vn 0 -2.2
-* zero crossings every 73.7 ns, the first positive half from 10 ns
-Vzp zpsrc 0 pulse(-2.2 2.2 10n 0.3n 0.3n 73.4n 147.5n)
-Vzn znsrc 0 pulse(2.2 -2.2 10n 0.3n 0.3n 73.4n 147.5n)
-Rzp zpsrc zp 500
-Rzn znsrc zn 500
-* overvoltage rises in the middle of the second positive half, falls in a later negative half
-* and returns later in that same half
-Vov ovsrc 0 pwl(0 -2.2 190n -2.2 192n 2.2 420n 2.2 422n -2.2 439n -2.2 441n 2.2 600n 2.2 602n -2.2)
+Vdd vdd 0 {vdd}
+
+* tank voltage, crossings every 73.75 ns, positive halves from 0
+Vac acsrc 0 sin(0 2.6 6.78meg)
+Rac acsrc vac 50
+
+* overvoltage from the detector, up in the middle of a positive half and down four halves later
+Vov ovsrc 0 pwl(0 -2.2 330n -2.2 332n 2.2 630n 2.2 632n -2.2)
 Rov ovsrc ov 2k
-Xdut zp zn vn vn ov vp vn gox qp qn oxdrv
-* the level shifters' OFF inputs of two active diodes on each latched output
-Cqp qp vn 40f
-Cqn qn vn 40f
-Cmox gox vn 25p
+
+* with IBIAS
+Ib1 0 ib1 10u
+Xbias1 ib1 vn nb1 bias
+Xzcd1 vac 0 vp vn vdd nb1 zp1 zn1 zs1 zcd
+Xox1 zp1 zn1 vn vn ov vp vn gox1 qp1 qn1 oxdrv
+
+* IBIAS and VDD absent
+Rb2 ib2 vn 100meg
+Rdd2 vdd2 0 100meg
+Xbias2 ib2 vn nb2 bias
+Xzcd2 vac 0 vp vn vdd2 nb2 zp2 zn2 zs2 zcd
+Xox2 zp2 zn2 vn vn ov vp vn gox2 qp2 qn2 oxdrv
+
+* loads: the level shifters' OFF inputs, the MOX gate and the sequencer's input
+Cqp1 qp1 vn 40f
+Cqn1 qn1 vn 40f
+Cqp2 qp2 vn 40f
+Cqn2 qn2 vn 40f
+Cmox1 gox1 vn 25p
+Cmox2 gox2 vn 25p
+Cs1 zs1 0 10f
+Cs2 zs2 0 10f
+
 .control
-tran 50p 700n
-meas tran close_at when v(gox)=0 rise=1
-meas tran open_at when v(gox)=0 fall=1
-* an overvoltage in a positive half disarms the negative diodes at once and the positive ones not before the crossing
-meas tran qn_at when v(qn)=0 rise=1
-meas tran qp_at when v(qp)=0 rise=1
-* MOX must not close again before the crossing at 452.5 ns that follows the returning overvoltage
-meas tran close_again_at when v(gox)=0 rise=2
-let close_again_after_crossing_ns = (close_again_at - 452.5e-9)*1e9
-let qn_after_ov_ns = (qn_at - 191e-9)*1e9
-let qp_after_falling_ns = (qp_at - 231.5e-9)*1e9
-let close_after_falling_ns = (close_at - 231.5e-9)*1e9
-let open_after_ov_ns = (open_at - 421e-9)*1e9
-print close_after_falling_ns open_after_ov_ns qn_after_ov_ns qp_after_falling_ns close_again_after_crossing_ns
+save v(vac) v(ov) v(gox1) v(gox2) v(qp1) v(qn1) v(qp2) v(qn2)
+tran 20p 800n
+
+* The overvoltage rises at 331 ns in the positive half that ends at 368.7 ns, so MOX must stay open
+* until that crossing and close just after it.
+meas tran cross when v(vac)=0 fall=3
+meas tran close1 when v(gox1)=0 rise=1
+meas tran close2 when v(gox2)=0 rise=1
+meas tran open1 when v(gox1)=0 fall=1
+meas tran open2 when v(gox2)=0 fall=1
+meas tran early1 max v(gox1) from=331n to=368n
+meas tran early2 max v(gox2) from=331n to=368n
+let close_after_crossing_ns = (close1 - cross)*1e9
+let close_after_crossing_no_ibias_ns = (close2 - cross)*1e9
+let open_after_overvoltage_ns = (open1 - 631n)*1e9
+let open_after_overvoltage_no_ibias_ns = (open2 - 631n)*1e9
+let gate_before_crossing_v = early1 + 2.2
+let gate_before_crossing_no_ibias_v = early2 + 2.2
+echo "close_after_crossing_ns = $&close_after_crossing_ns"
+echo "close_after_crossing_no_ibias_ns = $&close_after_crossing_no_ibias_ns"
+echo "open_after_overvoltage_ns = $&open_after_overvoltage_ns"
+echo "open_after_overvoltage_no_ibias_ns = $&open_after_overvoltage_no_ibias_ns"
+echo "gate_before_crossing_v = $&gate_before_crossing_v"
+echo "gate_before_crossing_no_ibias_v = $&gate_before_crossing_no_ibias_v"
 .endc
 .end
