@@ -15,7 +15,7 @@ Cporn porn 0 40f
 tran 50n 390u
 let span = v(vp)-v(vn)
 let h = v(hold)-(v(vp)+v(vn))/2
-meas tran t_release when h=0 fall=1
+meas tran t_release when h=0 fall=1 td=2u
 meas tran t_hold when h=0 rise=1 td=t_release
 meas tran release_span_v find span at=t_release
 meas tran hold_span_v find span at=t_hold

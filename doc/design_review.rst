@@ -155,6 +155,80 @@ Cases of the second reading
        set and cleared inside the window; ``xreg`` starts VSTO near the edge of its window.
      - ``steady.outputs_ok``, ``xreg.excursion_mv``.
 
+Findings on the first circuit
+-----------------------------
+
+The first circuit was reviewed from its netlists, decks and CI waveforms. Its eight findings
+(C1 to C8) and what covers each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - failing case
+     - fix in the design
+     - test or run that covers it
+   * - C1
+     - Reverse charge counted the junction current after body conduction in free halves.
+     - ``benches/post.py`` keys each turn-off to its switch's gate-off edge, from the switch
+       current in its output strap, and reports conduction through the NMOS bodies apart.
+     - ``tests/test_post.py``: a passive pulse with the gate off is no turn-off, a driven pulse
+       of 0.05 nC counts, both orders of unequal reverse shares, gate charge at turn-on and a
+       junction current 40 ns after turn-off left out. ``steady`` prints ``revq_pct`` by the
+       preceding half and ``body_charge_nc_per_us`` (project row ``body_charge``, 1 nC/us).
+   * - C2
+     - The steady window measured a recovery at 132 to 141 mW of output power.
+     - Outputs start inside their windows (VSTO, whose cycle is longer than the run, just under
+       its low tap). The window starts at 3 us and ends where the output capacitors' stored
+       energy returns nearest its start, at least 4.5 us later.
+     - ``steady`` prints ``cap_term_pct`` and ``p_load_mw``; the project row ``cap_term`` holds
+       the term within 2 % and the post script warns above it. ``tests/test_post.py``: a known
+       charging ramp (22 mW on 124 mW) and a window that ends where the energy returns.
+   * - C3
+     - Freewheel runs cap efficiency near 72 % at tx_gain 1.0 with ideal switches.
+     - A 30 ns dwell was built in the sequencer, its model and oxdrv, and measured. It lost to
+       the freewheel runs on transistors at slow_hot, so the freewheel runs stay.
+     - Tank calculation with the dwell rule (Phase sequencer and tank rules, Dwell rule);
+       ``steady`` at tt and slow_hot with both rules (Design failures, Efficiency); ``steady``
+       prints ``fw_per_us`` and ``fw_energy_nj``.
+   * - C4
+     - MP2 at 8 mm lost 8.8 to 10.5 mW.
+     - MP2 is 24 mm.
+     - ``steady`` loss split at slow_hot: ``loss_sw_p2_mw`` 5.2 mW (schematic comparator,
+       freewheel runs).
+   * - C5
+     - No wire loads on any schematic.
+     - Every net between blocks, the gate buses, the comparators' sense lines, VAC and the divider
+       taps carry metal capacitance from the floorplan sketch, and VAC, every output strap, the
+       MOX source and the p-well tie their resistance (Floorplan sketch). adiode_p's own wiring
+       comes from its extraction.
+     - Every whole-circuit deck includes them through ``cells/rectifier.spice``.
+   * - C6
+     - ctrl_mw left out the comparators' VOUT currents, and loss_rest was unexplained.
+     - ``ctrl_mw`` adds the comparators' sense-line currents and the dividers' feeds to VDD,
+       IBIAS, VREF and the driver rails. The loss split names MOX, the NMOS bodies, the
+       parasitic NPN (collector and base), the comparators and the dividers.
+     - ``steady`` prints ``loss_*_mw`` and ``loss_rest_abs_mw``; the project row
+       ``loss_balance`` holds the unexplained rest under 3 mW. ``tests/test_post.py``: known MOX
+       and NPN losses, and known sense currents in ``ctrl_mw``.
+   * - C7
+     - The overvoltage detector trips up to 5.54 V and the 10 nF rails reach 5.55 V; gate stress
+       is not printed.
+     - ``ovp`` was redesigned to trip above the highest regulated span and watch VOUTP2, and to
+       close MOX without VDD and IBIAS (Overvoltage).
+     - ``steady``, ``startup`` and ``startup_late`` print ``rail_span_max_v`` and every
+       switch's gate-source and gate-drain stress (project rows ``gate_stress``, ``rail_span``,
+       ``startup_gate_stress``, ``startup_rail_span``, ``late_supply_rail_span``);
+       ``benches/ovp_dc.sp`` at four corners.
+   * - C8
+     - Steady took 617 to 760 s of CPU, and a longer window would pass the 30-minute limit.
+     - Steady runs 9 us and xreg 8 us; the window is placed by the stored energy, not by its
+       length; signoff's watchdog is doubled. trtol and looser tolerances were tried and
+       changed the results (Design failures, Simulation).
+     - Every whole-circuit deck prints ``cpu_s``; CI wall time in the README. Not met: a run
+       takes 20 to 30 CPU-minutes with the extracted comparator (``cpu_budget`` is open).
+
 Changes after the review
 ------------------------
 

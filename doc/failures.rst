@@ -9,7 +9,7 @@ Power stage
 
 MP2 well stalled the simulator
   The first power stage gave MP2 its own well at max(VAC, VOUTP2) through cross-coupled
-  PMOS. Between VOUTP2 - |Vth| and VOUTP2 + |Vth| neither body device conducts, so the well
+  PMOS. Between VOUTP2 less and VOUTP2 plus one threshold neither body device conducts, so the well
   floated through every MP2 turn-on and the whole-rectifier run stopped with a timestep too
   small on MP2's body node (steady, tt, 0.6 us). MP2 now shares MP1's well, max(VAC, VOUTP1),
   which never forward-biases MP2's junctions. The body effect costs MP2 about 15 % of its
@@ -32,6 +32,15 @@ Substrate diode model stalled the start-up run
   The kit's ps2dn model on MP1's well (warning: IKR too small) stopped the start-up run with
   a timestep too small on the well at 0.24 and 1.59 us. The kit's pw2nd junction stands for
   the n-well junction instead, and the run completes.
+
+MP2 turned off early once widened
+  MP2 went from 8 to 24 mm to cut its conduction loss (steady, slow_hot: 5.2 mW against 8.8 to
+  10.5 mW at 8 mm). On the comparator bench it then turned off 3 to 7 ns early (adiode, tt and
+  slow_hot, extracted), because each branch is a fixed voltage offset across the switch and a
+  switch three times wider carries three times the current at that offset. The early turn-off
+  returns the rest of the half's current to the tank, so it costs no reverse charge. MP2's
+  turn-on, 3.3 to 3.9 ns, hardly depends on its width (3.71 ns at 12 mm, 3.76 ns at 16 mm,
+  3.85 ns at 24 mm; adiode, slow_hot, extracted): it is set by the comparator, not the driver.
 
 Active diodes
 -------------
@@ -98,6 +107,25 @@ Ripple of VOUTN1 past its limit at fast_cold
   window centred. In the last three CI runs the largest ripple is 71.7 mV (VOUTP2, fast_cold) and
   VOUTN1's is 53.2 to 68.2 mV over the corners.
 
+Power-on reset
+--------------
+
+Span detector's load drew more than the detector
+  The first load of the span detector, a long PMOS with its gate on VDRVN, drew 3.7 uA at 4.4 V
+  against the 1.2 uA of the detector's string. A copy of the string's current now loads it, and
+  the block draws 2.3 to 2.7 uA from the rails (por, four corners).
+
+Logic-rail detector released at half a volt
+  The first VDD detector pulled its node down with a 2 um NMOS against a 20 um long PMOS load,
+  so it released the sequencer with VDD between 0.50 and 0.83 V (hand runs, seven corners). A
+  divider now sets the NMOS gate at 0.74 of VDD, and its load is a copy of the span string's
+  current from VDRVP, so the load does not move with VDD itself.
+
+Logic-rail level above the lowest rail
+  With the divider at 0.65 of VDD the detector released at 1.45 to 1.70 V, above the 1.62 V
+  lowest logic rail at ss -20 C and at fs, where the sequencer would never have left reset. At
+  0.74 it releases at 1.28 to 1.49 V over the four corners and the crossings (por bench).
+
 Phase sequencer and transmitter
 -------------------------------
 
@@ -136,6 +164,24 @@ Request lost to an unknown level in the co-simulation
   crossing reproduced the stuck request. A flip-flop resolves a level between its thresholds
   to 0 or 1, so the bench's wrapper now keeps each input bit's last defined value; the RTL is
   unchanged.
+
+Dwell lost to the freewheel runs
+  A dwell (MOX closed for 30 ns at the crossing that starts a spare half, which then resonates
+  freely) replaced the freewheel runs in the sequencer, its model and oxdrv. In the tank
+  calculation at 2.3 V it raised efficiency from 73.3, 68.0 and 63.1 % to 76.6, 71.9 and 68.6 %
+  at tx_gain 0.9, 1.0 and 1.1. On transistors it gave 68.6 % at tt against 68.5 % with freewheel
+  runs, and 62.7 % at slow_hot against 66.3 % (steady, schematic comparator, 12 us): the tank
+  kept its energy, the coil loss rose from 22.3 to 28.9 mW at slow_hot, and with 4.4 dwells a
+  microsecond MOX still lost 23.3 mW. The freewheel runs are kept (Efficiency, attempt 6).
+
+Dwell one-shot spread over corners
+  The dwell's one-shot charges 1.1 pF of PMOS gate through a poly resistor from the crossing
+  and ends the dwell when the ramp passes GND, the middle of the regulated rails, so neither a
+  threshold nor the rail enters its length. With a 1.41 um res_high_po the ramp still spread by
+  1.39 over the corners, because that width's sheet resistance spreads more (1.317 for 0.35 um,
+  1.387 for 1.41 um, 1.404 for 5.73 um, from -20 C ff to 85 C ss). With the 0.35 um body the
+  dwell was 25.9 to 34.4 ns over the four corners and 26.5 to 33.9 ns at the crossings
+  (oxdrv_dwell, schematic), inside 30 ns +-15 %. The one-shot left the design with the dwell.
 
 Freewheel path
 --------------
@@ -213,6 +259,13 @@ Start-up measure voided the run
   a missing vector, which voids a run under signoff. The post script now finds the crossing in
   the waveforms and prints supply_good_reached = 0 when there is none.
 
+Steady window held a recovery, then missed VSTO
+  With every output precharged on its target, VSTO's regulation cycle at 1 kohm and 1 uF
+  (about 14 us) was longer than the run, so its request never set and steady counted 3
+  outputs at tt. VOUTP1, VOUTP2 and VOUTN1 now start inside their windows and VSTO just under its
+  low tap, and the window ends where the output capacitors' stored energy returns nearest its
+  start: the energy term is 0.05 to 0.9 % of the load power in the runs of this circuit.
+
 Simulation
 ----------
 
@@ -239,6 +292,24 @@ Runs cut by the watchdog
   failed (its log showed only the last lines; the cause is taken from those times). The
   watchdog is now 30 minutes, the most signoff allows, and the CPU budget stays a separate,
   open figure; a later CI run of the present circuit took 956 s for steady at slow_cold.
+
+Looser tolerances changed the circuit's behaviour
+  To bring a whole-circuit run under its CPU budget, trtol was raised from 1 to 3 and to 7, and
+  abstol and vntol were loosened to 1 nA and 0.1 mV. Each saved 30 to 60 % of the CPU time and
+  each changed the result: at tt efficiency went from 68.6 to 66.1 % (trtol 3) and 61.6 %
+  (trtol 7), reverse charge from 0.25 to 1.6 and 21 %, and at fast_cold the loose tolerances
+  gave 51.0 % against 65.5 %. The decks keep trtol 1 and their tolerances, the steady run is
+  9 us and xreg 8 us, and signoff's watchdog is doubled (patience 2); the CPU budget stays open.
+
+Runs cut at 30 minutes with the extracted comparator
+  With adiode_p extracted (finger by finger) and the wire loads in place, steady at 12 us took
+  1366 s at slow_hot and 1599 s at fast_cold, and at tt and slow_cold signoff stopped it at 30
+  minutes (hand runs of the signoff decks, five in parallel).
+
+Hand runs without the kit's binning
+  ngspice stopped on "could not find a valid modelname" for every switch of more than one
+  finger in a hand run, because the kit's g5v0d10v5 bins are chosen per finger only under
+  ngbehavior=hsa, which signoff's start-up file sets. Hand runs use that start-up file.
 
 Efficiency
 ----------

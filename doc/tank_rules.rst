@@ -109,6 +109,40 @@ calculation at 2.3 V the case did not arise in the 25 us runs at tx_gain 0.9, 1.
 the acceptance figures are the same with and without the rule (``python3 -m model.tank accept
 --rules chosen restart_same``); the tests step the sequencer model through the case.
 
+Dwell rule
+----------
+
+The calculation also holds a dwell rule (``Rules(spare="dwell")``, the rule set ``dwell``). A
+half with no request of its polarity is free, and it begins with MOX closed for 30 ns at its
+crossing after a 2.2 V half or when nothing at all is requested. There are no freewheel runs,
+and the half after a dwell may charge any output. Its figures, steady case, 25 us after 5 us
+of settling:
+
+=====================================  =====  ======  ======  ======  ======  ======  ======
+figure                                 limit  2.11 V                  2.3 V
+-------------------------------------  -----  ----------------------  ----------------------
+tx_gain                                       0.9     1.0     1.1     0.9     1.0     1.1
+=====================================  =====  ======  ======  ======  ======  ======  ======
+efficiency, ideal switches (%)                82.0    75.5    71.4    76.6    71.9    68.6
+same with freewheel runs (%)                                          73.3    68.0    63.1
+longest miss (halves)                  2      46      4       3       4       1       1
+VAC - VOUTN1, least (V)                -0.7   -0.665  -0.691  -0.712  -0.69   -0.725  -0.729
+VAC - VOUTP1, most (V)                 1.2    0.167   1.04    1.21    1.07    1.22    1.29
+body charge into VOUTN1 (nC/us)        1      0.041   0.159   0.388   0.153   0.102   0.296
+dwells (per us)                               0.15    2.16    4.67    2.31    5.17    5.68
+=====================================  =====  ======  ======  ======  ======  ======  ======
+
+The longest miss at 2.11 V and tx_gain 0.9 is VSTO's. The dwell gains 3 to 5 points over the
+freewheel runs in the calculation, but it misses the acceptance cases: an output waits up to
+four of its halves, and at tx_gain 1.1 VAC passes both limits. On transistors it gained nothing
+at tt and lost 3.6 points at slow_hot (Design failures, Dwell lost to the freewheel runs), so
+the sequencer keeps the freewheel runs. The lowest drive at which the dwell rule still
+regulates every output at tx_gain 0.9 with 105 % of the load power is 2.11 V in the
+calculation (``python3 -m model.tank nominal --rules dwell``). The figures were made with::
+
+    python3 -m model.tank accept --amplitude 2.11 --rules dwell --gains 0.9 1.0 1.1
+    python3 -m model.tank accept --amplitude 2.3 --rules dwell chosen --gains 0.9 1.0 1.1
+
 Compensation branch
 -------------------
 
@@ -136,9 +170,9 @@ first plan's table, a freewheel in every spare half, and free resonance in every
 The livelock case holds VOUTN1 at its high tap and VOUTP2 requesting, with VOUTP1 and VSTO
 on their comparators.
 
-====================================  ========  =========  =========  ========  ========
+====================================  ========  =========  =========  ========= ========
 figure                                limit     chosen     plan       freewheel free
-====================================  ========  =========  =========  ========  ========
+====================================  ========  =========  =========  ========= ========
 longest miss, livelock (halves)       2         2          2          3         1
 least charge of a conducting half     2 nC      5.48       5.48       5.91      4.94
 VAC - VOUTN1, least (V)               -0.7      -0.338     -0.338     -0.289    -0.808
@@ -147,7 +181,7 @@ body charge into VOUTN1 (nC/us)       1         0          0          0         
 freewheel loss (% of input)           3         10.5       10.5       11.6      6.59
 freewheel entries (per us)                      1.05       1.05       1.41      0.452
 efficiency, ideal switches (%)                  73.2       73.2       72.5      70.3
-====================================  ========  =========  =========  ========  ========
+====================================  ========  =========  =========  ========= ========
 
 The chosen table over the drive range, steady case:
 

@@ -1,7 +1,7 @@
 * oxdrv: an overvoltage closes MOX at the next crossing, with IBIAS and with neither IBIAS nor VDD
-.include ../../cells/zcd.spice
-.include ../../cells/bias.spice
-.include ../../cells/oxdrv.spice
+.include ../cells/zcd.spice
+.include ../cells/bias.spice
+.include ../cells/oxdrv.spice
 
 * driver rails and logic rail
 Vp vp 0 2.2
