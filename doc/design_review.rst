@@ -24,8 +24,9 @@ Findings of the first review
      - blocks start-up
      - Long off-level holders in ``pstage`` pull every gate to its off rail as soon as the rails
        part, so each switch is a diode until its driver has a supply.
-     - ``startup`` at every corner prints ``rail_span_max`` and ``supply_good_us``. Not
-       covered: a separate run at slow_cold with the default loads held to the rail level.
+     - ``startup`` at every corner prints ``rail_span_max_v`` and when the power-on reset
+       releases (``release_us``, ``release_span_v``). Not covered: a separate run at slow_cold
+       with the default loads held to the rail level.
    * - DR2
      - VOUTP2 rides VOUTP1 in the passive phase and the loads stall the rails.
      - blocks start-up
@@ -39,11 +40,10 @@ Findings of the first review
      - ``ovp`` (three PMOS thresholds and one NMOS threshold, powered from the rails alone)
        closes MOX at the next zero crossing through ``oxdrv``, whose latched overvoltage also
        disarms the active diodes of that half; an overvoltage that ends clears the latches.
-     - ``benches/unit/ovp_dc.sp`` trips at 4.94 to 5.54 V over four corners;
-       ``benches/unit/oxdrv_ov.sp`` closes MOX 0.7 ns after the crossing, and 1.0 ns after the
-       next crossing when the overvoltage returns in the half in which it fell. Not covered: the
-       start-up variant with VDD and IBIAS 20 us late. The zero-crossing detector needs IBIAS,
-       so with IBIAS absent the overvoltage does not close MOX; that case is open.
+     - ``benches/ovp_dc.sp`` (rows ``ovp_above_regulation`` and ``ovp_level``) and
+       ``benches/oxdrv_ov.sp``, which closes MOX at the crossing with IBIAS and without IBIAS and
+       VDD, at four corners. ``startup_late`` runs with VDD and IBIAS 20 us after the field, 1 kohm
+       loads on 10 nF, at fast_cold, and prints the largest rail span.
    * - DR4
      - A ZCD on VDD stops at slow_cold, and MOX closes 25 ns late.
      - blocks function
@@ -129,8 +129,9 @@ Cases of the second reading
        state.
      - Each level shifter has a long device that tips its latch to the off state when VDD is
        absent.
-     - Still open: the start-up run with VDD late is not built, and no detector holds the
-       gates on VDD.
+     - ``por`` holds every level shifter (HOLD) until the rails span 2.2 to 2.7 V and keeps the
+       sequencer in reset (POR_N) until VDD passes 1.28 to 1.49 V (``benches/por_trip.sp``, rows
+       ``por_span_release`` and ``por_vdd_release``); ``startup_late`` runs with VDD 20 us late.
    * - R3
      - One half's charge on 10 nF is larger than the 3 % windows.
      - ``startup`` judges each output on its mean over whole regulation cycles.
@@ -215,12 +216,16 @@ The first circuit was reviewed from its netlists, decks and CI waveforms. Its ei
    * - C7
      - The overvoltage detector trips up to 5.54 V and the 10 nF rails reach 5.55 V; gate stress
        is not printed.
-     - ``ovp`` was redesigned to trip above the highest regulated span and watch VOUTP2, and to
-       close MOX without VDD and IBIAS (Overvoltage).
-     - ``steady``, ``startup`` and ``startup_late`` print ``rail_span_max_v`` and every
-       switch's gate-source and gate-drain stress (project rows ``gate_stress``, ``rail_span``,
-       ``startup_gate_stress``, ``startup_rail_span``, ``late_supply_rail_span``);
-       ``benches/ovp_dc.sp`` at four corners.
+     - The zero-crossing detector keeps running on resistor loads without IBIAS, so an
+       overvoltage closes MOX at a crossing without VDD and IBIAS. A detector with a PTAT
+       reference that tripped at 4.75 to 4.87 V over the four corners and watched VOUTP2 collapsed
+       the 10 nF start-up at fast_cold and was not taken (Design failures, Freewheel path); the
+       level and VOUTP2 stay open.
+     - ``benches/ovp_dc.sp`` (project rows ``ovp_above_regulation`` and ``ovp_level``) and
+       ``benches/oxdrv_ov.sp`` with and without IBIAS at four corners; ``steady``, ``startup`` and
+       ``startup_late`` print ``rail_span_max_v`` and every switch's gate-source and gate-drain
+       stress (project rows ``gate_stress``, ``rail_span``, ``startup_gate_stress``,
+       ``startup_rail_span``, ``late_supply_rail_span``).
    * - C8
      - Steady took 617 to 760 s of CPU, and a longer window would pass the 30-minute limit.
      - Steady runs 9 us and xreg 8 us; the window is placed by the stored energy, not by its
@@ -232,8 +237,8 @@ The first circuit was reviewed from its netlists, decks and CI waveforms. Its ei
 Changes after the review
 ------------------------
 
-The first circuit departs from the reviewed plan in four places. None of them has had a
-review of its own yet.
+The circuit departs from the reviewed plan in the places below. None of them has had a review
+of its own yet.
 
 .. list-table::
    :header-rows: 1
@@ -266,3 +271,15 @@ review of its own yet.
    * - The nominal TX amplitude is 2.3 V, not the tank calculation's 2.11 V.
      - VOUTP1 was short of charge at tt on transistors.
      - ``steady`` at tt and slow_cold
+   * - The dwell of the plan's surplus rejection was built and measured, and the freewheel runs
+       stay.
+     - It lost 3.6 points to them at slow_hot on transistors.
+     - ``steady`` at tt and slow_hot (Design failures, Dwell lost to the freewheel runs)
+   * - The nominal TX amplitude is 2.6 V.
+     - At 2.3, 2.45 and 2.52 V some output's request did not clear at slow_cold with 105 % of
+       the load; at 2.6 V all four did.
+     - ``steady`` at slow_cold with the loads scaled by 1.05 (hand runs of the signoff deck)
+   * - The sequencer's reset is the AND of RST_N and the power-on reset's POR_N, and every level
+       shifter has a HOLD input beside OFF.
+     - The plan's por block holds every enable and the sequencer.
+     - ``startup``, ``startup_late``, ``benches/por_trip.sp``

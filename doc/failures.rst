@@ -181,7 +181,7 @@ Dwell one-shot spread over corners
   1.39 over the corners, because that width's sheet resistance spreads more (1.317 for 0.35 um,
   1.387 for 1.41 um, 1.404 for 5.73 um, from -20 C ff to 85 C ss). With the 0.35 um body the
   dwell was 25.9 to 34.4 ns over the four corners and 26.5 to 33.9 ns at the crossings
-  (oxdrv_dwell, schematic), inside 30 ns +-15 %. The one-shot left the design with the dwell.
+  (oxdrv bench, schematic), inside 30 ns +-15 %. The one-shot left the design with the dwell.
 
 Freewheel path
 --------------
@@ -230,6 +230,24 @@ Overvoltage latch kept a stale state
   overvoltage ends. oxdrv_ov now returns the overvoltage later in the half in which it fell:
   MOX closes 1.0 ns after the next crossing, where the former latch closed it 10.9 ns before
   that crossing (tt).
+
+Reference-free detector collapsed the start-up
+  A detector built on a PTAT current and a threshold, whose temperature coefficients cancel,
+  tripped at 4.75 to 4.87 V over the four corners and watched VOUTP2 at 1.45 to 1.53 V (ramps
+  after settling, schematic). At the crossings the resistor corners moved it to 4.57 and
+  5.18 V, because the trip depends on absolute resistance. In the 10 nF start-up at fast_cold
+  its reference was valid only after 3.5 to 4 us, so the first heavy halves passed unchecked
+  (span 5.77 V, VOUTP2 2.67 V), and once valid its reference was still about 0.7 V low, so it
+  tripped falsely and held MOX closed while the rails fell to about 1 V. Its DC sweeps had also
+  hidden a second state of the reference, 0.4 V apart, and its divider lagged span ramps by
+  0.66 V until its capacitors were put in the resistors' ratio. It was not taken; the former
+  detector stays, with the level and VOUTP2 open.
+
+Zero-crossing detector idle without IBIAS
+  With IBIAS absent the zero-crossing detector had no tail current, so an overvoltage could not
+  close MOX at a crossing. Resistor loads, switched in when NB is absent, keep it running from
+  the rails: MOX closes 2.2 to 3.1 ns after the crossing without IBIAS and VDD over the four
+  corners (oxdrv_ov), at a cost of 0.3 uA and 0.18 ns with IBIAS present.
 
 Overvoltage detector at the wrong level
   Four diode-connected PMOS at w = 1, l = 2 never tripped below 6.2 V. Three at w = 4, l = 1

@@ -26,16 +26,18 @@ daedal-rectifier is a 6.78 MHz single-stage bipolar quad-output regulating recti
 |---|---|---|
 | pstage | cells/pstage.spice | MP1, MP2 (dynamic body bias), MN1, MN2, MOX, off-level holders |
 | adiode_p, adiode_n | cells/adiode_p.spice, cells/adiode_n.spice | common-gate comparator, four compensation branches, minimum-overdrive threshold, one turn-on a half, tapered gate driver |
-| zcd | cells/zcd.spice | VAC zero-crossing detector in the driver domain, with a copy on VDD for the sequencer |
+| zcd | cells/zcd.spice | VAC zero-crossing detector in the driver domain, with a copy on VDD for the sequencer, and resistor loads that keep it running without IBIAS |
 | oxdrv | cells/oxdrv.spice | closes MOX at an armed crossing, or on overvoltage |
 | ovp | cells/ovp.spice | overvoltage detector powered from the outputs alone |
-| lshift | cells/lshift.spice | logic to driver domain, no static current, off without VDD |
+| por | cells/por.spice | power-on reset: holds the level shifters and the sequencer until the rails span enough and VDD is valid |
+| lshift | cells/lshift.spice | logic to driver domain, no static current, off without VDD, held by OFF and HOLD |
 | ocmp | cells/ocmp.spice | continuous-time output comparator, about 2 uA |
 | odiv | cells/odiv.spice | poly dividers with two taps an output, and VREF/2 |
 | bias | cells/bias.spice | 10 uA reference mirrored into every block |
 | atest | cells/atest.spice | divider taps onto ATEST |
 | sequencer | rtl/sequencer.sv | request latches, action table, branch selection |
-| top level | cells/rectifier.spice | the IP, included by the benches |
+| top level | cells/rectifier.spice | the IP with its wire loads (doc/floorplan.rst), included by the benches |
+| layout | layout/adiode_p.py | gdstk drawing of adiode_p (`make layout`), picture in doc/adiode_p_layout.png |
 
 ## Ports
 
@@ -51,6 +53,7 @@ daedal-rectifier is a 6.78 MHz single-stage bipolar quad-output regulating recti
 | ATEST | output | analog test pin |
 | EN_*, BRP*, BRN*, OXP, OXN | input | sequencer outputs, on VDD |
 | ZS, BELOW_*, ABOVE_* | output | zero crossing and comparator outputs to the sequencer, on VDD |
+| POR_N | output | power-on reset to the sequencer, on VDD, low until VDD and the rails are valid |
 
 ## Results
 
@@ -96,19 +99,20 @@ The comparators dominate. In hand runs of the same bench on 30 seeds with the co
 
 ## Simulation time
 
-A 2 us slice of the steady deck at tt took 132 s of CPU in the first circuit, so the 30 us deck of the plan would have taken about 33 minutes a corner. The decks use KLU, reltol 2e-3 and a 2 ns largest step, steady runs 12 us (3 us settling, 9 us measured, 61 periods) and xreg and startup 10 us. In three CI runs of the same circuit, with eight decks in parallel, steady took 591 to 692 s, 459 to 574 s and 757 to 956 s of CPU, xreg 284 to 575 s and startup 368 to 563 s. The same decks gave the same figures each time, but the CPU time of one deck varied by up to a factor of two between runs on this machine: the first 3 us of steady at tt (hand runs of the signoff deck, schematic) took 236 s with seven runs in parallel and 154 to 161 s with three, for the same 10,000 accepted time points. The budget of 10 CPU-minutes a whole-circuit run is open: steady passed it in two of those runs. With the former 15-minute watchdog the slowest of them (956 s, slow_cold) would have been cut short. Every whole-circuit bench prints its own `cpu_s`, and signoff's watchdog of a run is set to 30 minutes, so that a run on a loaded machine is not cut short.
+Every whole-circuit deck prints its own `cpu_s`. With the extracted comparator and the wire loads, a run takes 20 to 30 CPU-minutes, over the budget of 12 (open in `signoff/pending`): steady at 12 us took 1366 to 1599 s at slow_hot and fast_cold and passed 30 minutes at tt and slow_cold, and steady at 9 us took 1331 to 1669 s at slow_cold (hand runs of the signoff decks, five in parallel). Steady therefore runs 9 us (3 us settling, then a window of at least 4.5 us), xreg 8 us, startup 10 us and the late-supply start-up 30 us at fast_cold only, and `patience = 2` doubles signoff's 30-minute watchdog of a run. {{CI_TIME}}
 
-ngspice lowers the truncation-error factor trtol from 7 to 1 when a deck holds XSPICE devices (the sequencer's bridges). Setting it back (option xtrtol = 7) made the same 3 us slice 2.5 times faster, but the power left over after every listed loss rose from 1.8 to 18.2 mW and the reverse charge from 0.26 to 6.9 %, so the decks keep trtol at 1. A 1 ns first step and 300 ps bridge edges changed neither the number of time points nor the CPU time.
+The decks keep ngspice's trtol at 1, to which it falls in a deck with XSPICE devices, and their tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA). A full steady run with trtol 3 or 7, or with vntol 0.1 mV and abstol 1 nA, was 30 to 60 % faster and changed the circuit's behaviour: efficiency at tt went from 68.6 to 66.1 and 61.6 %, and at fast_cold from 65.5 to 51.0 % (Design failures, Simulation).
 
 ## Running
 
-`make sim` runs the steady bench at typical through `signoff sim`. `make corners` runs it at the four corners of the specification, and the 30-seed mismatch bench at typical. `make test` runs the tests of the measurement scripts, the tank calculation and the regulation model. `make tables` remakes the gm/ID and delay tables under `tables/`. The targets `layout`, `model`, `longruns`, `datasheet` and `testmode` are not built yet and fail with a message.
+`make sim` runs the steady bench at typical through `signoff sim`, prints every row's verdict, and exits 0 when the run gave its figures, whatever the verdicts. `make corners` does the same at the four corners and adds the 30-seed mismatch bench. `make check` is the gate. `make test` runs the tests of the measurement scripts, the tank calculation and the regulation model. `make layout` draws adiode_p into build/gds and `make layout-plot` remakes its picture. `make tables` remakes the gm/ID and delay tables under `tables/`. The targets `model`, `longruns`, `datasheet` and `testmode` are not built yet and fail with a message.
 
-CI (`.ci/run`) installs what it uses (Debian's make, patch and python3-venv where missing, and numpy and pytest from PyPI into a virtual environment), checks that the machine's ngspice, Icarus Verilog, Yosys, signoff and the sky130A kit are present, and runs `make check`.
+CI (`.ci/run`) installs what it uses (Debian's make, patch and python3-venv where missing, and numpy, pytest and gdstk from PyPI into a virtual environment), checks that the machine's ngspice, Icarus Verilog, Yosys, signoff and the sky130A kit are present, and runs `make check`.
 
 ## Documents
 
 - doc/design_review.rst: the findings of the design review and the test or run that covers each.
 - doc/tank_rules.rst: the phase sequencer's rules and the tank calculation that settled them.
-- doc/failures.rst: design failures met, with cause and fix.
+- doc/failures.rst: design failures met, with cause and fix, and the efficiency attempts.
+- doc/floorplan.rst: the floorplan sketch and the wire loads that the schematic carries.
 - tables/README.md: the gm/ID and delay tables the blocks were sized from.
