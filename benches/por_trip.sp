@@ -19,9 +19,9 @@ meas tran t_release when h=0 fall=1 td=2u
 meas tran t_hold when h=0 rise=1 td=t_release
 meas tran release_span_v find span at=t_release
 meas tran hold_span_v find span at=t_hold
-meas tran t_vdd when v(porn)=0.5 rise=1 td=212u
+meas tran t_vdd when v(porn)=1.0 rise=1 td=212u
 meas tran release_vdd_v find v(vdd) at=t_vdd
-meas tran t_vdd_off when v(porn)=0.5 fall=1 td=t_vdd
+meas tran t_vdd_off when v(porn)=1.0 fall=1 td=t_vdd
 meas tran hold_vdd_v find v(vdd) at=t_vdd_off
 meas tran rail_current avg i(vp) from=240u to=250u
 let por_rail_ua = abs(rail_current)*1e6
