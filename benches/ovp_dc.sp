@@ -5,7 +5,7 @@
 * a logic rail for the record; the detector is powered from the rails alone
 Vdd vdd 0 {vdd}
 Rdd vdd 0 1meg
-Vp vp 0 pwl(0 2.2 10u 2.2 60u 2.9)
+Vp vp 0 pwl(0 2.2 10u 2.2 60u 3.8)
 Vn vn 0 -2.2
 Xdut vp vn ov ovp
 Cov ov vn 64f

@@ -376,6 +376,32 @@ script.
      - 77.3 %
      - 62.2 %
      - 66.6 %
+   * - 6
+     - dwell of 30 ns in place of the freewheel runs, wire loads, MP2 at 24 mm, power-on reset,
+       2.3 V, schematic comparator, 12 us
+     - 68.6 %
+     - not run
+     - 62.7 %
+     - not run
+   * - 7
+     - freewheel runs, otherwise as 6, with the window placed by the stored energy (the same
+       circuit with freewheel runs gave 68.5 % at tt)
+     - 68.5 %
+     - not run
+     - 66.3 %
+     - not run
+   * - 8
+     - as 7 with the extracted comparator, 2.3 V, 12 us
+     - cut at 30 min
+     - cut at 30 min
+     - 69.2 %
+     - 65.5 %
+   * - 9
+     - as 8 at 2.6 V, the amplitude rule applied, 9 us (full signoff run in a clean clone)
+     - 68.6 %
+     - 67.3 %
+     - 61.8 %
+     - 61.0 %
 
 Attempt 1 met 75 % at tt only because VOUTP1 took every half it was offered and the surplus was
 small. From attempt 2 on, the surplus at tt and at the +10 % drive corners is rejected by
@@ -385,3 +411,11 @@ about 35 mW, against a budget of 3 mW. MP2 is the largest switch loss (9.0 mW at
 halves end with VAC clamped at 1.1 V and carry the most charge. The next steps are fewer and
 cheaper freewheel entries (more free halves where the swing allows, and entries placed where
 the coil current is small) and a larger MP2.
+
+Attempts 6 to 9 cut MP2's loss from 8.8 to 10.5 mW to 4.1 to 5.2 mW, but the rest of the gap
+is the surplus that the tank takes at tt and at +10 % drive. At 2.6 V, which the amplitude rule
+asks for because slow_cold did not regulate with 105 % of the load at 2.3, 2.45 or 2.52 V, the
+freewheel runs cost 13.2 mW in MOX at tt and 26 to 28 mW at slow_hot and fast_cold, and the coil
+28.7 to 32.4 mW there (attempt 9). The dwell, which keeps the tank's energy, raised the coil
+loss instead (attempt 6). What is left is a sequencer that refuses the surplus before the tank
+takes it in, for example by steering fewer halves into the 2.2 V outputs at high drive.
