@@ -129,8 +129,8 @@ Cases of the second reading
        state.
      - Each level shifter has a long device that tips its latch to the off state when VDD is
        absent.
-     - ``por`` holds every level shifter (HOLD) until the rails span 2.2 to 2.7 V and keeps the
-       sequencer in reset (POR_N) until VDD passes 1.28 to 1.49 V (``benches/por_trip.sp``, rows
+     - ``por`` holds every level shifter (HOLD) until the rails span 2.06 to 2.38 V and keeps the
+       sequencer in reset (POR_N) until VDD passes 1.31 to 1.43 V (``benches/por_trip.sp``, rows
        ``por_span_release`` and ``por_vdd_release``); ``startup_late`` runs with VDD 20 us late.
    * - R3
      - One half's charge on 10 nF is larger than the 3 % windows.
@@ -196,8 +196,9 @@ The first circuit was reviewed from its netlists, decks and CI waveforms. Its ei
    * - C4
      - MP2 at 8 mm lost 8.8 to 10.5 mW.
      - MP2 is 24 mm.
-     - ``steady`` loss split at slow_hot: ``loss_sw_p2_mw`` 5.2 mW (schematic comparator,
-       freewheel runs).
+     - ``steady`` loss split at slow_hot: ``loss_sw_p2_mw`` 5.2 mW at 2.3 V (schematic
+       comparator, freewheel runs), and 9.3 mW at 2.6 V, where each half carries more charge
+       (extracted adiode_p, signoff run in a clean clone).
    * - C5
      - No wire loads on any schematic.
      - Every net between blocks, the gate buses, the comparators' sense lines, VAC and the divider
@@ -225,7 +226,9 @@ The first circuit was reviewed from its netlists, decks and CI waveforms. Its ei
        ``benches/oxdrv_ov.sp`` with and without IBIAS at four corners; ``steady``, ``startup`` and
        ``startup_late`` print ``rail_span_max_v`` and every switch's gate-source and gate-drain
        stress (project rows ``gate_stress``, ``rail_span``, ``startup_gate_stress``,
-       ``startup_rail_span``, ``late_supply_rail_span``).
+       ``startup_rail_span``, ``late_supply_rail_span``). Not met: the detector trips at 4.84 to
+       5.45 V (ovp bench), the 10 nF rails reach 5.57 to 5.81 V and the gates 5.61 to 6.29 V
+       (startup, extracted adiode_p), and the steady gates 5.50 to 5.53 V at tt and slow_hot.
    * - C8
      - Steady took 617 to 760 s of CPU, and a longer window would pass the 30-minute limit.
      - Steady runs 9 us and xreg 8 us; the window is placed by the stored energy, not by its

@@ -126,6 +126,14 @@ Logic-rail level above the lowest rail
   lowest logic rail at ss -20 C and at fs, where the sequencer would never have left reset. At
   0.74 it releases at 1.28 to 1.49 V over the four corners and the crossings (por bench).
 
+Span level above the slow_cold plateau
+  The first span detector released between 2.2 and 2.7 V over the four corners (por bench). In
+  the 10 nF start-up at slow_cold and 2.6 V the passive phase stopped at a span of 2.65 V, so
+  the detector never released and no output was regulated (startup, slow_cold, extracted
+  adiode_p, signoff run in a clean clone). A longer upper resistor (6 Mohm) moves the release
+  to 1.91 to 2.38 V at the crossings and 2.06 to 2.38 V at the four corners, and every start-up
+  now releases, 1.5 to 2.6 us after the field (startup, signoff sim at each corner).
+
 Phase sequencer and transmitter
 -------------------------------
 
@@ -182,6 +190,17 @@ Dwell one-shot spread over corners
   1.387 for 1.41 um, 1.404 for 5.73 um, from -20 C ff to 85 C ss). With the 0.35 um body the
   dwell was 25.9 to 34.4 ns over the four corners and 26.5 to 33.9 ns at the crossings
   (oxdrv bench, schematic), inside 30 ns +-15 %. The one-shot left the design with the dwell.
+
+Outputs overcharged at +10 % of 2.6 V
+  At 2.6 V and tx_gain 1.1 every half carries more charge, and the request still clears two
+  crossings after ABOVE rises (the plan's two flip-flops), so an output takes two more halves
+  after it passes its high tap. At slow_hot VOUTP2 took four halves in a row of 12 to 24 mV
+  each, ending at 1.160 V, and VSTO five of 12 to 19 mV, ending at -1.869 V; VSTO's 1.8 mA
+  load brings it back by only 1.8 mV a microsecond, so its mean stays 3.55 % high through the
+  whole window (steady, slow_hot, extracted adiode_p, signoff run in a clean clone; VOUTP2
+  ripple 83.5 mV, and 81.4 mV and 3.08 % at fast_cold). Not fixed: the windows are already
+  0.7 % either side, and a request cleared one crossing earlier, from the first flip-flop,
+  departs from the plan's synchroniser. Both rows stay open.
 
 Freewheel path
 --------------
@@ -412,10 +431,56 @@ halves end with VAC clamped at 1.1 V and carry the most charge. The next steps a
 cheaper freewheel entries (more free halves where the swing allows, and entries placed where
 the coil current is small) and a larger MP2.
 
-Attempts 6 to 9 cut MP2's loss from 8.8 to 10.5 mW to 4.1 to 5.2 mW, but the rest of the gap
+Attempts 6 to 8, at 2.3 V, cut MP2's loss from 8.8 to 10.5 mW to 4.1 to 5.2 mW; at 2.6 V
+(attempt 9) each half carries more charge and MP2 loses 3.5 to 9.3 mW. The rest of the gap
 is the surplus that the tank takes at tt and at +10 % drive. At 2.6 V, which the amplitude rule
 asks for because slow_cold did not regulate with 105 % of the load at 2.3, 2.45 or 2.52 V, the
 freewheel runs cost 13.2 mW in MOX at tt and 26 to 28 mW at slow_hot and fast_cold, and the coil
 28.7 to 32.4 mW there (attempt 9). The dwell, which keeps the tank's energy, raised the coil
 loss instead (attempt 6). What is left is a sequencer that refuses the surplus before the tank
 takes it in, for example by steering fewer halves into the 2.2 V outputs at high drive.
+
+Start-up into 10 nF
+-------------------
+
+The start-up row (every output's mean within 3 % into 10 nF) is not met, and the rails pass
+the 5.5 V rating. Each attempt is the start-up bench at the four corners (tt, slow_cold,
+slow_hot, fast_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - circuit
+     - outputs in their windows
+     - largest rail span, V
+     - largest gate stress, V
+   * - 1
+     - schematic, 2.3 V, reset released at 2 us by the bench (CI runs before the power-on reset)
+     - 0, 1, 0, 0
+     - 5.43, 5.33, 5.40, 5.55
+     - not printed
+   * - 2
+     - power-on reset at 2.2 to 2.7 V, wire loads, extracted adiode_p, 2.6 V (signoff run in a
+       clean clone)
+     - 0, 0 (never released), 0, 2
+     - 5.48, 2.65, 5.43, 5.81
+     - 6.07, 3.78, 6.15, 5.99
+   * - 3
+     - as 2 with the reset's span level at 1.9 to 2.4 V (signoff sim at each corner)
+     - 0, 0, 0, 2
+     - 5.57, 5.81, 5.78, 5.77
+     - 5.61, 5.84, 5.98, 6.29
+
+A half carries 0.3 to 2 V on 10 nF and the request acts two crossings late, so the outputs
+swing far past their taps (VOUTP2 reaches 2.34 to 2.76 V in attempt 3). The overvoltage
+detector trips at 4.84 to 5.45 V and the half in which it trips charges to its end, so the
+span passes 5.5 V at every corner in attempt 3. The next steps are a detector level near 4.8 V that does not collapse the start-up, a
+VOUTP2 watch, and fewer halves into an output in the first microseconds.
+
+With VDD and IBIAS 20 us after the field (startup_late, fast_cold, signoff sim), the reset
+holds every switch off and the overvoltage closes MOX through the zero-crossing detector's
+resistor loads, but the span still ranges from 5.03 to 5.57 V between 3 and 20 us, and
+VOUTP2, which the detector does not watch, reaches 4.15 V, above VOUTP1. Once
+VDD is up the regulated halves carry the span to 6.53 V at 27.8 us, and by 30 us no output
+but VSTO is within its window.
