@@ -177,7 +177,8 @@ The first circuit was reviewed from its netlists, decks and CI waveforms. Its ei
      - ``tests/test_post.py``: a passive pulse with the gate off is no turn-off, a driven pulse
        of 0.05 nC counts, both orders of unequal reverse shares, gate charge at turn-on and a
        junction current 40 ns after turn-off left out. ``steady`` prints ``revq_pct`` by the
-       preceding half and ``body_charge_nc_per_us`` (project row ``body_charge``, 1 nC/us).
+       preceding half and ``body_charge_nc_per_us`` (project row ``body_charge``, 1 nC/us). Last
+       CI run, extracted adiode_p: 0.08 to 0.33 % and 0.08 to 0.19 nC/us at the four corners.
    * - C2
      - The steady window measured a recovery at 132 to 141 mW of output power.
      - Outputs start inside their windows (VSTO, whose cycle is longer than the run, just under
@@ -185,7 +186,9 @@ The first circuit was reviewed from its netlists, decks and CI waveforms. Its ei
        energy returns nearest its start, at least 4.5 us later.
      - ``steady`` prints ``cap_term_pct`` and ``p_load_mw``; the project row ``cap_term`` holds
        the term within 2 % and the post script warns above it. ``tests/test_post.py``: a known
-       charging ramp (22 mW on 124 mW) and a window that ends where the energy returns.
+       charging ramp (22 mW on 124 mW) and a window that ends where the energy returns. Last CI
+       run: 0.34 to 1.64 %, and 2.73 % at fast_cold, where the overcharged VSTO and VOUTP2
+       still drift through the 9 us run (open).
    * - C3
      - Freewheel runs cap efficiency near 72 % at tx_gain 1.0 with ideal switches.
      - A 30 ns dwell was built in the sequencer, its model and oxdrv, and measured. It lost to
@@ -235,7 +238,8 @@ The first circuit was reviewed from its netlists, decks and CI waveforms. Its ei
        length; signoff's watchdog is doubled. trtol and looser tolerances were tried and
        changed the results (Design failures, Simulation).
      - Every whole-circuit deck prints ``cpu_s``; CI wall time in the README. Not met: a run
-       takes 20 to 30 CPU-minutes with the extracted comparator (``cpu_budget`` is open).
+       takes 14 to 28 CPU-minutes with the extracted comparator, and the last CI run took 50
+       minutes (``cpu_budget`` is open).
 
 Changes after the review
 ------------------------

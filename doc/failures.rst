@@ -197,8 +197,8 @@ Outputs overcharged at +10 % of 2.6 V
   after it passes its high tap. At slow_hot VOUTP2 took four halves in a row of 12 to 24 mV
   each, ending at 1.160 V, and VSTO five of 12 to 19 mV, ending at -1.869 V; VSTO's 1.8 mA
   load brings it back by only 1.8 mV a microsecond, so its mean stays 3.55 % high through the
-  whole window (steady, slow_hot, extracted adiode_p, signoff run in a clean clone; VOUTP2
-  ripple 83.5 mV, and 81.4 mV and 3.08 % at fast_cold). Not fixed: the windows are already
+  whole window (steady, slow_hot, extracted adiode_p, last CI run; VOUTP2
+  ripple 83.5 mV, and 81.5 mV and 3.08 % at fast_cold). Not fixed: the windows are already
   0.7 % either side, and a request cleared one crossing earlier, from the first flip-flop,
   departs from the plan's synchroniser. Both rows stay open.
 
@@ -416,9 +416,9 @@ script.
      - 69.2 %
      - 65.5 %
    * - 9
-     - as 8 at 2.6 V, the amplitude rule applied, 9 us (full signoff run in a clean clone)
+     - as 8 at 2.6 V, the amplitude rule applied, 9 us (last CI run, in a clean clone)
      - 68.6 %
-     - 67.3 %
+     - 67.4 %
      - 61.8 %
      - 61.0 %
 

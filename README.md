@@ -57,36 +57,59 @@ daedal-rectifier is a 6.78 MHz single-stage bipolar quad-output regulating recti
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice by `signoff run signoff/rectifier.toml` in the last three CI runs (clean clones, `.ci/run`; all gave the same figures), with the steady window from 3 to 12 us. The TX amplitude is 2.3 V peak at tx_gain 1.0.
+Every whole-circuit figure below is from the last CI run (`.ci/run` in a clean clone, `signoff run signoff/rectifier.toml`), simulated in ngspice with the extracted adiode_p (both positive active-diode comparators from the drawn layout) and every other block from its schematic, with the wire loads of the floorplan sketch. The TX amplitude is 2.6 V peak at tx_gain 1.0 (0.9 at slow_cold, 1.1 at slow_hot and fast_cold). Steady runs 9 us and is measured from 3 us to where the output capacitors' stored energy returns nearest its start.
 
-| figure (specification limit) | tt | slow_cold | slow_hot | fast_cold |
+| figure, extracted adiode_p (limit) | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| outputs regulated, steady.outputs_ok (4) | 4 | 3 | 4 | 4 |
-| efficiency, % (75 min) | 71.1 | 77.3 | 62.2 | 66.6 |
-| ripple VOUTP1, mV (80 max) | 53.2 | 39.2 | 58.9 | 49.3 |
-| ripple VOUTP2, mV (80 max) | 57.8 | 38.8 | 64.8 | 71.7 |
-| ripple VOUTN1, mV (80 max) | 63.9 | 53.2 | 68.2 | 63.0 |
-| ripple VSTO, mV (80 max) | 45.6 | 45.7 | 48.1 | 40.4 |
-| regulation VOUTP1, % (3 max) | 0.01 | 0.99 | 0.12 | 0.10 |
-| regulation VOUTP2, % (3 max) | 0.26 | 0.04 | 0.81 | 0.80 |
-| regulation VOUTN1, % (3 max) | 0.06 | 0.40 | 0.10 | 0.12 |
-| regulation VSTO, % (3 max) | 0.64 | 0.27 | 1.28 | 0.80 |
-| reverse charge, % (5 max) | 0.50 | 0.52 | 9.00 | 3.47 |
-| cross-regulation, xreg.excursion_mv (30 max) | 22.7 | 1.5 | 15.2 | 19.1 |
-| controller and gate-drive power, mW (12 max at tt) | 4.21 | 4.67 | 3.64 | 3.65 |
-| start-up, outputs in their windows (4) | 0 | 1 | 0 | 0 |
-| start-up, time to VOUTP1 - VOUTN1 = 3 V, us | 2.16 | 2.54 | 2.16 | 2.10 |
-| start-up, largest VOUTP1 - VOUTN1, V | 5.43 | 5.33 | 5.40 | 5.55 |
+| outputs regulated, steady.outputs_ok (4) | 4 | 4 | 3 | 3 |
+| efficiency, % (75 min) | 68.6 | 67.4 | 61.8 | 61.0 |
+| ripple VOUTP1, mV (80 max) | 60.6 | 50.8 | 65.6 | 63.4 |
+| ripple VOUTP2, mV (80 max) | 51.7 | 58.9 | 83.5 | 81.5 |
+| ripple VOUTN1, mV (80 max) | 61.5 | 57.0 | 66.3 | 57.4 |
+| ripple VSTO, mV (80 max) | 66.6 | 40.2 | 35.7 | 18.6 |
+| regulation VOUTP1, % (3 max) | 0.24 | 0.20 | 0.32 | 0.34 |
+| regulation VOUTP2, % (3 max) | 0.58 | 0.43 | 2.09 | 1.44 |
+| regulation VOUTN1, % (3 max) | 0.32 | 0.18 | 0.29 | 0.22 |
+| regulation VSTO, % (3 max) | 2.97 | 0.98 | 3.55 | 3.08 |
+| reverse charge at driven turn-offs, % (5 max) | 0.15 | 0.33 | 0.08 | 0.11 |
+| conduction through the NMOS bodies, nC/us (1 max) | 0.08 | 0.12 | 0.19 | 0.13 |
+| cross-regulation, xreg.excursion_mv (30 max) | 20.0 | 12.4 | 25.9 | 25.2 |
+| controller and gate-drive power, mW (12 max at tt) | 3.67 | 4.59 | 3.23 | 3.33 |
+| output capacitors' energy term, % of the load power (2 max) | 0.34 | 1.64 | 1.24 | 2.73 |
+| unexplained loss, mW (3 max) | 0.98 | 1.32 | 2.54 | 1.60 |
+| largest gate stress in steady state, V (5.5 max) | 5.53 | 5.04 | 5.50 | 5.49 |
+| largest rail span in steady state, V (5.5 max) | 4.46 | 4.44 | 4.47 | 4.47 |
+| start-up into 10 nF, outputs in their windows (4) | 0 | 0 | 0 | 2 |
+| start-up into 10 nF, power-on reset released | yes | yes | yes | yes |
+| start-up into 10 nF, largest rail span, V (5.5 max) | 5.57 | 5.81 | 5.78 | 5.77 |
+| start-up into 10 nF, largest gate stress, V (5.5 max) | 5.61 | 5.84 | 5.98 | 6.29 |
 
-At slow_cold VOUTP1 is short of charge: its mean stays 0.99 % low, inside its 3 % window but under its low tap, so its request never clears and it does not count as regulated. The start-up into 10 nF completes at every corner but holds at most one output in its window, and at fast_cold the rails pass the 5.5 V rating of the devices. Efficiency, reverse charge at slow_hot, start-up into 10 nF and the rows that need the model, the tester, the logic bench and the flow are open; `signoff/pending` lists each with its reason.
+Reverse charge, body conduction, cross-regulation, controller power and the unexplained loss are met at every corner, and every output regulates at tt and slow_cold. At +10 % of 2.6 V (slow_hot, fast_cold) the request clears two crossings after an output passes its high tap, so VOUTP2 and VSTO take two more halves: VOUTP2's ripple passes 80 mV, VSTO's mean stays 3.08 to 3.55 % off, and VSTO is not counted as regulated. Efficiency misses 75 % at every corner: the surplus that 2.6 V brings at tt and +10 % is refused by freewheel runs, which cost 13.2 mW in MOX at tt and 26 to 28 mW at slow_hot and fast_cold (Design failures, Efficiency). The start-up into 10 nF releases at every corner but holds at most two outputs in their windows, and its rails pass 5.5 V. With VDD and IBIAS 20 us late (startup_late, fast_cold only) the rails reach 6.53 V and no output regulates by 30 us. Each miss is in `signoff/pending` with its best figure.
 
-Losses at tt (steady, same run): coil 24.9 mW, MP1 4.3, MP2 7.6, MN1 3.8, MN2 0.9, drivers and comparators from the outputs 4.1, freewheel and the rest 11.7. MOX closes 1.1 times a microsecond and traps 20.7 nJ each time.
+Losses at tt (steady, same run, extracted adiode_p): coil 23.1 mW, MP1 4.3, MP2 6.0, MN1 3.1, MN2 3.0, MOX 13.2, gate drive 3.3, comparators 0.5. MOX closes 0.36 times a microsecond and traps 19.5 nJ each time.
+
+The block benches of the same run measure the plan's budgets at the four corners (schematic, except adiode_p, whose bench is in `signoff/adiode_p.toml` and simulates its extraction):
+
+| figure (budget) | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| adiode_p turn-on after the clamp, ns (3 max), extracted | 3.32 | 3.24 | 3.85 | 2.88 |
+| adiode_p reverse charge, % (5 max), extracted | 0.28 | 0.25 | 0.79 | 0.32 |
+| adiode_n turn-on, ns (3 max) | 2.25 | 2.16 | 2.61 | 1.94 |
+| level-shifter delay, ns (20 max) | 1.55 | 1.69 | 2.14 | 1.17 |
+| output comparator delay, ns (74 max) | 51.6 | 50.4 | 54.7 | 48.6 |
+| zero crossing to MOX on, ns (5 max) | 3.46 | 3.38 | 3.81 | 3.18 |
+| overvoltage to MOX after the crossing, ns, with IBIAS / without | 2.11 / 2.61 | 2.06 / 2.70 | 2.40 / 3.07 | 1.87 / 2.21 |
+| power-on reset, span at release, V (2.5 max) | 2.16 | 2.38 | 2.06 | 2.22 |
+| power-on reset, VDD at release, V (1.55 max) | 1.34 | 1.43 | 1.31 | 1.35 |
+| overvoltage trip, rail span, V (4.65 to 4.9) | 5.02 | 5.45 | 4.84 | 5.13 |
+
+adiode_p's turn-on (MP2, 24 mm, is the slowest) and the overvoltage level are missed and stay open.
 
 ### Regulation under mismatch
 
 The mismatch bench (`benches/mismatch.py`) holds every output comparator and divider of the rectifier as its own instance, with the bias block, the test mux on the taps and a sky130_fd_sc_hd buffer on each comparator. Each output ramps slowly from 5 % under its target to 5 % over it and back. The bench takes the output voltage at which ABOVE rises on the way up and at which BELOW rises on the way down, the two edges that clear and set the request. The model (`model/regulation.py`) places the output's mean midway between them, or on the ABOVE threshold where the window is inverted, because the sequencer clears a request whenever ABOVE is asserted.
 
-The figures below are from `signoff sim signoff/rectifier.toml mismatch --corner tt --samples 30` (30 seeds, schematic). Each sample took 6.3 to 12.0 s of ngspice CPU time with two samples in parallel.
+The figures below are from `signoff sim signoff/rectifier.toml mismatch --corner tt --samples 30` (30 seeds, schematic). Each sample took 6.3 to 12.0 s of ngspice CPU time with two samples in parallel. The last CI run's mismatch rows gave the same worst figures (-0.88, 1.46, 1.16 and 1.34 %), inside the specification's 3 %.
 
 | output | nominal error, % | mean error of 30 samples, % | sigma, % | mean - 3 sigma, % | mean + 3 sigma, % | window sigma, mV |
 |---|---|---|---|---|---|---|
@@ -99,7 +122,7 @@ The comparators dominate. In hand runs of the same bench on 30 seeds with the co
 
 ## Simulation time
 
-Every whole-circuit deck prints its own `cpu_s`. With the extracted comparator and the wire loads, a run takes 20 to 30 CPU-minutes, over the budget of 12 (open in `signoff/pending`): steady at 12 us took 1366 to 1599 s at slow_hot and fast_cold and passed 30 minutes at tt and slow_cold, and steady at 9 us took 1331 to 1669 s at slow_cold (hand runs of the signoff decks, five in parallel). Steady therefore runs 9 us (3 us settling, then a window of at least 4.5 us), xreg 8 us, startup 10 us and the late-supply start-up 30 us at fast_cold only, and `patience = 2` doubles signoff's 30-minute watchdog of a run. {{CI_TIME}}
+Every whole-circuit deck prints its own `cpu_s`. With the extracted comparator and the wire loads, a run takes 14 to 28 CPU-minutes, over the budget of 12 (open in `signoff/pending`): steady at 12 us took 1366 to 1599 s at slow_hot and fast_cold and passed 30 minutes at tt and slow_cold, and steady at 9 us took 1331 to 1669 s at slow_cold (hand runs of the signoff decks, five in parallel). Steady therefore runs 9 us (3 us settling, then a window of at least 4.5 us), xreg 8 us, startup 10 us and the late-supply start-up 30 us at fast_cold only, and `patience = 2` doubles signoff's 30-minute watchdog of a run. The last CI run took 50 minutes on 8 cores (`signoff run signoff/rectifier.toml` 2860 s of it), over the 35 minutes it aims at; its whole-circuit runs took 864 to 1004 s of CPU for xreg, 882 to 1300 s for steady, 1092 to 1321 s for startup and 1681 s for startup_late.
 
 The decks keep ngspice's trtol at 1, to which it falls in a deck with XSPICE devices, and their tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA). A full steady run with trtol 3 or 7, or with vntol 0.1 mV and abstol 1 nA, was 30 to 60 % faster and changed the circuit's behaviour: efficiency at tt went from 68.6 to 66.1 and 61.6 %, and at fast_cold from 65.5 to 51.0 % (Design failures, Simulation).
 
