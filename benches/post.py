@@ -242,15 +242,25 @@ def cap_energy(columns, instant):
     return sum(0.5 * OUTPUT_CAP * at(time, need(columns, VOLTS[name]), instant) ** 2 for name in OUTPUTS)
 
 
-def settled_window(columns, start, stop, shortest):
-    """Whole periods from start, ending by stop and no sooner than shortest after start, where the energy stored in
-    the output capacitors comes back nearest to its value at start."""
+def settled_window(columns, start, stop, shortest, latest=None):
+    """Whole periods ending by stop and no sooner than shortest after their start, where the energy stored in the
+    output capacitors comes back nearest to its value at the start, as a power. The start is a whole number of
+    periods after start and no later than latest (default: start itself)."""
+    latest = start if latest is None else latest
+    if latest < start:
+        raise BadInput(f"the latest start {latest:g} s is before the earliest {start:g} s")
     first, last = max(1, math.ceil(shortest * F0 - 1e-9)), math.floor((stop - start) * F0 + 1e-9)
     if first > last:
         raise BadInput(f"the run from {start:g} to {stop:g} s holds fewer than {shortest:g} s of whole periods")
-    initial = cap_energy(columns, start)
-    ends = [start + periods / F0 for periods in range(first, last + 1)]
-    return start, min(ends, key=lambda end: abs(cap_energy(columns, end) - initial))
+    windows = []
+    for delay in range(math.floor((latest - start) * F0 + 1e-9) + 1):
+        begin = start + delay / F0
+        initial = cap_energy(columns, begin)
+        for periods in range(first, last - delay + 1):
+            end = begin + periods / F0
+            windows.append((abs(cap_energy(columns, end) - initial) / (end - begin), begin, end))
+    _, begin, end = min(windows)
+    return begin, end
 
 
 def crossings(time, values, level, start, stop, rising=True):
@@ -259,11 +269,13 @@ def crossings(time, values, level, start, stop, rising=True):
     return [time[i] for i in index if start <= time[i] <= stop]
 
 
-def steady(columns, start, stop, loads, tank_cap, log, events_from=None, shortest=None):
+def steady(columns, start, stop, loads, tank_cap, log, events_from=None, shortest=None, latest=None):
     """events_from is where request edges start to count (default: the window's start). With shortest, the window
-    ends where the output capacitors' energy returns nearest its start, at least shortest after start."""
+    starts between start and latest and ends where the output capacitors' energy returns nearest its start, at
+    least shortest later."""
     time = need(columns, "time")
-    start, stop = whole_periods(start, stop) if shortest is None else settled_window(columns, start, stop, shortest)
+    start, stop = (whole_periods(start, stop) if shortest is None
+                   else settled_window(columns, start, stop, shortest, latest))
     events_from = start if events_from is None else events_from
     figures = {"window_us": (stop - start) * 1e6}
     eff, tank_in, out, control = efficiency(columns, start, stop, loads, tank_cap)
@@ -278,6 +290,8 @@ def steady(columns, start, stop, loads, tank_cap, log, events_from=None, shortes
     comparators, dividers = sensing(columns, start, stop)
     figures["ctrl_mw"] = (control + drive + comparators + dividers) * 1e3
     events = switching(columns, start, stop)
+    # VSTO's cycle is longer than the run, so its one charge may fall before the window, as its request edges may
+    since = events if events_from >= start else switching(columns, events_from, stop)
     ok = 0
     for name, target in OUTPUTS.items():
         volts = need(columns, VOLTS[name])
@@ -285,14 +299,14 @@ def steady(columns, start, stop, loads, tank_cap, log, events_from=None, shortes
         average = mean(time, volts, start, stop)
         figures[f"ripple_{name}_mv"] = float(np.ptp(volts[inside])) * 1e3
         figures[f"reg_{name}_pct"] = abs(average - target) / abs(target) * 100
-        # a request must be set by the low tap and cleared by the high tap after events_from; an output that
-        # starts below its low tap counts as set
+        # a request must be set by the low tap, the output charged by its switch and the request cleared by the
+        # high tap, all after events_from; an output that starts below its low tap counts as set
         level = 0.5 * need(columns, "v(vdd)").mean()
         below = need(columns, f"v(below_{name})")
         requested = crossings(time, below, level, events_from, stop) + [events_from] * int(at(time, below, events_from) > level)
         satisfied = crossings(time, need(columns, f"v(above_{name})"), level, events_from, stop)
-        charged = [event for event in events if event["output"] == name]
-        figures[f"turn_offs_{name}"] = len(charged)
+        charged = [event for event in since if event["output"] == name]
+        figures[f"turn_offs_{name}"] = sum(event["output"] == name for event in events)
         figures[f"requests_{name}"] = len(requested)
         figures[f"clears_{name}"] = len(satisfied)
         if figures[f"reg_{name}_pct"] <= WINDOW_PCT and requested and satisfied and charged:
@@ -442,6 +456,8 @@ def main(argv=None):
     parser.add_argument("--events-from", type=float, default=None)
     parser.add_argument("--shortest", type=float, default=None,
                         help="steady: end the window where the output capacitors' energy returns, at least this long")
+    parser.add_argument("--latest-start", type=float, default=None,
+                        help="steady, with --shortest: the window may start as late as this, in whole periods")
     parser.add_argument("--loads", default="p1=100,p2=50,n1=100,sto=1000")
     parser.add_argument("--tank-cap", type=float, default=1 / ((2 * math.pi * F0) ** 2 * L_RX))
     args = parser.parse_args(argv)
@@ -450,7 +466,7 @@ def main(argv=None):
         columns = read(folder / (args.data or f"{args.bench}.dat"))
         if args.bench == "steady":
             figures = steady(columns, args.start, args.stop, parse_loads(args.loads), args.tank_cap, folder / args.log,
-                             args.events_from, args.shortest)
+                             args.events_from, args.shortest, args.latest_start)
             if figures["cap_term_pct"] > CAP_TERM_PCT:
                 print(f"warning: the output capacitors' energy term is {figures['cap_term_pct']:.2f} % of the load "
                       f"power, over the {CAP_TERM_PCT:g} % of a steady window", file=sys.stderr)

@@ -152,9 +152,11 @@ Cases of the second reading
      - ``steady`` prints ``pulses_sto`` and ``requests_sto``.
    * - R6
      - VSTO rows can pass with VSTO never regulated.
-     - ``steady`` precharges VSTO at its low tap and counts an output only if its request is
-       set and cleared inside the window; ``xreg`` starts VSTO near the edge of its window.
-     - ``steady.outputs_ok``, ``xreg.excursion_mv``.
+     - ``steady`` precharges VSTO just under its low tap and counts an output only if, after
+       0.2 us, its request is set, its switch charges it and the request clears, and its mean
+       over the window is within 3 %; ``xreg`` starts VSTO near the edge of its window.
+     - ``steady.outputs_ok``, ``xreg.excursion_mv``; ``tests/test_post.py`` (a request that
+       never clears, a mean outside the window, request edges without a charge by the switch).
 
 Findings on the first circuit
 -----------------------------
@@ -178,17 +180,17 @@ The first circuit was reviewed from its netlists, decks and CI waveforms. Its ei
        of 0.05 nC counts, both orders of unequal reverse shares, gate charge at turn-on and a
        junction current 40 ns after turn-off left out. ``steady`` prints ``revq_pct`` by the
        preceding half and ``body_charge_nc_per_us`` (project row ``body_charge``, 1 nC/us). Last
-       CI run, extracted adiode_p: 0.08 to 0.33 % and 0.08 to 0.19 nC/us at the four corners.
+       CI run, extracted adiode_p: 0.07 to 0.22 % and 0.07 to 0.22 nC/us at the four corners.
    * - C2
      - The steady window measured a recovery at 132 to 141 mW of output power.
      - Outputs start inside their windows (VSTO, whose cycle is longer than the run, just under
-       its low tap). The window starts at 3 us and ends where the output capacitors' stored
-       energy returns nearest its start, at least 4.5 us later.
+       its low tap). The window starts at a whole period between 3 and 4 us and ends at least
+       4.5 us later, where the output capacitors' stored energy returns nearest its start.
      - ``steady`` prints ``cap_term_pct`` and ``p_load_mw``; the project row ``cap_term`` holds
        the term within 2 % and the post script warns above it. ``tests/test_post.py``: a known
        charging ramp (22 mW on 124 mW) and a window that ends where the energy returns. Last CI
-       run: 0.34 to 1.64 %, and 2.73 % at fast_cold, where the overcharged VSTO and VOUTP2
-       still drift through the 9 us run (open).
+       run: 0.18 to 1.32 % at the four corners (2.73 % at fast_cold before the window's start
+       moved, Design failures, Measurement).
    * - C3
      - Freewheel runs cap efficiency near 72 % at tx_gain 1.0 with ideal switches.
      - A 30 ns dwell was built in the sequencer, its model and oxdrv, and measured. It lost to
@@ -200,8 +202,8 @@ The first circuit was reviewed from its netlists, decks and CI waveforms. Its ei
      - MP2 at 8 mm lost 8.8 to 10.5 mW.
      - MP2 is 24 mm.
      - ``steady`` loss split at slow_hot: ``loss_sw_p2_mw`` 5.2 mW at 2.3 V (schematic
-       comparator, freewheel runs), and 9.3 mW at 2.6 V, where each half carries more charge
-       (extracted adiode_p, signoff run in a clean clone).
+       comparator, freewheel runs), 9.3 mW at 2.6 V, where each half carries more charge, and
+       3.8 mW once the request cleared one crossing earlier (extracted adiode_p, last CI run).
    * - C5
      - No wire loads on any schematic.
      - Every net between blocks, the gate buses, the comparators' sense lines, VAC and the divider
@@ -230,8 +232,9 @@ The first circuit was reviewed from its netlists, decks and CI waveforms. Its ei
        ``startup_late`` print ``rail_span_max_v`` and every switch's gate-source and gate-drain
        stress (project rows ``gate_stress``, ``rail_span``, ``startup_gate_stress``,
        ``startup_rail_span``, ``late_supply_rail_span``). Not met: the detector trips at 4.84 to
-       5.45 V (ovp bench), the 10 nF rails reach 5.57 to 5.81 V and the gates 5.61 to 6.29 V
-       (startup, extracted adiode_p), and the steady gates 5.50 to 5.53 V at tt and slow_hot.
+       5.45 V (ovp bench), and the 10 nF rails reach 5.40 to 5.85 V and the gates 5.45 to
+       6.23 V (startup, extracted adiode_p, last CI run). The steady gates stay within 4.81 to
+       5.42 V.
    * - C8
      - Steady took 617 to 760 s of CPU, and a longer window would pass the 30-minute limit.
      - Steady runs 9 us and xreg 8 us; the window is placed by the stored energy, not by its
@@ -290,3 +293,9 @@ of its own yet.
        shifter has a HOLD input beside OFF.
      - The plan's por block holds every enable and the sequencer.
      - ``startup``, ``startup_late``, ``benches/por_trip.sp``
+   * - A request clears from the first of the two flip-flops, one crossing after ABOVE, and
+       still sets from the second.
+     - At +10 % of 2.6 V VOUTP2 and VSTO took two halves past their high taps: VOUTP2's ripple
+       reached 83.5 mV, VSTO's mean 3.55 % off, and the gates 5.53 V.
+     - ``steady`` at the four corners (Design failures, Outputs overcharged at +10 % of 2.6 V);
+       the RTL against its twin over 4000 random crossings (hand run in Icarus)

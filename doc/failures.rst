@@ -192,15 +192,21 @@ Dwell one-shot spread over corners
   (oxdrv bench, schematic), inside 30 ns +-15 %. The one-shot left the design with the dwell.
 
 Outputs overcharged at +10 % of 2.6 V
-  At 2.6 V and tx_gain 1.1 every half carries more charge, and the request still clears two
-  crossings after ABOVE rises (the plan's two flip-flops), so an output takes two more halves
-  after it passes its high tap. At slow_hot VOUTP2 took four halves in a row of 12 to 24 mV
+  At 2.6 V and tx_gain 1.1 every half carries more charge, and the request cleared two
+  crossings after ABOVE rose (the plan's two flip-flops), so an output took two more halves
+  after it passed its high tap. At slow_hot VOUTP2 took four halves in a row of 12 to 24 mV
   each, ending at 1.160 V, and VSTO five of 12 to 19 mV, ending at -1.869 V; VSTO's 1.8 mA
-  load brings it back by only 1.8 mV a microsecond, so its mean stays 3.55 % high through the
-  whole window (steady, slow_hot, extracted adiode_p, last CI run; VOUTP2
-  ripple 83.5 mV, and 81.5 mV and 3.08 % at fast_cold). Not fixed: the windows are already
-  0.7 % either side, and a request cleared one crossing earlier, from the first flip-flop,
-  departs from the plan's synchroniser. Both rows stay open.
+  load brings it back by only 1.8 mV a microsecond, so its mean stayed 3.55 % high through the
+  whole window (steady, slow_hot, extracted adiode_p, CI run; VOUTP2 ripple 83.5 mV, and
+  81.5 mV and 3.08 % at fast_cold). In free positive halves VAC also passed VOUTP1 by up to
+  1.12 V, so the off NMOS gates saw 5.53 V gate to drain at tt. The request now clears from the
+  first flip-flop, one crossing after ABOVE, while it still sets from the second; the first
+  flip-flop has a whole half to resolve before the next crossing samples the decision. The
+  RTL and its twin in the tank calculation agree over 4000 random crossings (hand run in
+  Icarus; the former RTL disagrees with the new twin on 2037 of them). At the four corners
+  the ripple is now at most 73.4 mV, the regulation error at most 1.80 % and the gate stress
+  at most 5.42 V (steady, extracted adiode_p, signoff sim at each corner); efficiency moved
+  from 68.6, 67.4, 61.8 and 61.0 % to 69.7, 66.7, 60.0 and 61.6 % (Efficiency, attempt 10).
 
 Freewheel path
 --------------
@@ -302,6 +308,18 @@ Steady window held a recovery, then missed VSTO
   outputs at tt. VOUTP1, VOUTP2 and VOUTN1 now start inside their windows and VSTO just under its
   low tap, and the window ends where the output capacitors' stored energy returns nearest its
   start: the energy term is 0.05 to 0.9 % of the load power in the runs of this circuit.
+
+Window placed on VSTO's recovery
+  With the request cleared one crossing earlier, VSTO's one charge after reset ended by 2.9 us
+  at slow_hot, and its next request is about 14 us later, beyond the 9 us run: no VSTO charge
+  fell in the window that starts at 3 us, so VSTO did not count, and at 3 us VOUTP2 had just
+  been charged, so the capacitors' energy term was 4.6 to 13.9 % at three corners. Before, the
+  window had caught the last halves of the same post-reset charge. The window now starts at
+  the whole period between 3 and 4 us, and ends at the whole period at least 4.5 us later,
+  whose stored energy comes back nearest as a power (0.18 to 1.32 % at the four corners), and
+  an output's charge by its switch counts from 0.2 us, as its request edges already did, with
+  its mean and ripple still taken in the window (steady, signoff sim at each corner, post
+  script rerun on the same data).
 
 Simulation
 ----------
@@ -416,11 +434,18 @@ script.
      - 69.2 %
      - 65.5 %
    * - 9
-     - as 8 at 2.6 V, the amplitude rule applied, 9 us (last CI run, in a clean clone)
+     - as 8 at 2.6 V, the amplitude rule applied, 9 us (CI run in a clean clone)
      - 68.6 %
      - 67.4 %
      - 61.8 %
      - 61.0 %
+   * - 10
+     - as 9 with the request cleared one crossing after ABOVE, and the window's start placed
+       between 3 and 4 us (signoff sim at each corner)
+     - 69.7 %
+     - 66.7 %
+     - 60.0 %
+     - 61.6 %
 
 Attempt 1 met 75 % at tt only because VOUTP1 took every half it was offered and the surplus was
 small. From attempt 2 on, the surplus at tt and at the +10 % drive corners is rejected by
@@ -439,6 +464,9 @@ freewheel runs cost 13.2 mW in MOX at tt and 26 to 28 mW at slow_hot and fast_co
 28.7 to 32.4 mW there (attempt 9). The dwell, which keeps the tank's energy, raised the coil
 loss instead (attempt 6). What is left is a sequencer that refuses the surplus before the tank
 takes it in, for example by steering fewer halves into the 2.2 V outputs at high drive.
+Attempt 10 took fewer halves past the high taps and cut MP2's loss to 2.8 to 3.8 mW, but the
+surplus then went to MOX, 14.1 mW at tt and 27.0 to 32.2 mW at slow_hot and fast_cold, and
+efficiency moved by less than 2 points either way.
 
 Start-up into 10 nF
 -------------------
@@ -471,16 +499,23 @@ slow_hot, fast_cold).
      - 0, 0, 0, 2
      - 5.57, 5.81, 5.78, 5.77
      - 5.61, 5.84, 5.98, 6.29
+   * - 4
+     - as 3 with the request cleared one crossing after ABOVE (signoff sim at each corner)
+     - 0, 0, 2, 2
+     - 5.72, 5.40, 5.67, 5.85
+     - 6.23, 5.45, 5.89, 5.89
 
-A half carries 0.3 to 2 V on 10 nF and the request acts two crossings late, so the outputs
-swing far past their taps (VOUTP2 reaches 2.34 to 2.76 V in attempt 3). The overvoltage
+A half carries 0.3 to 2 V on 10 nF and the request sets two crossings late and clears one
+late, so the outputs swing far past their taps (VOUTP2 reaches 2.34 to 2.76 V in attempt 3 and
+2.44 to 2.90 V in attempt 4). The overvoltage
 detector trips at 4.84 to 5.45 V and the half in which it trips charges to its end, so the
-span passes 5.5 V at every corner in attempt 3. The next steps are a detector level near 4.8 V that does not collapse the start-up, a
+span passes 5.5 V at every corner in attempt 3, and at all but slow_cold in attempt 4. The next steps are a detector level near 4.8 V that does not collapse the start-up, a
 VOUTP2 watch, and fewer halves into an output in the first microseconds.
 
 With VDD and IBIAS 20 us after the field (startup_late, fast_cold, signoff sim), the reset
 holds every switch off and the overvoltage closes MOX through the zero-crossing detector's
 resistor loads, but the span still ranges from 5.03 to 5.57 V between 3 and 20 us, and
 VOUTP2, which the detector does not watch, reaches 4.15 V, above VOUTP1. Once
-VDD is up the regulated halves carry the span to 6.53 V at 27.8 us, and by 30 us no output
-but VSTO is within its window.
+VDD is up the regulated halves carry the span to 6.53 V at 27.8 us (6.30 V at 24.2 us with
+the request cleared one crossing after ABOVE), and by 30 us no output but VSTO is within its
+window.

@@ -283,7 +283,7 @@ The analog MOX driver closes MOX = (oxp & zcd) | (oxn & !zcd).
 =================  ==========  =====================================================
 register           clocked on  contents
 =================  ==========  =====================================================
-first, second      both edges  two-stage sampling of {above, below}
+first, second      both edges  {above, below} at each crossing, and again one later
 request            both edges  request latch, set by below and cleared by above
 action_negative    rising      action of the latest negative half decided
 action_positive    falling     action of the latest positive half decided
@@ -293,9 +293,18 @@ en_p*, oxp, brp    falling     decision for the coming positive half
 =================  ==========  =====================================================
 
 A both-edge register is a rising-edge and a falling-edge flip-flop whose outputs are
-combined by an exclusive-or. A comparator level present at crossing k reaches the request
-latch at crossing k + 2 and steers the half that starts at crossing k + 3. The outputs of a
-half's decision stay stable from the crossing before that half to the crossing after it.
+combined by an exclusive-or. A BELOW present at crossing k sets the request at crossing
+k + 2 and steers the half that starts at crossing k + 3; an ABOVE present at crossing k
+clears it at crossing k + 1, from the first flip-flop, and the half that starts at crossing
+k + 2 no longer charges that output. The first flip-flop has a whole half period to
+resolve before the next crossing samples the decision, which is the resolution time that the
+second flip-flop would otherwise add. The outputs of a half's decision stay stable from the
+crossing before that half to the crossing after it.
+
+The tables above were computed with the clear taken from the second flip-flop, as the
+request's set still is; the clear one crossing earlier was added on transistors, where an
+output at +10 % of 2.6 V took two halves past its high tap (Design failures, Phase sequencer
+and transmitter).
 
 Reset holds every enable and ox output low, sets all four requests and sets both stored
 actions to a free half (branch 2). After reset each request is released once its comparator

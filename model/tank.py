@@ -243,7 +243,9 @@ class Sequencer:
         self.decided = [0b1111, 0b1111]
 
     def crossing(self, rising, below, above):
-        below_synced, above_synced = self.sample_second
+        # a request sets two crossings after BELOW and clears one crossing after ABOVE
+        below_synced = self.sample_second[0]
+        above_synced = self.sample_first[1]
         self.sample_second = self.sample_first
         self.sample_first = (below, above)
         self.request = (self.request | below_synced) & ~above_synced & 0xF

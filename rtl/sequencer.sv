@@ -43,7 +43,10 @@ module sequencer (
   assign first        = first_rise ^ first_fall;
   assign second       = second_rise ^ second_fall;
   assign request      = request_rise ^ request_fall;
-  assign request_next = (request | second[3:0]) & ~second[7:4];
+  // A request sets from the second flip-flop and clears from the first: the first has a whole
+  // half to resolve before the next crossing samples the action, and an output above its high
+  // tap then takes one half less.
+  assign request_next = (request | second[3:0]) & ~first[7:4];
 
   always_ff @(posedge zcd or negedge reset_n) begin
     if (!reset_n) begin

@@ -239,6 +239,26 @@ def test_window_ends_where_the_stored_energy_returns():
         post.settled_window(columns, 1e-6, 4e-6, 4e-6)
 
 
+def test_window_starts_later_when_the_earliest_start_is_a_recovery():
+    columns = base(periods=100.0, points_per_period=200)
+    time = columns["time"]
+    # VOUTP1 falls 30 mV until 2 us, then cycles by 10 mV every 1.5 us: from 1 us its energy never returns
+    columns["v(voutp1)"] = (2.2 + 0.03 * np.clip(2e-6 - time, 0.0, None) / 1e-6
+                            + 0.01 * np.sin(2 * math.pi * time / 1.5e-6))
+    def term(window):
+        begin, end = window
+        return abs(post.cap_energy(columns, end) - post.cap_energy(columns, begin)) / (end - begin)
+    fixed = post.settled_window(columns, 1e-6, 9.5e-6, 4e-6)
+    moved = post.settled_window(columns, 1e-6, 9.5e-6, 4e-6, latest=3e-6)
+    assert fixed[0] == pytest.approx(1e-6)
+    assert 2e-6 - 0.5 / F0 <= moved[0] <= 3e-6
+    assert (moved[0] - 1e-6) * F0 == pytest.approx(round((moved[0] - 1e-6) * F0))
+    assert moved[1] - moved[0] >= 4e-6 - 1e-12 and moved[1] <= 9.5e-6 + 1e-12
+    assert term(moved) < 0.05 * term(fixed)
+    with pytest.raises(post.BadInput):
+        post.settled_window(columns, 2e-6, 9.5e-6, 4e-6, latest=1e-6)
+
+
 def test_losses_name_mox_and_the_npn():
     columns = base(periods=220.0)
     time = columns["time"]
@@ -389,6 +409,24 @@ def test_request_edges_before_the_window_count_from_events_from():
     start, stop = post.whole_periods(3e-6, 30e-6)
     assert post.steady(columns, start, stop, LOADS, 1e-9, None)["outputs_ok"] == 0
     assert post.steady(columns, start, stop, LOADS, 1e-9, None, events_from=0.2e-6)["outputs_ok"] == 1
+
+
+def test_a_charge_before_the_window_counts_from_events_from():
+    columns = base(periods=220.0)
+    time = columns["time"]
+    # VSTO set, charged by its switch from 1 to 2 us and cleared, all before a window that starts at 3 us
+    drive(columns, "sto", [(period / F0, 40e-9, 3e-9, 0.0) for period in range(7, 14)])
+    columns["v(below_sto)"] = np.where((time > 0.5e-6) & (time < 1e-6), 1.8, 0.0)
+    columns["v(above_sto)"] = np.where((time > 2e-6) & (time < 2.5e-6), 1.8, 0.0)
+    start, stop = post.whole_periods(3e-6, 30e-6)
+    figures = post.steady(columns, start, stop, LOADS, 1e-9, None, events_from=0.2e-6)
+    assert figures["outputs_ok"] == 1
+    assert figures["turn_offs_sto"] == 0
+    assert post.steady(columns, start, stop, LOADS, 1e-9, None)["outputs_ok"] == 0
+    # the same request edges without a charge by the switch do not count
+    quiet = base(periods=220.0)
+    quiet["v(below_sto)"], quiet["v(above_sto)"] = columns["v(below_sto)"], columns["v(above_sto)"]
+    assert post.steady(quiet, start, stop, LOADS, 1e-9, None, events_from=0.2e-6)["outputs_ok"] == 0
 
 
 def test_release_time_span_and_absence():

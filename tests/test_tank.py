@@ -166,7 +166,7 @@ def dwell_log(requests):
 
 def test_dwell_in_every_half_while_nothing_is_requested():
     log = dwell_log([(0, 0b1111)] * 12)
-    # the reset requests clear two crossings after the comparators say so
+    # the reset requests clear one crossing after the comparators say so
     assert [action for _, action in log[4:]] == [DWELL] * 8
 
 

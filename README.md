@@ -57,7 +57,7 @@ daedal-rectifier is a 6.78 MHz single-stage bipolar quad-output regulating recti
 
 ## Results
 
-Every whole-circuit figure below is from the last CI run (`.ci/run` in a clean clone, `signoff run signoff/rectifier.toml`), simulated in ngspice with the extracted adiode_p (both positive active-diode comparators from the drawn layout) and every other block from its schematic, with the wire loads of the floorplan sketch. The TX amplitude is 2.6 V peak at tx_gain 1.0 (0.9 at slow_cold, 1.1 at slow_hot and fast_cold). Steady runs 9 us and is measured from 3 us to where the output capacitors' stored energy returns nearest its start.
+Every whole-circuit figure below is from the last CI run (`.ci/run` in a clean clone, `signoff run signoff/rectifier.toml`), simulated in ngspice with the extracted adiode_p (both positive active-diode comparators from the drawn layout) and every other block from its schematic, with the wire loads of the floorplan sketch. The TX amplitude is 2.6 V peak at tx_gain 1.0 (0.9 at slow_cold, 1.1 at slow_hot and fast_cold). Steady runs 9 us and is measured over whole periods from a start between 3 and 4 us to where the output capacitors' stored energy returns nearest its start, at least 4.5 us later.
 
 | figure, extracted adiode_p (limit) | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
@@ -122,7 +122,7 @@ The comparators dominate. In hand runs of the same bench on 30 seeds with the co
 
 ## Simulation time
 
-Every whole-circuit deck prints its own `cpu_s`. With the extracted comparator and the wire loads, a run takes 14 to 28 CPU-minutes, over the budget of 12 (open in `signoff/pending`): steady at 12 us took 1366 to 1599 s at slow_hot and fast_cold and passed 30 minutes at tt and slow_cold, and steady at 9 us took 1331 to 1669 s at slow_cold (hand runs of the signoff decks, five in parallel). Steady therefore runs 9 us (3 us settling, then a window of at least 4.5 us), xreg 8 us, startup 10 us and the late-supply start-up 30 us at fast_cold only, and `patience = 2` doubles signoff's 30-minute watchdog of a run. The last CI run took 50 minutes on 8 cores (`signoff run signoff/rectifier.toml` 2860 s of it), over the 35 minutes it aims at; its whole-circuit runs took 864 to 1004 s of CPU for xreg, 882 to 1300 s for steady, 1092 to 1321 s for startup and 1681 s for startup_late.
+Every whole-circuit deck prints its own `cpu_s`. With the extracted comparator and the wire loads, a run takes 14 to 28 CPU-minutes, over the budget of 12 (open in `signoff/pending`): steady at 12 us took 1366 to 1599 s at slow_hot and fast_cold and passed 30 minutes at tt and slow_cold, and steady at 9 us took 1331 to 1669 s at slow_cold (hand runs of the signoff decks, five in parallel). Steady therefore runs 9 us (3 to 4 us settling, then a window of at least 4.5 us), xreg 8 us, startup 10 us and the late-supply start-up 30 us at fast_cold only, and `patience = 2` doubles signoff's 30-minute watchdog of a run. The last CI run took 50 minutes on 8 cores (`signoff run signoff/rectifier.toml` 2860 s of it), over the 35 minutes it aims at; its whole-circuit runs took 864 to 1004 s of CPU for xreg, 882 to 1300 s for steady, 1092 to 1321 s for startup and 1681 s for startup_late.
 
 The decks keep ngspice's trtol at 1, to which it falls in a deck with XSPICE devices, and their tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA). A full steady run with trtol 3 or 7, or with vntol 0.1 mV and abstol 1 nA, was 30 to 60 % faster and changed the circuit's behaviour: efficiency at tt went from 68.6 to 66.1 and 61.6 %, and at fast_cold from 65.5 to 51.0 % (Design failures, Simulation).
 
