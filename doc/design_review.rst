@@ -241,7 +241,7 @@ The first circuit was reviewed from its netlists, decks and CI waveforms. Its ei
        length; signoff's watchdog is doubled. trtol and looser tolerances were tried and
        changed the results (Design failures, Simulation).
      - Every whole-circuit deck prints ``cpu_s``; CI wall time in the README. Not met: a run
-       takes 14 to 28 CPU-minutes with the extracted comparator, and the last CI run took 50
+       takes 18 to 32 CPU-minutes with the extracted comparator, and the last CI run took 56
        minutes (``cpu_budget`` is open).
 
 Changes after the review

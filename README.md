@@ -61,32 +61,32 @@ Every whole-circuit figure below is from the last CI run (`.ci/run` in a clean c
 
 | figure, extracted adiode_p (limit) | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| outputs regulated, steady.outputs_ok (4) | 4 | 4 | 3 | 3 |
-| efficiency, % (75 min) | 68.6 | 67.4 | 61.8 | 61.0 |
-| ripple VOUTP1, mV (80 max) | 60.6 | 50.8 | 65.6 | 63.4 |
-| ripple VOUTP2, mV (80 max) | 51.7 | 58.9 | 83.5 | 81.5 |
-| ripple VOUTN1, mV (80 max) | 61.5 | 57.0 | 66.3 | 57.4 |
-| ripple VSTO, mV (80 max) | 66.6 | 40.2 | 35.7 | 18.6 |
-| regulation VOUTP1, % (3 max) | 0.24 | 0.20 | 0.32 | 0.34 |
-| regulation VOUTP2, % (3 max) | 0.58 | 0.43 | 2.09 | 1.44 |
-| regulation VOUTN1, % (3 max) | 0.32 | 0.18 | 0.29 | 0.22 |
-| regulation VSTO, % (3 max) | 2.97 | 0.98 | 3.55 | 3.08 |
-| reverse charge at driven turn-offs, % (5 max) | 0.15 | 0.33 | 0.08 | 0.11 |
-| conduction through the NMOS bodies, nC/us (1 max) | 0.08 | 0.12 | 0.19 | 0.13 |
-| cross-regulation, xreg.excursion_mv (30 max) | 20.0 | 12.4 | 25.9 | 25.2 |
-| controller and gate-drive power, mW (12 max at tt) | 3.67 | 4.59 | 3.23 | 3.33 |
-| output capacitors' energy term, % of the load power (2 max) | 0.34 | 1.64 | 1.24 | 2.73 |
-| unexplained loss, mW (3 max) | 0.98 | 1.32 | 2.54 | 1.60 |
-| largest gate stress in steady state, V (5.5 max) | 5.53 | 5.04 | 5.50 | 5.49 |
-| largest rail span in steady state, V (5.5 max) | 4.46 | 4.44 | 4.47 | 4.47 |
-| start-up into 10 nF, outputs in their windows (4) | 0 | 0 | 0 | 2 |
+| outputs regulated, steady.outputs_ok (4) | 4 | 4 | 4 | 4 |
+| efficiency, % (75 min) | 69.7 | 66.7 | 60.0 | 61.6 |
+| ripple VOUTP1, mV (80 max) | 52.2 | 50.8 | 55.2 | 58.5 |
+| ripple VOUTP2, mV (80 max) | 64.1 | 50.4 | 65.9 | 73.4 |
+| ripple VOUTN1, mV (80 max) | 49.1 | 61.0 | 68.0 | 66.4 |
+| ripple VSTO, mV (80 max) | 9.1 | 48.9 | 8.9 | 5.5 |
+| regulation VOUTP1, % (3 max) | 0.12 | 0.27 | 0.10 | 0.10 |
+| regulation VOUTP2, % (3 max) | 1.03 | 0.12 | 0.96 | 1.53 |
+| regulation VOUTN1, % (3 max) | 0.28 | 0.09 | 0.01 | 0.11 |
+| regulation VSTO, % (3 max) | 0.80 | 1.80 | 0.99 | 1.27 |
+| reverse charge at driven turn-offs, % (5 max) | 0.15 | 0.22 | 0.07 | 0.12 |
+| conduction through the NMOS bodies, nC/us (1 max) | 0.07 | 0.12 | 0.22 | 0.16 |
+| cross-regulation, xreg.excursion_mv (30 max) | 13.4 | 11.3 | 13.1 | 11.7 |
+| controller and gate-drive power, mW (12 max at tt) | 3.39 | 4.22 | 2.92 | 3.20 |
+| output capacitors' energy term, % of the load power (2 max) | 1.32 | 0.18 | 0.38 | 0.93 |
+| unexplained loss, mW (3 max) | 1.37 | 0.22 | 1.15 | 1.14 |
+| largest gate stress in steady state, V (5.5 max) | 4.81 | 5.01 | 5.13 | 5.42 |
+| largest rail span in steady state, V (5.5 max) | 4.44 | 4.43 | 4.46 | 4.46 |
+| start-up into 10 nF, outputs in their windows (4) | 0 | 0 | 2 | 2 |
 | start-up into 10 nF, power-on reset released | yes | yes | yes | yes |
-| start-up into 10 nF, largest rail span, V (5.5 max) | 5.57 | 5.81 | 5.78 | 5.77 |
-| start-up into 10 nF, largest gate stress, V (5.5 max) | 5.61 | 5.84 | 5.98 | 6.29 |
+| start-up into 10 nF, largest rail span, V (5.5 max) | 5.72 | 5.40 | 5.67 | 5.85 |
+| start-up into 10 nF, largest gate stress, V (5.5 max) | 6.23 | 5.45 | 5.89 | 5.89 |
 
-Reverse charge, body conduction, cross-regulation, controller power and the unexplained loss are met at every corner, and every output regulates at tt and slow_cold. At +10 % of 2.6 V (slow_hot, fast_cold) the request clears two crossings after an output passes its high tap, so VOUTP2 and VSTO take two more halves: VOUTP2's ripple passes 80 mV, VSTO's mean stays 3.08 to 3.55 % off, and VSTO is not counted as regulated. Efficiency misses 75 % at every corner: the surplus that 2.6 V brings at tt and +10 % is refused by freewheel runs, which cost 13.2 mW in MOX at tt and 26 to 28 mW at slow_hot and fast_cold (Design failures, Efficiency). The start-up into 10 nF releases at every corner but holds at most two outputs in their windows, and its rails pass 5.5 V. With VDD and IBIAS 20 us late (startup_late, fast_cold only) the rails reach 6.53 V and no output regulates by 30 us. Each miss is in `signoff/pending` with its best figure.
+Function, ripple, regulation, reverse charge, body conduction, cross-regulation, controller power, the energy term, the unexplained loss and the steady gate stress are met at every corner. VSTO's cycle (about 14 us at 1.8 mA) is longer than the 9 us run, so VSTO is judged on its one charge after reset, which may end before the window, and on its mean and ripple in the window. Efficiency misses 75 % at every corner: the surplus that 2.6 V brings at tt and +10 % drive is refused by freewheel runs, which cost 14.1 mW in MOX at tt and 27.0 to 32.2 mW at slow_hot and fast_cold (Design failures, Efficiency). The start-up into 10 nF releases at every corner but holds at most two outputs in their windows, and its rails pass 5.5 V at all corners but slow_cold. With VDD and IBIAS 20 us late (startup_late, fast_cold only) the rails reach 6.30 V and no output regulates by 30 us. Each miss is in `signoff/pending` with its best figure.
 
-Losses at tt (steady, same run, extracted adiode_p): coil 23.1 mW, MP1 4.3, MP2 6.0, MN1 3.1, MN2 3.0, MOX 13.2, gate drive 3.3, comparators 0.5. MOX closes 0.36 times a microsecond and traps 19.5 nJ each time.
+Losses at tt (steady, same run, extracted adiode_p): coil 22.4 mW, MP1 6.4, MP2 2.8, MN1 4.4, MN2 0.0 (no VSTO charge in the window), MOX 14.1, gate drive 3.0, comparators 0.4. MOX closes 0.20 times a microsecond and traps 9.8 nJ each time.
 
 The block benches of the same run measure the plan's budgets at the four corners (schematic, except adiode_p, whose bench is in `signoff/adiode_p.toml` and simulates its extraction):
 
@@ -122,7 +122,7 @@ The comparators dominate. In hand runs of the same bench on 30 seeds with the co
 
 ## Simulation time
 
-Every whole-circuit deck prints its own `cpu_s`. With the extracted comparator and the wire loads, a run takes 14 to 28 CPU-minutes, over the budget of 12 (open in `signoff/pending`): steady at 12 us took 1366 to 1599 s at slow_hot and fast_cold and passed 30 minutes at tt and slow_cold, and steady at 9 us took 1331 to 1669 s at slow_cold (hand runs of the signoff decks, five in parallel). Steady therefore runs 9 us (3 to 4 us settling, then a window of at least 4.5 us), xreg 8 us, startup 10 us and the late-supply start-up 30 us at fast_cold only, and `patience = 2` doubles signoff's 30-minute watchdog of a run. The last CI run took 50 minutes on 8 cores (`signoff run signoff/rectifier.toml` 2860 s of it), over the 35 minutes it aims at; its whole-circuit runs took 864 to 1004 s of CPU for xreg, 882 to 1300 s for steady, 1092 to 1321 s for startup and 1681 s for startup_late.
+Every whole-circuit deck prints its own `cpu_s`. With the extracted comparator and the wire loads, a run takes 18 to 32 CPU-minutes, over the budget of 12 (open in `signoff/pending`): steady at 12 us took 1366 to 1599 s at slow_hot and fast_cold and passed 30 minutes at tt and slow_cold, and steady at 9 us took 1331 to 1669 s at slow_cold (hand runs of the signoff decks, five in parallel). Steady therefore runs 9 us (3 to 4 us settling, then a window of at least 4.5 us), xreg 8 us, startup 10 us and the late-supply start-up 30 us at fast_cold only, and `patience = 2` doubles signoff's 30-minute watchdog of a run. The last CI run took 56 minutes on 8 cores (`signoff run signoff/rectifier.toml` 3220 s of it), over the 35 minutes it aims at; its whole-circuit runs took 1057 to 1239 s of CPU for xreg, 1081 to 1448 s for steady, 1250 to 1362 s for startup and 1906 s for startup_late.
 
 The decks keep ngspice's trtol at 1, to which it falls in a deck with XSPICE devices, and their tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA). A full steady run with trtol 3 or 7, or with vntol 0.1 mV and abstol 1 nA, was 30 to 60 % faster and changed the circuit's behaviour: efficiency at tt went from 68.6 to 66.1 and 61.6 %, and at fast_cold from 65.5 to 51.0 % (Design failures, Simulation).
 
