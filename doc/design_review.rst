@@ -297,5 +297,6 @@ of its own yet.
        still sets from the second.
      - At +10 % of 2.6 V VOUTP2 and VSTO took two halves past their high taps: VOUTP2's ripple
        reached 83.5 mV, VSTO's mean 3.55 % off, and the gates 5.53 V.
-     - ``steady`` at the four corners (Design failures, Outputs overcharged at +10 % of 2.6 V);
+     - ``steady`` at the four corners, extracted adiode_p (Design failures, Outputs overcharged
+       at +10 % of 2.6 V);
        the RTL against its twin over 4000 random crossings (hand run in Icarus)

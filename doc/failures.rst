@@ -132,7 +132,8 @@ Span level above the slow_cold plateau
   the detector never released and no output was regulated (startup, slow_cold, extracted
   adiode_p, signoff run in a clean clone). A longer upper resistor (6 Mohm) moves the release
   to 1.91 to 2.38 V at the crossings and 2.06 to 2.38 V at the four corners, and every start-up
-  now releases, 1.5 to 2.6 us after the field (startup, signoff sim at each corner).
+  now releases, 1.5 to 2.6 us after the field (startup, extracted adiode_p, signoff sim at each
+  corner).
 
 Phase sequencer and transmitter
 -------------------------------
@@ -318,8 +319,8 @@ Window placed on VSTO's recovery
   the whole period between 3 and 4 us, and ends at the whole period at least 4.5 us later,
   whose stored energy comes back nearest as a power (0.18 to 1.32 % at the four corners), and
   an output's charge by its switch counts from 0.2 us, as its request edges already did, with
-  its mean and ripple still taken in the window (steady, signoff sim at each corner, post
-  script rerun on the same data).
+  its mean and ripple still taken in the window (steady, extracted adiode_p, signoff sim at
+  each corner, post script rerun on the same data).
 
 Simulation
 ----------
@@ -512,7 +513,8 @@ detector trips at 4.84 to 5.45 V and the half in which it trips charges to its e
 span passes 5.5 V at every corner in attempt 3, and at all but slow_cold in attempt 4. The next steps are a detector level near 4.8 V that does not collapse the start-up, a
 VOUTP2 watch, and fewer halves into an output in the first microseconds.
 
-With VDD and IBIAS 20 us after the field (startup_late, fast_cold, signoff sim), the reset
+With VDD and IBIAS 20 us after the field (startup_late, fast_cold, extracted adiode_p, signoff
+sim), the reset
 holds every switch off and the overvoltage closes MOX through the zero-crossing detector's
 resistor loads, but the span still ranges from 5.03 to 5.57 V between 3 and 20 us, and
 VOUTP2, which the detector does not watch, reaches 4.15 V, above VOUTP1. Once

@@ -259,6 +259,16 @@ def test_window_starts_later_when_the_earliest_start_is_a_recovery():
         post.settled_window(columns, 2e-6, 9.5e-6, 4e-6, latest=1e-6)
 
 
+def test_window_keeps_the_earliest_start_when_later_ones_sit_on_a_charge():
+    columns = base(periods=100.0, points_per_period=200)
+    time = columns["time"]
+    # the reverse order: VOUTP1 cycles by 10 mV every 1.5 us and is lifted 30 mV from 1.9 to 3.1 us
+    columns["v(voutp1)"] = (2.2 + 0.01 * np.sin(2 * math.pi * time / 1.5e-6)
+                            + 0.03 * ((time > 1.9e-6) & (time < 3.1e-6)))
+    start, _ = post.settled_window(columns, 1e-6, 9.5e-6, 4e-6, latest=3e-6)
+    assert start < 1.9e-6
+
+
 def test_losses_name_mox_and_the_npn():
     columns = base(periods=220.0)
     time = columns["time"]
