@@ -310,6 +310,11 @@ Steady window held a recovery, then missed VSTO
   low tap, and the window ends where the output capacitors' stored energy returns nearest its
   start: the energy term is 0.05 to 0.9 % of the load power in the runs of this circuit.
 
+Overvoltage sweep ended under the trip
+  The ovp bench raised VOUTP1 to 2.9 V against VOUTN1 at -2.2 V, a span of 5.1 V, so the
+  detector's 5.45 V trip at slow_cold lay beyond the sweep. The sweep now ends at a span of
+  6.0 V (ovp bench, four corners: 4.84 to 5.45 V).
+
 Window placed on VSTO's recovery
   With the request cleared one crossing earlier, VSTO's one charge after reset ended by 2.9 us
   at slow_hot, and its next request is about 14 us later, beyond the 9 us run: no VSTO charge
