@@ -12,7 +12,10 @@ module sequencer (
     output logic [3:0] brp,
     output logic [3:0] brn,
     output logic       oxp,
-    output logic       oxn
+    output logic       oxn,
+    output logic [7:0] tap_select,
+    output logic       atest_drive,
+    output logic       atest_level
 );
 
   // held in reset by the pin and by the power-on reset until VDD and the rails are valid
@@ -142,20 +145,23 @@ module sequencer (
   assign next_negative = decide(1'b1, action_positive, action_negative, request_next, alternate);
   assign next_positive = decide(1'b0, action_negative, action_positive, request_next, alternate);
 
+  logic       run_en_p1, run_en_p2, run_en_n1, run_en_n2, run_oxp, run_oxn;
+  logic [3:0] run_brp, run_brn;
+
   // rising crossing: the coming negative half
   always_ff @(posedge zcd or negedge reset_n) begin
     if (!reset_n) begin
       action_negative <= FREE;
-      en_n1           <= 1'b0;
-      en_n2           <= 1'b0;
-      oxn             <= 1'b0;
-      brn             <= 4'b0100;
+      run_en_n1       <= 1'b0;
+      run_en_n2       <= 1'b0;
+      run_oxn         <= 1'b0;
+      run_brn         <= 4'b0100;
     end else begin
       action_negative <= next_negative;
-      en_n1           <= next_negative == HIGH;
-      en_n2           <= next_negative == LOW;
-      oxn             <= next_negative == FREEWHEEL;
-      brn             <= 4'b0001 << action_positive;
+      run_en_n1       <= next_negative == HIGH;
+      run_en_n2       <= next_negative == LOW;
+      run_oxn         <= next_negative == FREEWHEEL;
+      run_brn         <= 4'b0001 << action_positive;
     end
   end
 
@@ -164,19 +170,46 @@ module sequencer (
     if (!reset_n) begin
       action_positive <= FREE;
       alternate       <= 1'b0;
-      en_p1           <= 1'b0;
-      en_p2           <= 1'b0;
-      oxp             <= 1'b0;
-      brp             <= 4'b0100;
+      run_en_p1       <= 1'b0;
+      run_en_p2       <= 1'b0;
+      run_oxp         <= 1'b0;
+      run_brp         <= 4'b0100;
     end else begin
       action_positive <= next_positive;
       if (next_positive == HIGH || next_positive == LOW)
         alternate <= next_positive == LOW;
-      en_p1 <= next_positive == HIGH;
-      en_p2 <= next_positive == LOW;
-      oxp   <= next_positive == FREEWHEEL;
-      brp   <= 4'b0001 << action_negative;
+      run_en_p1       <= next_positive == HIGH;
+      run_en_p2       <= next_positive == LOW;
+      run_oxp         <= next_positive == FREEWHEEL;
+      run_brp         <= 4'b0001 << action_negative;
     end
   end
+
+  // production test mode
+  // TM is taken only while RST_N holds the sequencer in reset and VDD is valid, so a code on the
+  // pins can never force a switch while the tank is driven and the sequencer runs.
+  logic       testing, select_level, select_tap;
+  logic [2:0] index;
+  logic [7:0] levels;
+
+  assign testing      = !rst_n && por_n;
+  assign select_level = testing && tm >= 5'd8 && tm <= 5'd15;
+  assign select_tap   = testing && tm >= 5'd16 && tm <= 5'd23;
+  assign index        = tm[2:0];
+
+  // BELOW then ABOVE, and the low then the high tap, of VOUTP1, VOUTP2, VOUTN1 and VSTO
+  assign levels = {above[3], below[3], above[2], below[2], above[1], below[1], above[0], below[0]};
+
+  assign en_p1       = run_en_p1 || (testing && tm == 5'd1);
+  assign en_p2       = run_en_p2 || (testing && tm == 5'd2);
+  assign en_n1       = run_en_n1 || (testing && tm == 5'd3);
+  assign en_n2       = run_en_n2 || (testing && tm == 5'd4);
+  assign oxp         = run_oxp || (testing && tm == 5'd5);
+  assign oxn         = run_oxn || (testing && tm == 5'd5);
+  assign brp         = run_brp;
+  assign brn         = run_brn;
+  assign atest_drive = select_level;
+  assign atest_level = select_level && levels[index];
+  assign tap_select  = select_tap ? 8'b1 << index : 8'b0;
 
 endmodule
