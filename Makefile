@@ -54,7 +54,14 @@ check: cosim test layout
 pending:
 	@cat signoff/pending
 
-model longruns datasheet testmode:
+# one production test mode on the whole rectifier at typical, coil removed (make testmode TM=3)
+TM ?= 3
+testmode: cosim layout
+	TESTER_TM=$(TM) $(SIGNOFF) sim signoff/rectifier.toml tester --corner tt
+	@grep -E '^[a-z0-9_]+ = -?[0-9]' build/signoff/rectifier.sim.tester/spec/tester/tt/command.log \
+	  || { echo "make testmode: the run of TM=$(TM) gave no figures"; exit 1; }
+
+model longruns datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 clean:

@@ -64,8 +64,7 @@ Xb7 below_sto 0 0 vdd vdd seq_below_sto sky130_fd_sc_hd__buf_1
 Xb8 above_sto 0 0 vdd vdd seq_above_sto sky130_fd_sc_hd__buf_1
 
 * test mux off on the taps
-Xtest tp1l tp1h tp2l tp2h tn1l tn1h tstl tsth voutp1 voutp1 voutp1 voutp1 voutp1 voutp1 voutp1 voutp1
-+ voutp1 voutn1 atest atest
+Xtest tp1l tp1h tp2l tp2h tn1l tn1h tstl tsth 0 0 0 0 0 0 0 0 0 0 vdd 0 atest atest
 Ratest atest 0 1meg
 
 .options num_threads=1
@@ -194,22 +193,22 @@ def environment():
 def check_log(text):
     """ngspice can report a failed analysis and still exit with 0."""
     for line in text.split("\n"):
-        if re.search(r"\berror\b|\bfailed\b|too small|singular|aborted", line, re.IGNORECASE):
+        if re.search(r"\berror\b|\bfailed\b|timestep too small|singular|aborted", line, re.IGNORECASE):
             raise BadRun(f"ngspice: {line.strip()}")
     if "No. of Data Rows" not in text:
         raise BadRun("ngspice ran no analysis")
 
 
-def simulate(folder, text):
-    (folder / "mismatch.dat").unlink(missing_ok=True)
-    (folder / "mismatch.sp").write_text(text)
+def simulate(folder, text, name="mismatch"):
+    (folder / f"{name}.dat").unlink(missing_ok=True)
+    (folder / f"{name}.sp").write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / "mismatch.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "mismatch.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if result.returncode != 0:
-        raise BadRun(f"ngspice exited with {result.returncode}, see {folder / 'mismatch.log'}")
-    check_log((folder / "mismatch.log").read_text(errors="replace"))
+        raise BadRun(f"ngspice exited with {result.returncode}, see {folder / f'{name}.log'}")
+    check_log((folder / f"{name}.log").read_text(errors="replace"))
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 

@@ -430,6 +430,42 @@ def release(columns):
     return {"released": 1, "release_us": found[0] * 1e6, "release_span_v": span}
 
 
+def ignored_test_mode(columns, start, stop):
+    """Negative halves in which MN1 was driven on although ABOVE_N1 was asserted at both crossings before
+    the decision for that half, which the sequencer never does; a test mode taken while running arms MN1 there.
+
+    ZS is high in the positive half. The action of a negative half is decided at the rising edge of ZS
+    before it, from the comparator levels sampled at the falling edge before that.
+    """
+    time = need(columns, "time")
+    vdd = need(columns, "v(vdd)")
+    zero = need(columns, "v(zs)")
+    above = need(columns, "v(above_n1)")
+    on = gate_on(columns, "n1")
+    logic = float(np.median(vdd)) / 2
+    rises = crossings(time, zero, logic, time[0], time[-1], rising=True)
+    falls = crossings(time, zero, logic, time[0], time[-1], rising=False)
+    checked = charged = halves = 0
+    for begin in falls:
+        if not start <= begin <= stop:
+            continue
+        decision = [rise for rise in rises if rise < begin]
+        end = [rise for rise in rises if rise > begin]
+        if not decision or not end:
+            continue
+        sample = [fall for fall in falls if fall < decision[-1]]
+        if not sample:
+            continue
+        halves += 1
+        if at(time, above, sample[-1]) > logic and at(time, above, decision[-1]) > logic:
+            checked += 1
+            inside = (time > begin) & (time < end[0])
+            charged += int(np.any(on[inside]))
+    if halves < 2:
+        raise BadInput(f"fewer than two whole negative halves from {start:g} to {stop:g} s")
+    return {"above_n1_halves": checked, "charged_above_n1": charged}
+
+
 def parse_loads(text):
     loads = {}
     for part in text.split(","):
@@ -447,7 +483,7 @@ def parse_loads(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["steady", "xreg", "startup"])
+    parser.add_argument("bench", choices=["steady", "xreg", "startup", "testmode_driven"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--data", default=None)
     parser.add_argument("--log", default="run.log")
@@ -470,6 +506,8 @@ def main(argv=None):
             if figures["cap_term_pct"] > CAP_TERM_PCT:
                 print(f"warning: the output capacitors' energy term is {figures['cap_term_pct']:.2f} % of the load "
                       f"power, over the {CAP_TERM_PCT:g} % of a steady window", file=sys.stderr)
+        elif args.bench == "testmode_driven":
+            figures = ignored_test_mode(columns, args.start, args.stop) | cpu(folder / args.log)
         elif args.bench == "xreg":
             figures = excursion(columns, args.start, args.stop) | cpu(folder / args.log)
         else:

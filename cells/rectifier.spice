@@ -1,6 +1,7 @@
 .subckt rectifier VAC GND VOUTP1 VOUTP2 VOUTN1 VSTO VDRVP VDRVN VDD VREF IBIAS ATEST
 + EN_P1 EN_P2 EN_N1 EN_N2 BRP0 BRP1 BRP2 BRP3 BRN0 BRN1 BRN2 BRN3 OXP OXN
 + ZS BELOW_P1 BELOW_P2 BELOW_N1 BELOW_STO ABOVE_P1 ABOVE_P2 ABOVE_N1 ABOVE_STO POR_N
++ TSEL0 TSEL1 TSEL2 TSEL3 TSEL4 TSEL5 TSEL6 TSEL7 ATDRIVE ATLEVEL
 
 * power stage
 Xpower VACI GND SOX SP1 SP2 SN1 SN2 PW GP1 GP2 GN1 GN2 GOX pstage
@@ -115,7 +116,8 @@ Xpor VDRVP VDRVN VDD GND HOLD POR_N por
 
 * bias and test access
 Xbias IBIAS VDRVN NB bias
-Xtest TP1L TP1H TP2L TP2H TN1L TN1H TSTL TSTH VDRVP VDRVP VDRVP VDRVP VDRVP VDRVP VDRVP VDRVP VDRVP VDRVN ATEST atest
+Xtest TP1L TP1H TP2L TP2H TN1L TN1H TSTL TSTH TSEL0 TSEL1 TSEL2 TSEL3 TSEL4 TSEL5 TSEL6 TSEL7
++ ATDRIVE ATLEVEL VDD GND ATEST atest
 
 * signal wires between blocks, metal capacitance from the floorplan sketch
 CNB NB GND 214f
@@ -172,4 +174,15 @@ COXP OXP GND 23f
 COXN OXN GND 23f
 CHOLD HOLD GND 96f
 CPORN POR_N GND 32f
+CTSEL0 TSEL0 GND 23f
+CTSEL1 TSEL1 GND 23f
+CTSEL2 TSEL2 GND 23f
+CTSEL3 TSEL3 GND 23f
+CTSEL4 TSEL4 GND 23f
+CTSEL5 TSEL5 GND 23f
+CTSEL6 TSEL6 GND 23f
+CTSEL7 TSEL7 GND 23f
+CATDRIVE ATDRIVE GND 23f
+CATLEVEL ATLEVEL GND 23f
+CATEST ATEST GND 120f
 .ends rectifier

@@ -461,3 +461,49 @@ def test_turn_off_after_a_dwell_is_named_so():
     drive(columns, "n1", [(19.5 / F0, 40e-9, 5e-9, 0.0)])
     events = [event for event in post.switching(columns, 0.0, time[-1]) if event["output"] == "p1"]
     assert [event["after"] for event in events] == ["dwell", "n1"]
+
+
+def driven_test_mode(above_from, above_to, charged_halves, periods=20.0):
+    """ZS high in the positive half; MN1 driven on in the listed negative halves (counted from 0)."""
+    time = np.linspace(0, periods / F0, int(periods * 400) + 1)
+    columns = {"time": time, "v(vdd)": np.full_like(time, 1.8)}
+    columns["v(zs)"] = np.where(np.sin(W * time + 0.3) > 0, 1.8, 0.0)
+    columns["v(voutp1)"] = np.full_like(time, 2.2)
+    columns["v(voutn1)"] = np.full_like(time, -2.2)
+    columns["v(above_n1)"] = np.where((time >= above_from) & (time <= above_to), 1.8, 0.0)
+    gate = np.full_like(time, -2.2)
+    negative = np.sin(W * time + 0.3) < 0
+    half = np.floor((W * time + 0.3) / (2 * math.pi))
+    for index in charged_halves:
+        gate[negative & (half == index)] = 2.2
+    columns[post.GATES["n1"]] = gate
+    return columns
+
+
+def test_test_mode_ignored_counts_no_charge_after_above():
+    # ABOVE from 3.0 to 7.5 periods: the negative halves of periods 4 to 7 are decided after it
+    columns = driven_test_mode(3.0 / F0, 7.5 / F0, charged_halves=[1, 2, 3, 9, 10])
+    found = post.ignored_test_mode(columns, 0.5 / F0, 19.5 / F0)
+    assert found == {"above_n1_halves": 4, "charged_above_n1": 0}
+
+
+def test_test_mode_taken_charges_after_above():
+    columns = driven_test_mode(3.0 / F0, 7.5 / F0, charged_halves=range(20))
+    found = post.ignored_test_mode(columns, 0.5 / F0, 19.5 / F0)
+    assert found == {"above_n1_halves": 4, "charged_above_n1": 4}
+
+
+def test_test_mode_charge_in_the_positive_half_is_not_counted():
+    columns = driven_test_mode(3.0 / F0, 7.5 / F0, charged_halves=[])
+    columns[post.GATES["n1"]] = np.where(columns["v(zs)"] > 0.9, 2.2, -2.2)
+    assert post.ignored_test_mode(columns, 0.5 / F0, 19.5 / F0)["charged_above_n1"] == 0
+
+
+def test_test_mode_without_crossings_fails():
+    columns = driven_test_mode(3.0 / F0, 7.5 / F0, charged_halves=[])
+    columns["v(zs)"] = np.zeros_like(columns["time"])
+    with pytest.raises(post.BadInput):
+        post.ignored_test_mode(columns, 0.5 / F0, 19.5 / F0)
+    del columns["v(above_n1)"]
+    with pytest.raises(post.BadInput):
+        post.ignored_test_mode(columns, 0.5 / F0, 19.5 / F0)
