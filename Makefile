@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_cold slow_hot fast_cold
 export TMPDIR := /tmp
 
-.PHONY: all cosim tables sim corners test check pending layout layout-plot model longruns datasheet testmode clean
+.PHONY: all cosim tables sim corners test check pending layout layout-plot model longruns datasheet testmode logic flow clean
 
 all: cosim
 
@@ -50,6 +50,14 @@ layout-plot: layout
 check: cosim test layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# sequencer testbench against its reference model, with the reset test
+logic:
+	$(PYTHON) benches/logic/run.py --work build/logic
+
+# stock OpenROAD flow on the sequencer, with its slacks and violations
+flow:
+	$(PYTHON) flow/bench.py --work build/sequencer
 
 pending:
 	@cat signoff/pending
