@@ -85,7 +85,9 @@ Findings of the first review
      - With a constant request word the branch for MN1 is wrong every other half.
      - minor
      - The sequencer stores the action taken in each half and arms the branch from it.
-     - Not covered yet: the logic bench with its reference model is not built.
+     - ``logic`` bench (Sequencer testbench): every armed branch against the preceding half's
+       action at every crossing, and the directed case ``branch_after_a_cleared_request``, in
+       which VOUTP1's request clears at a crossing.
    * - DR10
      - Efficiency measured at the TX swings by 1.1 to 1.4 points with stored energy.
      - efficiency, model agreement
@@ -105,7 +107,9 @@ Findings of the first review
      - TM=3 with the tank driven collapses VOUTN1; on-resistance read with the coil in place.
      - minor, damaging
      - Test mode is taken only while RST_N is low, and the tester runs without the coil.
-     - Not covered yet: test mode and the tester are not built.
+     - ``logic`` bench (Sequencer testbench): every TM code leaves the outputs alone while RST_N
+       is high or POR_N is low. Not covered yet: the test-mode bench on transistors and the
+       tester are not built.
 
 Cases of the second reading
 ---------------------------
@@ -145,7 +149,8 @@ Cases of the second reading
        stored as a charging half.
      - The RTL matched its tank-calculation twin over 4000 random crossings, and again after the
        freewheel restart rule was added to both (hand runs in Icarus; 259 of the 4000 halves are
-       decided differently with the rule off). The logic bench is not built.
+       decided differently with the rule off). The ``logic`` bench checks it at every crossing
+       against its own reference model (Sequencer testbench).
    * - R5
      - MN2 conducts in free negative halves with its gate at VSTO.
      - Every off gate, MN2 and MOX included, is driven and held at VOUTN1.

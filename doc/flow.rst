@@ -65,7 +65,9 @@ propagated clocks, and report the worst setup and hold slack over every path. Th
 flow's own extraction with the platform's nominal rules, so it serves both corners. The third
 session counts the DRC markers of ``check_drc`` on the final database and the nets that break the
 antenna rules. The route violations are the larger of that count and the detailed router's own
-report (``5_route_drc.rpt``), plus the antenna nets. A missing report, an unreadable line or a
+report (``5_route_drc.rpt``), plus the antenna nets. Last, the routed netlist (``6_final.v``) is
+simulated in Icarus with the kit's functional cell models and a unit delay of 0.1 ns, on the
+vectors and the reset test of the sequencer testbench (Sequencer testbench). A missing report, an unreadable line or a
 slack that shows no constrained path stops the bench without figures.
 
 The figures below were made by ``signoff sim signoff/rectifier.toml flow --corner tt`` on the RTL
@@ -79,7 +81,10 @@ setup slack, fast      0 ns      42.772
 hold slack, slow       0 ns      0.729
 hold slack, fast       0 ns      0.115
 route violations       0         0
-cpu_s                            302.6
+netlist failures                 0
+netlist unknown outputs          0
+cpu_s                            266.7
 =====================  ========  ========
 
-The run took 3 min 52 s of wall time with two threads while other jobs shared the machine.
+The run took 3 min 15 s of wall time with two threads while other jobs shared the machine. An
+earlier run of the same revision gave the same slacks.

@@ -10,6 +10,11 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "benches" / "logic"))
+
+import reference  # noqa: E402
+import run as testbench  # noqa: E402
+
 LIBERTY = {
     "slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
     "fast": "sky130_fd_sc_hd__ff_100C_1v95.lib",
@@ -94,11 +99,34 @@ def run(command, env, limit, what):
     return result.stdout
 
 
+def replay(netlist, cells, work, env):
+    """The testbench's vectors and reset test on the routed netlist, with the kit's cell models."""
+    vectors = reference.build()
+    (work / "vectors.txt").write_text("\n".join(vectors.lines) + "\n")
+    compiled = work / "netlist_tb.vvp"
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1", "-o", str(compiled),
+         "-s", "sequencer_tb", str(HERE.parent / "benches" / "logic" / "sequencer_tb.sv"), str(netlist),
+         str(cells / "primitives.v"), str(cells / "sky130_fd_sc_hd.v")], env, REPORT_LIMIT_S, "iverilog")
+    log = run(["vvp", "-n", str(compiled), "+vectors=" + str(work / "vectors.txt")],
+              env, REPORT_LIMIT_S, "the netlist simulation")
+    (work / "netlist_tb.log").write_text(log)
+    try:
+        return testbench.parse_log(log)
+    except testbench.BenchError as error:
+        raise FlowError("netlist simulation: %s" % error)
+
+
 def read(path):
     try:
         return Path(path).read_text()
     except OSError as error:
         raise FlowError("missing report: %s" % error)
+
+
+def read_path(path):
+    if not Path(path).is_file():
+        raise FlowError("missing netlist: %s" % path)
+    return Path(path)
 
 
 def main(argv=None):
@@ -114,7 +142,8 @@ def main(argv=None):
     env = dict(os.environ, TMPDIR="/tmp")
     results = work / "results" / "sky130hd" / "sequencer" / "base"
     reports = work / "reports" / "sky130hd" / "sequencer" / "base"
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+    library = kit / "lib"
 
     # the stock flow's make would keep results of an older run
     shutil.rmtree(work, ignore_errors=True)
@@ -137,6 +166,7 @@ def main(argv=None):
         router_markers = count_drc(read(reports / "5_route_drc.rpt"))
         final_markers = count_drc(read(work / "final_drc.rpt"))
         antenna = parse_antenna(texts[-1])
+        netlist = replay(read_path(results / "6_final.v"), kit / "verilog", work, env)
     except FlowError as error:
         print("flow: %s" % error, file=sys.stderr)
         return 1
@@ -149,6 +179,8 @@ def main(argv=None):
     print("drc_markers = %d" % max(router_markers, final_markers))
     print("antenna_nets = %d" % antenna)
     print("route_violations = %d" % (max(router_markers, final_markers) + antenna))
+    print("netlist_failures = %d" % netlist["failures"])
+    print("netlist_unknown_outputs = %d" % netlist["unknown_outputs"])
     print("cpu_s = %.1f" % cpu_seconds())
     return 0
 

@@ -75,3 +75,8 @@ def test_work_folder_in_the_sources_is_refused():
     result = subprocess.run([str(ROOT / "flow" / "run.sh"), str(target)], capture_output=True)
     assert result.returncode == 2
     assert not target.exists()
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(bench.FlowError):
+        bench.read_path(tmp_path / "6_final.v")
