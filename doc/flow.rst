@@ -87,4 +87,4 @@ cpu_s                            266.7
 =====================  ========  ========
 
 The run took 3 min 15 s of wall time with two threads while other jobs shared the machine. An
-earlier run of the same revision gave the same slacks.
+earlier run on the same RTL and flow settings gave the same slacks.

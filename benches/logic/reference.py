@@ -7,16 +7,15 @@ import sys
 
 OUTPUTS = ("P1", "P2", "N1", "STO")
 POSITIVE = ("P1", "P2")
-NEGATIVE = ("N1", "STO")
 
-# half actions, named by what the half does
-CHARGE_P1, CHARGE_P2, CHARGE_N1, CHARGE_STO = "P1", "P2", "N1", "STO"
+# a charging half is named by its output
 FREE = "FREE"
 FREEWHEEL = "FW"
 
 # compensation branch armed after each action of the preceding half
 BRANCH = {"P1": 0, "N1": 0, "P2": 1, "STO": 1, FREE: 2, FREEWHEEL: 3}
 
+# rules of the action table, each to be exercised at both polarities
 RULES = ("run_second_half", "run_held_idle", "run_held_for_restart", "two_requests",
          "two_requests_second_choice", "own_unreachable", "one_request", "restart_free_opposite",
          "idle_run_start", "free_spare", "spare_run_start")
@@ -92,7 +91,7 @@ class Sequencer:
         self.halves.append((coming, action))
         self.decided[coming] = action
         self.armed[coming] = BRANCH[preceding]
-        if action == CHARGE_P1 or action == CHARGE_P2:
+        if action in POSITIVE:
             self.last_positive_output = action
 
     # action table and freewheel runs
