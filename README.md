@@ -128,7 +128,7 @@ The decks keep ngspice's trtol at 1, to which it falls in a deck with XSPICE dev
 
 ## Running
 
-`make sim` runs the steady bench at typical through `signoff sim`, prints every row's verdict, and exits 0 when the run gave its figures, whatever the verdicts. `make corners` does the same at the four corners and adds the 30-seed mismatch bench. `make check` is the gate. `make test` runs the tests of the measurement scripts, the tank calculation and the regulation model. `make layout` draws adiode_p into build/gds and `make layout-plot` remakes its picture. `make tables` remakes the gm/ID and delay tables under `tables/`. The targets `model`, `longruns`, `datasheet` and `testmode` are not built yet and fail with a message.
+`make sim` runs the steady bench at typical through `signoff sim`, prints every row's verdict, and exits 0 when the run gave its figures, whatever the verdicts. `make corners` does the same at the four corners and adds the 30-seed mismatch bench. `make check` is the gate. `make test` runs the tests of the measurement scripts, the tank calculation and the regulation model. `make layout` draws adiode_p into build/gds and `make layout-plot` remakes its picture. `make tables` remakes the gm/ID and delay tables under `tables/`. `make logic` runs the sequencer's testbench against its reference model, with the reset test, and `make flow` takes the sequencer through the stock OpenROAD flow and prints its slacks and route violations. The targets `model`, `longruns`, `datasheet` and `testmode` are not built yet and fail with a message.
 
 CI (`.ci/run`) installs what it uses (Debian's make, patch and python3-venv where missing, and numpy, pytest and gdstk from PyPI into a virtual environment), checks that the machine's ngspice, Icarus Verilog, Yosys, signoff and the sky130A kit are present, and runs `make check`.
 
@@ -136,6 +136,8 @@ CI (`.ci/run`) installs what it uses (Debian's make, patch and python3-venv wher
 
 - doc/design_review.rst: the findings of the design review and the test or run that covers each.
 - doc/tank_rules.rst: the phase sequencer's rules and the tank calculation that settled them.
+- doc/logic.rst: the sequencer's testbench, its reference model, the reset test and the planted fault.
+- doc/flow.rst: the sequencer's flow, its constraints and its timing and route figures.
 - doc/failures.rst: design failures met, with cause and fix, and the efficiency attempts.
 - doc/floorplan.rst: the floorplan sketch and the wire loads that the schematic carries.
 - tables/README.md: the gm/ID and delay tables the blocks were sized from.
