@@ -123,7 +123,7 @@ figure             limit    value
 failures           0        0
 unknown_outputs    0        0
 steps                       27541
-cpu_s                       2.1
+cpu_s                       2.0
 =================  =======  =====
 
 The run took 3.4 s of wall time. ``make logic`` runs the same bench in ``build/logic``.
