@@ -69,7 +69,29 @@ testmode: cosim layout
 	@grep -E '^[a-z0-9_]+ = -?[0-9]' build/signoff/rectifier.sim.tester/spec/tester/tt/command.log \
 	  || { echo "make testmode: the run of TM=$(TM) gave no figures"; exit 1; }
 
-model longruns datasheet:
+# the project's virtual environment, with what the plots import too
+VENV := build/venv
+IN_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
+$(VENV)/.plots:
+	test -x $(VENV)/bin/python || python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet numpy pytest gdstk matplotlib
+	touch $@
+
+# waveforms at typical, run afresh each time (make -j2 datasheet runs both decks at once)
+.PHONY: datasheet-layout datasheet-steady datasheet-startup
+datasheet-layout: $(VENV)/.plots
+	$(IN_VENV) $(MAKE) layout-plot
+
+datasheet-steady datasheet-startup: datasheet-layout cosim
+	$(IN_VENV) $(SIGNOFF) sim signoff/rectifier.toml $(@:datasheet-%=%) --corner tt
+	test -s build/signoff/rectifier.sim.$(@:datasheet-%=%)/spec/$(@:datasheet-%=%)/tt/$(@:datasheet-%=%).dat
+
+datasheet: datasheet-steady datasheet-startup
+	$(VENV)/bin/python benches/figures.py --corner tt --out doc \
+	  --steady build/signoff/rectifier.sim.steady/spec/steady/tt/steady.dat \
+	  --startup build/signoff/rectifier.sim.startup/spec/startup/tt/startup.dat
+
+model longruns:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 clean:

@@ -21,24 +21,33 @@ NODES = {"p1": "voutp1", "p2": "voutp2", "n1": "voutn1", "sto": "vsto"}
 
 # tester's source impedances and meter
 VAC_RESISTANCE = 5.0
-OUTPUT_RESISTANCE = 1.0
+OUTPUT_RESISTANCE = 0.1
 ATEST_LOAD = "10meg"
 
 # The first slot waits for the power-on reset; a threshold slot ramps its output 2.5 % either side
 # of the target, up then down, at under 1 mV/us so that the output comparator's 50 ns are negligible.
 SETTLE = 20e-6
 SPAN = 0.025
-HOLD = 10e-6
-RAMP = 50e-6
-DRIVE = 50e-6
-TAP = 20e-6
+HOLD = 5e-6
+RAMP = 25e-6
+DRIVE = 25e-6
+TAP = 10e-6
 STEP = 0.5e-6
 EDGE = 10e-9
 
-# on-resistance: VAC source ramped past the output, read at two currents
-# An active diode arms only while VAC is well behind its output, so each ramp starts 1.2 V behind it.
-CURRENTS = (0.1, 0.25)
-ARMING = 1.2
+# on-resistance: VAC source stepped past the output, then ramped back, read at two currents
+# An active diode arms only while VAC is far behind its output, as in the half before it conducts,
+# so each slot starts 2.4 V behind it.
+# It turns on once a half and off where its current falls under its branch's threshold, so the
+# source steps to the highest current and ramps down from there. A body diode above 0.4 V marks a
+# switch that has turned off.
+CURRENTS = (0.42, 0.28)
+STEP_CURRENT = 0.5
+END_CURRENT = 0.2
+ARMING = 2.4
+BODY_DROP = 0.4
+# series resistance that the source sees beside its own: output line, straps and switch, about
+LOOP_RESISTANCE = 0.7
 SWITCHES = (
     # name, TM, output it conducts into, direction of the VAC ramp
     ("mp1", 1, "p1", +1),
@@ -111,10 +120,11 @@ def sources(slots, vdd):
             bits[bit] += [(slot.start, bits[bit][-1][1]), (slot.start + edge, level)]
         if slot.kind == "switch":
             base = TARGETS[slot.output] if slot.output else 0.0
-            swing = slot.direction * (VAC_RESISTANCE * CURRENTS[-1] * 1.3 + 0.2)
             behind = base - slot.direction * ARMING if slot.output else base
-            vac += [(slot.start, vac[-1][1]), (slot.start + edge, behind),
-                    (slot.start + HOLD, behind), (slot.stop - edge, base + swing), (slot.stop, 0.0)]
+            first = base + slot.direction * (VAC_RESISTANCE + LOOP_RESISTANCE) * STEP_CURRENT
+            last = base + slot.direction * (VAC_RESISTANCE + LOOP_RESISTANCE) * END_CURRENT
+            vac += [(slot.start, vac[-1][1]), (slot.start + edge, behind), (slot.start + HOLD, behind),
+                    (slot.start + HOLD + edge, first), (slot.stop - edge, last), (slot.stop, 0.0)]
         if slot.kind in ("below", "above"):
             target = TARGETS[slot.output]
             low, high = target * (1 - SPAN), target * (1 + SPAN)
@@ -196,8 +206,7 @@ def inside(columns, start, stop):
 
 
 def on_resistance(columns, slot):
-    """Switch resistance from the pin voltages at two source currents, so that the comparator's
-    threshold and any fixed drop cancel."""
+    """Switch resistance from the pin voltages at two source currents, so that any fixed drop cancels."""
     time = columns["time"]
     current = [(source - pin) / VAC_RESISTANCE for source, pin in zip(columns["v(vacsrc)"], columns["v(vac)"])]
     if slot.output:
@@ -205,18 +214,21 @@ def on_resistance(columns, slot):
         drop = [pin - out for pin, out in zip(columns["v(vac)"], output)]
     else:
         drop = list(columns["v(vac)"])
-    start, stop = slot.start + HOLD, slot.stop - EDGE
+    start, stop = slot.start + HOLD + 2 * EDGE, slot.stop - EDGE
+    wanted = slot.direction < 0
     readings = []
     for level in CURRENTS:
         signed = slot.direction * level
         found = [(instant, rising) for instant, rising in mismatch.edges(time, current, signed)
                  if start <= instant < stop]
-        wanted = slot.direction > 0
         if len(found) != 1 or found[0][1] != wanted:
             raise BadRun(f"{slot.switch}: expected the current to pass {signed * 1e3:g} mA once "
                          f"{'rising' if wanted else 'falling'} in TM {slot.tm}, found {len(found)} crossings")
         readings.append(switching(time, drop, current, signed, wanted, start, stop))
-    resistance = (readings[1] - readings[0]) / (slot.direction * (CURRENTS[1] - CURRENTS[0]))
+    if max(abs(reading) for reading in readings) > BODY_DROP:
+        raise BadRun(f"{slot.switch}: {max(abs(reading) for reading in readings):.3f} V across the switch "
+                     f"in TM {slot.tm}, so it is off and its body diode conducts")
+    resistance = (readings[0] - readings[1]) / (slot.direction * (CURRENTS[0] - CURRENTS[1]))
     if not resistance > 0:
         raise BadRun(f"{slot.switch}: on-resistance {resistance:g} ohm is not positive")
     return resistance

@@ -281,6 +281,22 @@ Overvoltage detector at the wrong level
   MOX would have closed in normal operation. Three at w = 1, l = 1 trip between 4.94 and
   5.54 V over the four corners (ovp_dc).
 
+Production test
+---------------
+
+Active diodes stayed off under a slow VAC ramp
+  The first tester program held VAC at each switch's output and ramped it forward slowly in
+  TM 1 to 4. No active diode turned on, and the current flowed through the PMOS channels with
+  their gates on the output, or through the NMOS bodies, at 0.6 to 1 V (tester, tt). Two
+  properties of the comparator cause it. It arms only while VAC is about 2 V behind its output,
+  as in the half before it conducts, and it turns on once a half and off below its branch's
+  threshold, about 46 mV across MP1 and 80 mV across MP2 in the free branch that reset selects.
+  A slow ramp turns it on at a few milliamperes, under that threshold, so it turned off at once
+  and stayed off for the half. The tester now holds VAC 2.4 V behind the output while the mode
+  is entered, steps it to 0.5 A forward and ramps it back, and reads the on-resistance between
+  0.42 and 0.28 A, where every switch is well above its threshold. A reading above 0.4 V is
+  reported as a switch that has turned off.
+
 Measurement
 -----------
 

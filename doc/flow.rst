@@ -73,18 +73,18 @@ slack that shows no constrained path stops the bench without figures.
 The figures below were made by ``signoff sim signoff/rectifier.toml flow --corner tt`` on the RTL
 of this revision.
 
-=====================  ========  ========
-figure                 limit     value
-=====================  ========  ========
-setup slack, slow      0 ns      40.870
-setup slack, fast      0 ns      42.772
-hold slack, slow       0 ns      0.729
-hold slack, fast       0 ns      0.115
-route violations       0         0
-netlist failures                 0
-netlist unknown outputs          0
-cpu_s                            266.7
-=====================  ========  ========
+=======================  ========  ========
+figure                   limit     value
+=======================  ========  ========
+setup slack, slow        0 ns      40.870
+setup slack, fast        0 ns      42.772
+hold slack, slow         0 ns      0.729
+hold slack, fast         0 ns      0.115
+route violations         0         0
+netlist failures                   0
+netlist unknown outputs            0
+cpu_s                              266.7
+=======================  ========  ========
 
 The run took 3 min 15 s of wall time with two threads while other jobs shared the machine. An
 earlier run on the same RTL and flow settings gave the same slacks.

@@ -260,23 +260,33 @@ Sequencer RTL
 ``rtl/sequencer.sv`` is synthesised for sky130_fd_sc_hd. The zero-crossing signal zcd is the
 only clock, and both of its edges are active.
 
-=========  =========  ==============================================================
-port       direction  meaning
-=========  =========  ==============================================================
-rst_n      in         asynchronous reset, active low
-zcd        in         1 while VAC > 0
-below      in [3:0]   output below its low tap (0 VOUTP1, 1 VOUTP2, 2 VOUTN1, 3 VSTO)
-above      in [3:0]   output above its high tap, same order
-tm         in [4:0]   test mode, not used yet
-en_p1      out        arm MP1 for the coming positive half
-en_p2      out        arm MP2 for the coming positive half
-en_n1      out        arm MN1 for the coming negative half
-en_n2      out        arm MN2 for the coming negative half
-brp        out [3:0]  one-hot branch for the positive comparators
-brn        out [3:0]  one-hot branch for the negative comparators
-oxp        out        freewheel armed for the half that starts at a rising crossing
-oxn        out        freewheel armed for the half that starts at a falling crossing
-=========  =========  ==============================================================
+===========  =========  ==============================================================
+port         direction  meaning
+===========  =========  ==============================================================
+rst_n        in         asynchronous reset, active low
+por_n        in         power-on reset, active low, ANDed with rst_n
+zcd          in         1 while VAC > 0
+below        in [3:0]   output below its low tap (0 VOUTP1, 1 VOUTP2, 2 VOUTN1, 3 VSTO)
+above        in [3:0]   output above its high tap, same order
+tm           in [4:0]   test mode, decoded only while rst_n is low and por_n high
+en_p1        out        arm MP1 for the coming positive half
+en_p2        out        arm MP2 for the coming positive half
+en_n1        out        arm MN1 for the coming negative half
+en_n2        out        arm MN2 for the coming negative half
+brp          out [3:0]  one-hot branch for the positive comparators
+brn          out [3:0]  one-hot branch for the negative comparators
+oxp          out        freewheel armed for the half that starts at a rising crossing
+oxn          out        freewheel armed for the half that starts at a falling crossing
+tap_select   out [7:0]  test mode: one divider tap onto ATEST (TM 16 to 23)
+atest_drive  out        test mode: ATEST driven with atest_level (TM 8 to 15)
+atest_level  out        test mode: the selected comparator level
+===========  =========  ==============================================================
+
+In test mode (rst_n low, por_n high) TM 1 to 4 arm MP1, MP2, MN1 or MN2 and TM 5 arms MOX on
+both halves. An armed active diode conducts once VAC passes its output, so the tester drives
+VAC from behind the output. The atest block (cells/atest.spice) puts the tap on ATEST through a
+transmission gate, or the comparator level through a tri-state driver. The datasheet lists
+every code.
 
 The analog MOX driver closes MOX = (oxp & zcd) | (oxn & !zcd).
 
@@ -324,9 +334,12 @@ din bit    signal    dout bit   signal
 5:2        below     2          en_n1
 9:6        above     3          en_n2
 14:10      tm        7:4        brp
-                     11:8       brn
+15         por_n     11:8       brn
                      12         oxp
                      13         oxn
+                     21:14      tap_select
+                     22         atest_drive
+                     23         atest_level
 =========  ========  =========  ========
 
 It is compiled and loaded with::

@@ -24,15 +24,15 @@ def quiet_columns(slot, points=4001):
     return columns
 
 
-def driven(slot, resistance, offset=0.02, peak=0.3):
-    """A switch slot whose pin follows a known resistance plus a fixed drop, as the current ramps."""
+def driven(slot, resistance, offset=0.02, peak=0.5, low=0.2):
+    """A switch slot whose pin follows a known resistance plus a fixed drop, as the current ramps down."""
     columns = quiet_columns(slot)
     time = np.array(columns["time"])
-    start = slot.start + tester.HOLD
+    start = slot.start + tester.HOLD + tester.EDGE
     share = np.clip((time - start) / (slot.stop - start), 0, 1)
-    current = slot.direction * peak * share
+    current = slot.direction * (peak + (low - peak) * share) * (time >= start)
     base = tester.TARGETS[slot.output] if slot.output else 0.0
-    vac = base + slot.direction * offset * (share > 0) + current * resistance
+    vac = base + slot.direction * offset * (time >= start) + current * resistance
     columns["v(vac)"] = list(vac)
     columns["v(vacsrc)"] = list(vac + tester.VAC_RESISTANCE * current)
     return columns
@@ -98,10 +98,16 @@ def test_current_the_wrong_way_fails():
         tester.on_resistance(driven(wrong, 0.3), slot)
 
 
-def test_current_that_never_reaches_the_second_reading_fails():
+def test_current_that_never_reaches_the_first_reading_fails():
     slot = slot_of(1)
     with pytest.raises(BadRun):
-        tester.on_resistance(driven(slot, 0.3, peak=0.2), slot)
+        tester.on_resistance(driven(slot, 0.3, peak=0.4), slot)
+
+
+def test_switch_that_turned_off_fails():
+    slot = slot_of(2)
+    with pytest.raises(BadRun, match="body diode"):
+        tester.on_resistance(driven(slot, 0.3, offset=0.7), slot)
 
 
 @pytest.mark.parametrize("tm, threshold", [(8, 2.2 * 0.993), (9, 2.2 * 1.007), (12, -2.2 * 0.993), (15, -1.8 * 1.007)])

@@ -1,0 +1,198 @@
+daedal-rectifier
+================
+
+daedal-rectifier is a 6.78 MHz single-stage regulating rectifier for a wirelessly powered
+implant SoC. One receive tank charges four outputs, +2.2 V (VOUTP1), +1.1 V (VOUTP2), -2.2 V
+(VOUTN1) and -1.8 V (VSTO), through four active diodes, and a fifth switch (MOX) shorts the coil
+when no output needs charge. Each half period of the tank charges at most one output, chosen one
+half ahead by a phase sequencer from the eight output comparators. Each active-diode comparator
+enables one of four compensation branches, picked by the action of the preceding half, so that
+its switch opens early by the delay that the current slope of that state calls for.
+
+The power stage and its drivers are SKY130 g5v0d10v5 MOS. The sequencer is SystemVerilog on
+sky130_fd_sc_hd. The NMOS switches sit in a deep n-well whose p-wells are tied to VOUTN1, and
+the substrate stays at GND.
+
+Features
+--------
+
+* Four regulated outputs from one tank, each within 3 % of its target, untrimmed.
+* State-based delay compensation in every active diode: four branches, selected from the
+  preceding half's action.
+* Freewheel switch that refuses surplus energy, and an overvoltage path powered from the
+  outputs alone that closes it at the next zero crossing.
+* Power-on reset that holds the gate drivers until the rails span enough for them, and the
+  sequencer until VDD is valid.
+* Production test mode: one switch forced on, or one comparator level or divider tap on ATEST,
+  taken only while RST_N is low.
+
+Block diagram
+-------------
+
+::
+
+             TX link                                VOUTP1  VOUTP2  VOUTN1  VSTO
+                |                                     |       |       |      |
+   coil + tank -+- VAC ---+------ pstage: MP1, MP2, MN1, MN2, MOX --------+
+                          |          ^    ^     ^    ^    ^
+                          |       adiode_p x2  adiode_n x2  oxdrv <-- ovp
+                          |          ^ EN, BR0..3  ^           ^
+                          +--> zcd --+-------------|-----------+
+                                | ZS                lshift x14 <-- por (HOLD)
+                                v                     ^
+   odiv x4 --> ocmp x8 --> BELOW/ABOVE --> sequencer --> sky130_fd_sc_hd buffers
+       |                                       |   TM[4:0], RST_N, POR_N
+       +--> taps ----------> atest <-----------+-----> ATEST
+
+Pins
+----
+
+=============================  =========  ==================================================
+pin                            type       function
+=============================  =========  ==================================================
+VAC                            inout      tank hot node, to the receive coil and its capacitor
+GND                            ground     tank cold end, output mid-point, substrate
+VOUTP1, VOUTP2                 output     +2.2 and +1.1 V, each on an external 1 uF
+VOUTN1, VSTO                   output     -2.2 and -1.8 V, each on an external 1 uF
+VDD                            supply     logic rail, 1.62 to 1.98 V
+VREF                           input      1.2 V reference
+IBIAS                          input      10 uA bias current, sunk to VOUTN1
+RST_N                          input      sequencer reset, active low, on VDD
+TM[4:0]                        input      test-mode code, taken only while RST_N is low
+ATEST                          output     analog test pin, high impedance outside test mode
+=============================  =========  ==================================================
+
+The driver rails VDRVP and VDRVN of the analog top level (``cells/rectifier.spice``) are tied to
+VOUTP1 and VOUTN1. The sequencer's ports and the co-simulation wrapper are listed in Phase
+sequencer and tank rules.
+
+Operating conditions
+--------------------
+
+=====================================  ===============================================
+condition                              value
+=====================================  ===============================================
+frequency                              6.78 MHz
+receive coil                           166 nH, Q 30, tuned by 3.32 nF to GND
+TX model                               1.137 uH, Q 100, k 0.15, 2 ohm source, 2.6 V peak
+TX drive                               2.6 V nominal, -10 % to +10 %
+logic rail VDD                         1.62 to 1.98 V
+temperature                            -20 to 85 C
+reference VREF, bias IBIAS             1.2 V, 10 uA
+output capacitors                      1 uF each
+default loads                          RP1 100 ohm, RP2 50 ohm, RN1 100 ohm, RSTO 1 kohm
+=====================================  ===============================================
+
+The corners of every result are tt (tt, 1.8 V, 27 C, nominal drive), slow_cold (ss, 1.62 V,
+-20 C, drive -10 %), slow_hot (ss, 1.62 V, 85 C, drive +10 %) and fast_cold (ff, 1.98 V, -20 C,
+drive +10 %). The nominal TX amplitude is the lowest at which slow_cold regulates every output
+with 105 % of the load power.
+
+Functional description
+----------------------
+
+Active diodes
+~~~~~~~~~~~~~
+
+Each switch has its own common-gate comparator, sensing across the switch on its own sense
+lines. A comparator is armed for a half by its enable from the sequencer, turns its switch on
+once VAC passes the output by its minimum overdrive (about 40 mV), and turns it off where the
+current has fallen to the threshold of the enabled branch. The four branches (0 after a VOUTP1
+or VOUTN1 half, 1 after a VOUTP2 or VSTO half, 2 after a free half, 3 after a freewheel) set
+that threshold to the current slope that the preceding half leaves in the tank. Each comparator
+turns its switch on once a half.
+
+Phase sequencer
+~~~~~~~~~~~~~~~
+
+The sequencer samples the eight comparator levels at every zero crossing and keeps a request
+for each output: set once BELOW has been seen at two crossings in a row, cleared one crossing
+after ABOVE. One half ahead it decides what the coming half does: charge the high or the low
+output of its polarity, stay free, or freewheel with MOX closed. Its rules are written in Phase
+sequencer and tank rules.
+
+Protection and reset
+~~~~~~~~~~~~~~~~~~~~
+
+The overvoltage detector (ovp) watches the span VOUTP1 - VOUTN1 from the outputs alone. Over its
+trip it closes MOX at the next zero crossing, through oxdrv, and disarms the active diodes of
+that half. The power-on reset (por) holds every level shifter off until the rails span enough
+for the drivers, and holds the sequencer in reset until VDD is valid too.
+
+Results
+-------
+
+RESULTS
+
+Typical curves
+--------------
+
+.. image:: steady_tt.png
+
+Steady operation at tt with the default loads (steady bench, extracted adiode_p). The upper
+panel shows each output's error from its target over the whole run, the lower panel VAC and the
+switches that are on over the last three periods.
+
+.. image:: startup_tt.png
+
+Start-up at tt from 0 V into 10 nF with the default loads (startup bench, extracted adiode_p).
+
+EFFICIENCY_CURVE
+
+.. image:: adiode_p_layout.png
+
+Layout of adiode_p, the drawn comparator of MP1 and MP2 with its four branches and its gate
+driver (``layout/adiode_p.py``). DRC and LVS are clean, and every whole-circuit bench simulates
+its extraction.
+
+The waveform plots are made by ``benches/figures.py`` from the runs that ``make datasheet`` starts,
+and the layout picture by ``layout/plot.py``.
+
+Test mode
+---------
+
+The sequencer decodes TM[4:0] only while RST_N is low and its power-on reset is released. While
+RST_N is high the code on the pins is ignored, so a code left on them cannot force a switch
+while the tank is driven (testmode_driven bench).
+
+=========  ===========================================================================
+TM         function
+=========  ===========================================================================
+0          normal, every switch off while RST_N is low
+1 to 4     MP1, MP2, MN1 or MN2 armed, every other switch off
+5          MOX on, every other switch off
+8 to 15    comparator level on ATEST: BELOW_P1, ABOVE_P1, BELOW_P2, ABOVE_P2,
+           BELOW_N1, ABOVE_N1, BELOW_STO, ABOVE_STO
+16 to 23   divider tap on ATEST: low then high tap of VOUTP1, VOUTP2, VOUTN1, VSTO
+6, 7, 24   no test function
+to 31
+=========  ===========================================================================
+
+In TM 1 to 4 the switch's active diode is armed continuously with the free branch selected. It
+conducts once VAC passes its output and stays on while the current is above that branch's
+threshold. A comparator level is driven onto ATEST by a tri-state buffer on VDD, and a tap
+through a transmission gate, so the tester reads ATEST with a high-impedance input.
+
+Tester procedure
+~~~~~~~~~~~~~~~~
+
+The procedure (``benches/tester.py``) runs as a production tester does. The coil is removed and
+the TX is off. VAC is forced from a source through 5 ohm, each output from a source through
+0.1 ohm, VDD, VREF and IBIAS are applied, RST_N is held low and TM is stepped.
+
+1. On-resistance (TM 1 to 5). VAC is held 2.4 V behind the switch's output while the mode is
+   entered, so that the active diode arms, then stepped to 0.5 A forward and ramped back to
+   0.2 A over 25 us. The on-resistance is the change of the pin-to-pin voltage between 0.42
+   and 0.28 A over the change of current. A drop above 0.4 V means that the switch turned off.
+2. Thresholds (TM 8 to 15). The selected output ramps from 2.5 % inside its target to 2.5 %
+   beyond it and back, at under 5 mV/us. The threshold of an ABOVE comparator is the output
+   voltage at which ATEST rises on the outward ramp, and of a BELOW comparator the voltage at
+   which it rises on the return.
+3. Taps (TM 16 to 23). Each tap is read on ATEST with the outputs at their targets.
+
+TESTER_RESULTS
+
+Known limitations
+-----------------
+
+LIMITATIONS
