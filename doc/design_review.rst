@@ -33,7 +33,9 @@ Findings of the first review
      - MP2's gate holder pulls to MP1's well, max(VAC, VOUTP1), and MP2 sits in that well.
        Requests are all set at reset and each clears when its comparator reports the output
        above its high tap.
-     - ``startup`` (default loads and 10 nF). Not covered: fast_cold with 10 nF alone.
+     - ``startup`` (default loads and 10 nF) in CI, and ``startup_alone`` (10 nF without loads)
+       at fast_cold in ``make longruns`` (doc/longruns.rst). Not met there: without loads VOUTP2
+       rises to 2.64 V in the 5 to 10 us window and nothing drains it (open as ``ovp_voutp2``).
    * - DR3
      - With VDD or IBIAS late, nothing arms MOX and the rails reach 7.8 V.
      - device rating
@@ -108,8 +110,10 @@ Findings of the first review
      - minor, damaging
      - Test mode is taken only while RST_N is low, and the tester runs without the coil.
      - ``logic`` bench (Sequencer testbench): every TM code leaves the outputs alone while RST_N
-       is high or POR_N is low. Not covered yet: the test-mode bench on transistors and the
-       tester are not built.
+       is high or POR_N is low. ``testmode_driven`` (transistors, tt): TM=3 on the pins while the
+       tank is driven and RST_N is high; no negative half charges VOUTN1 after its ABOVE (project
+       rows ``test_mode_ignored`` and ``test_mode_case_reached``). ``tester``: on-resistance
+       from bench sources with the coil removed (Datasheet, Tester procedure).
 
 Cases of the second reading
 ---------------------------
@@ -305,3 +309,14 @@ of its own yet.
      - ``steady`` at the four corners, extracted adiode_p (Design failures, Outputs overcharged
        at +10 % of 2.6 V);
        the RTL against its twin over 4000 random crossings (hand run in Icarus)
+   * - In TM 1 to 4 the selected switch's active diode is armed, with the free branch, instead
+       of its gate being driven on; TM 5 drives MOX on.
+     - The comparators and drivers have no forcing input, and the drawn adiode_p would need one.
+       An armed switch conducts only forward, so a code taken by mistake cannot short an output.
+       The tester arms it from 2.4 V behind the output and reads it on a falling current.
+     - ``tester`` at tt (Design failures, Production test)
+   * - ATEST is driven through 1.8 V transmission gates on VDD for the taps and a tri-state
+       driver for the comparator levels, selected by the sequencer without level shifters.
+     - The taps lie within 0 to 1.3 V and the selects come from the sequencer on VDD, so eight
+       level shifters for g5v0d10v5 pass devices were not needed.
+     - ``tester`` at tt: ATEST within 3 mV of each tap

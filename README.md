@@ -34,8 +34,8 @@ daedal-rectifier is a 6.78 MHz single-stage bipolar quad-output regulating recti
 | ocmp | cells/ocmp.spice | continuous-time output comparator, about 2 uA |
 | odiv | cells/odiv.spice | poly dividers with two taps an output, and VREF/2 |
 | bias | cells/bias.spice | 10 uA reference mirrored into every block |
-| atest | cells/atest.spice | divider taps onto ATEST |
-| sequencer | rtl/sequencer.sv | request latches, action table, branch selection |
+| atest | cells/atest.spice | divider taps (transmission gates) and comparator levels (tri-state driver) onto ATEST in test mode |
+| sequencer | rtl/sequencer.sv | request latches, action table, branch selection, test-mode decode |
 | top level | cells/rectifier.spice | the IP with its wire loads (doc/floorplan.rst), included by the benches |
 | layout | layout/adiode_p.py | gdstk drawing of adiode_p (`make layout`), picture in doc/adiode_p_layout.png |
 
@@ -54,6 +54,7 @@ daedal-rectifier is a 6.78 MHz single-stage bipolar quad-output regulating recti
 | EN_*, BRP*, BRN*, OXP, OXN | input | sequencer outputs, on VDD |
 | ZS, BELOW_*, ABOVE_* | output | zero crossing and comparator outputs to the sequencer, on VDD |
 | POR_N | output | power-on reset to the sequencer, on VDD, low until VDD and the rails are valid |
+| TSEL0 to TSEL7, ATDRIVE, ATLEVEL | input | test mode from the sequencer, on VDD: tap select, ATEST drive and the comparator level |
 
 ## Results
 
