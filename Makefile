@@ -77,13 +77,14 @@ $(VENV)/.plots:
 	$(VENV)/bin/pip install --quiet numpy pytest gdstk matplotlib
 	touch $@
 
-# waveforms at typical, run afresh each time (make -j2 datasheet runs both decks at once)
+# waveforms at typical, run afresh each time (make -j2 datasheet runs both decks at once); a
+# missed row does not stop the plots, a run without its data does
 .PHONY: datasheet-layout datasheet-steady datasheet-startup
 datasheet-layout: $(VENV)/.plots
 	$(IN_VENV) $(MAKE) layout-plot
 
 datasheet-steady datasheet-startup: datasheet-layout cosim
-	$(IN_VENV) $(SIGNOFF) sim signoff/rectifier.toml $(@:datasheet-%=%) --corner tt
+	-$(IN_VENV) $(SIGNOFF) sim signoff/rectifier.toml $(@:datasheet-%=%) --corner tt
 	test -s build/signoff/rectifier.sim.$(@:datasheet-%=%)/spec/$(@:datasheet-%=%)/tt/$(@:datasheet-%=%).dat
 
 datasheet: datasheet-steady datasheet-startup
