@@ -431,39 +431,29 @@ def release(columns):
 
 
 def ignored_test_mode(columns, start, stop):
-    """Negative halves in which MN1 was driven on although ABOVE_N1 was asserted at both crossings before
-    the decision for that half, which the sequencer never does; a test mode taken while running arms MN1 there.
+    """Negative halves in which the sequencer left MN1 unarmed, with TM=3 on its pins while running.
 
-    ZS is high in the positive half. The action of a negative half is decided at the rising edge of ZS
-    before it, from the comparator levels sampled at the falling edge before that.
+    ZS is high in the positive half, and en_n1 is set for a whole negative half at the rising edge
+    before it, so it is read in the middle of each negative half. A test mode taken while running
+    would hold en_n1 high in every half.
     """
     time = need(columns, "time")
     vdd = need(columns, "v(vdd)")
     zero = need(columns, "v(zs)")
-    above = need(columns, "v(above_n1)")
-    on = gate_on(columns, "n1")
+    armed = need(columns, "v(en_n1)")
     logic = float(np.median(vdd)) / 2
     rises = crossings(time, zero, logic, time[0], time[-1], rising=True)
-    falls = crossings(time, zero, logic, time[0], time[-1], rising=False)
-    checked = charged = halves = 0
+    falls = crossings(time, zero, logic, start, stop, rising=False)
+    halves = unarmed = 0
     for begin in falls:
-        if not start <= begin <= stop:
-            continue
-        decision = [rise for rise in rises if rise < begin]
         end = [rise for rise in rises if rise > begin]
-        if not decision or not end:
-            continue
-        sample = [fall for fall in falls if fall < decision[-1]]
-        if not sample:
+        if not end or end[0] > stop:
             continue
         halves += 1
-        if at(time, above, sample[-1]) > logic and at(time, above, decision[-1]) > logic:
-            checked += 1
-            inside = (time > begin) & (time < end[0])
-            charged += int(np.any(on[inside]))
+        unarmed += int(at(time, armed, (begin + end[0]) / 2) < logic)
     if halves < 2:
         raise BadInput(f"fewer than two whole negative halves from {start:g} to {stop:g} s")
-    return {"above_n1_halves": checked, "charged_above_n1": charged}
+    return {"negative_halves": halves, "unarmed_n1_halves": unarmed}
 
 
 def parse_loads(text):

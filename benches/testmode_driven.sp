@@ -3,8 +3,8 @@
 .options klu reltol=2e-3 vntol=1e-5 abstol=1e-10
 .param vdd=1.8
 
-* The sequencer must ignore TM once RST_N is high. Taken, TM=3 would arm MN1 in every negative
-* half, so it would charge VOUTN1 in halves that follow its ABOVE comparator.
+* The sequencer must ignore TM once RST_N is high. Taken, TM=3 would hold en_n1 high and arm MN1
+* in every negative half.
 .param tm_code=3
 
 * default loads
@@ -17,15 +17,15 @@ Cp2 voutp2 0 1u
 Cn1 voutn1 0 1u
 Csto vsto 0 1u
 
-* VOUTN1 starts 1.6 % over its target, so that ABOVE_N1 is asserted for about 1 us of crossings
+* VOUTN1 starts 1.6 % over its target, so that its request clears early in the run
 .ic v(voutp1)=2.2 v(voutp2)=1.1 v(voutn1)=-2.235 v(vsto)=-1.8
 
 .control
-save v(zs) v(xdut.gn1) v(voutp1) v(voutn1) v(above_n1) v(vdd)
+save v(zs) v(en_n1) v(voutp1) v(voutn1) v(above_n1) v(vdd)
 tran 0.2n 3u 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata testmode_driven.dat v(zs) v(xdut.gn1) v(voutp1) v(voutn1) v(above_n1) v(vdd)
+wrdata testmode_driven.dat v(zs) v(en_n1) v(voutp1) v(voutn1) v(above_n1) v(vdd)
 rusage all
 .endc
 .end

@@ -190,7 +190,37 @@ the TX is off. VAC is forced from a source through 5 ohm, each output from a sou
    which it rises on the return.
 3. Taps (TM 16 to 23). Each tap is read on ATEST with the outputs at their targets.
 
-TESTER_RESULTS
+The tester bench (``signoff sim signoff/rectifier.toml tester``, whole rectifier with the extracted
+adiode_p) gave the figures below. The schematic's own thresholds come from a separate ramp of
+each divider and comparator pair alone (the mismatch deck at its nominal seed), and the worst
+difference is the specification's threshold row (10 mV at most).
+
+====================================  ======  =========  ========  =========
+figure                                tt      slow_cold  slow_hot  fast_cold
+====================================  ======  =========  ========  =========
+MP1 on-resistance, mohm               503     463        588       433
+MP2 on-resistance, mohm               350     326        411       300
+MN1 on-resistance, mohm               431     388        513       372
+MN2 on-resistance, mohm               566     508        683       482
+MOX on-resistance, mohm               573     532        823       424
+VOUTP1 thresholds, V                  2.1835  2.1840     2.1837    2.1834
+                                      2.2168  2.2163     2.2166    2.2171
+VOUTP2 thresholds, V                  1.0918  1.0924     1.0921    1.0916
+                                      1.1086  1.1079     1.1082    1.1089
+VOUTN1 thresholds, V                  -2.1833 -2.1841    -2.1836   -2.1830
+                                      -2.2171 -2.2162    -2.2167   -2.2174
+VSTO thresholds, V                    -1.7864 -1.7871    -1.7867   -1.7861
+                                      -1.8140 -1.8132    -1.8137   -1.8143
+worst threshold error, mV (10 max)    1.81    1.91       1.89      1.71
+worst ATEST tap error, mV             2.95    10.53      4.17      1.72
+CPU, s                                532     503        499       551
+====================================  ======  =========  ========  =========
+
+Each output's first threshold is its BELOW (low) threshold and the second its ABOVE (high)
+threshold. The on-resistance is read pin to pin, so it includes the straps and the VAC strap
+(0.05 ohm in all). The tap error is ATEST against the tap node, read with a 10 Mohm and 10 pF
+meter over the second half of a 10 us slot. It is largest at slow_cold and was not traced
+further, because the thresholds are taken from the comparator levels and not from the taps.
 
 Known limitations
 -----------------

@@ -111,8 +111,9 @@ Findings of the first review
      - Test mode is taken only while RST_N is low, and the tester runs without the coil.
      - ``logic`` bench (Sequencer testbench): every TM code leaves the outputs alone while RST_N
        is high or POR_N is low. ``testmode_driven`` (transistors, tt): TM=3 on the pins while the
-       tank is driven and RST_N is high; no negative half charges VOUTN1 after its ABOVE (project
-       rows ``test_mode_ignored`` and ``test_mode_case_reached``). ``tester``: on-resistance
+       tank is driven and RST_N is high; 15 of 15 negative halves leave MN1 unarmed, and with
+       the decode's RST_N term removed (fault ``test_mode_while_running``) none does (project
+       row ``test_mode_ignored``). ``tester``: on-resistance
        from bench sources with the coil removed (Datasheet, Tester procedure).
 
 Cases of the second reading

@@ -463,47 +463,40 @@ def test_turn_off_after_a_dwell_is_named_so():
     assert [event["after"] for event in events] == ["dwell", "n1"]
 
 
-def driven_test_mode(above_from, above_to, charged_halves, periods=20.0):
-    """ZS high in the positive half; MN1 driven on in the listed negative halves (counted from 0)."""
+def driven_test_mode(armed_halves, periods=20.0):
+    """ZS high in the positive half; en_n1 high through the listed negative halves (counted from 0),
+    set at the rising crossing before each, as the sequencer does."""
     time = np.linspace(0, periods / F0, int(periods * 400) + 1)
+    phase = W * time + 0.3
     columns = {"time": time, "v(vdd)": np.full_like(time, 1.8)}
-    columns["v(zs)"] = np.where(np.sin(W * time + 0.3) > 0, 1.8, 0.0)
-    columns["v(voutp1)"] = np.full_like(time, 2.2)
-    columns["v(voutn1)"] = np.full_like(time, -2.2)
-    columns["v(above_n1)"] = np.where((time >= above_from) & (time <= above_to), 1.8, 0.0)
-    gate = np.full_like(time, -2.2)
-    negative = np.sin(W * time + 0.3) < 0
-    half = np.floor((W * time + 0.3) / (2 * math.pi))
-    for index in charged_halves:
-        gate[negative & (half == index)] = 2.2
-    columns[post.GATES["n1"]] = gate
+    columns["v(zs)"] = np.where(np.sin(phase) > 0, 1.8, 0.0)
+    period = np.floor(phase / (2 * math.pi))
+    columns["v(en_n1)"] = np.where(np.isin(period, list(armed_halves)), 1.8, 0.0)
     return columns
 
 
-def test_test_mode_ignored_counts_no_charge_after_above():
-    # ABOVE from 3.0 to 7.5 periods: the negative halves of periods 4 to 7 are decided after it
-    columns = driven_test_mode(3.0 / F0, 7.5 / F0, charged_halves=[1, 2, 3, 9, 10])
+def test_test_mode_ignored_counts_unarmed_halves():
+    columns = driven_test_mode(armed_halves=[2, 3, 7, 8, 9])
     found = post.ignored_test_mode(columns, 0.5 / F0, 19.5 / F0)
-    assert found == {"above_n1_halves": 4, "charged_above_n1": 0}
+    assert found == {"negative_halves": 18, "unarmed_n1_halves": 13}
 
 
-def test_test_mode_taken_charges_after_above():
-    columns = driven_test_mode(3.0 / F0, 7.5 / F0, charged_halves=range(20))
-    found = post.ignored_test_mode(columns, 0.5 / F0, 19.5 / F0)
-    assert found == {"above_n1_halves": 4, "charged_above_n1": 4}
+def test_test_mode_taken_leaves_no_half_unarmed():
+    columns = driven_test_mode(armed_halves=range(-1, 21))
+    assert post.ignored_test_mode(columns, 0.5 / F0, 19.5 / F0)["unarmed_n1_halves"] == 0
 
 
-def test_test_mode_charge_in_the_positive_half_is_not_counted():
-    columns = driven_test_mode(3.0 / F0, 7.5 / F0, charged_halves=[])
-    columns[post.GATES["n1"]] = np.where(columns["v(zs)"] > 0.9, 2.2, -2.2)
-    assert post.ignored_test_mode(columns, 0.5 / F0, 19.5 / F0)["charged_above_n1"] == 0
+def test_test_mode_reads_the_negative_half_not_the_positive_one():
+    columns = driven_test_mode(armed_halves=[])
+    columns["v(en_n1)"] = np.where(columns["v(zs)"] > 0.9, 1.8, 0.0)
+    assert post.ignored_test_mode(columns, 0.5 / F0, 19.5 / F0)["unarmed_n1_halves"] == 18
 
 
 def test_test_mode_without_crossings_fails():
-    columns = driven_test_mode(3.0 / F0, 7.5 / F0, charged_halves=[])
+    columns = driven_test_mode(armed_halves=[])
     columns["v(zs)"] = np.zeros_like(columns["time"])
     with pytest.raises(post.BadInput):
         post.ignored_test_mode(columns, 0.5 / F0, 19.5 / F0)
-    del columns["v(above_n1)"]
+    del columns["v(en_n1)"]
     with pytest.raises(post.BadInput):
         post.ignored_test_mode(columns, 0.5 / F0, 19.5 / F0)
