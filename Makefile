@@ -10,6 +10,14 @@ export TMPDIR := /tmp
 
 all: cosim
 
+# the project's virtual environment, for the targets that run outside CI; CI makes its own
+VENV := build/venv
+IN_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
+$(VENV)/.ready:
+	test -x $(VENV)/bin/python || python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet numpy pytest gdstk matplotlib
+	touch $@
+
 # sequencer for ngspice's d_cosim
 build/sequencer_cosim.vvp: rtl/sequencer.sv benches/sequencer_cosim.v
 	mkdir -p build
@@ -64,23 +72,16 @@ pending:
 
 # one production test mode on the whole rectifier at typical, coil removed (make testmode TM=3)
 TM ?= 3
-testmode: cosim layout
-	TESTER_TM=$(TM) $(SIGNOFF) sim signoff/rectifier.toml tester --corner tt
+testmode: $(VENV)/.ready cosim
+	$(IN_VENV) $(MAKE) layout
+	-TESTER_TM=$(TM) $(IN_VENV) $(SIGNOFF) sim signoff/rectifier.toml tester --corner tt
 	@grep -E '^[a-z0-9_]+ = -?[0-9]' build/signoff/rectifier.sim.tester/spec/tester/tt/command.log \
 	  || { echo "make testmode: the run of TM=$(TM) gave no figures"; exit 1; }
-
-# the project's virtual environment, with what the plots import too
-VENV := build/venv
-IN_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
-$(VENV)/.plots:
-	test -x $(VENV)/bin/python || python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet numpy pytest gdstk matplotlib
-	touch $@
 
 # waveforms at typical, run afresh each time (make -j2 datasheet runs both decks at once); a
 # missed row does not stop the plots, a run without its data does
 .PHONY: datasheet-layout datasheet-steady datasheet-startup
-datasheet-layout: $(VENV)/.plots
+datasheet-layout: $(VENV)/.ready
 	$(IN_VENV) $(MAKE) layout-plot
 
 datasheet-steady datasheet-startup: datasheet-layout cosim
