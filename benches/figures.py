@@ -18,6 +18,15 @@ SWITCHES = (("p1", "MP1"), ("p2", "MP2"), ("n1", "MN1"), ("sto", "MN2"), ("ox", 
 NOTE = "made by benches/figures.py"
 
 
+def finish(figure, axis, path, columns):
+    axis.legend(fontsize=7, ncol=columns, loc="lower right")
+    axis.grid(alpha=0.3)
+    figure.text(0.99, 0.005, NOTE, ha="right", fontsize=6, color="gray")
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": NOTE})
+    plt.close(figure)
+
+
 def steady_figure(columns, corner, path, periods=3):
     time = post.need(columns, "time")
     figure, (outputs, detail) = plt.subplots(2, 1, figsize=(7, 5.2), dpi=100)
@@ -41,12 +50,7 @@ def steady_figure(columns, corner, path, periods=3):
         detail.plot(time[shown] * 1e9, level + 0.2 * on, lw=0.8, label=f"{label} on")
     detail.set_xlabel("time (ns)")
     detail.set_ylabel("VAC (V), gates on (offset)")
-    detail.legend(fontsize=7, ncol=6, loc="lower right")
-    detail.grid(alpha=0.3)
-    figure.text(0.99, 0.005, NOTE, ha="right", fontsize=6, color="gray")
-    figure.tight_layout()
-    figure.savefig(path, metadata={"Software": NOTE})
-    plt.close(figure)
+    finish(figure, detail, path, columns=6)
 
 
 def startup_figure(columns, corner, path):
@@ -61,12 +65,7 @@ def startup_figure(columns, corner, path):
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
     axis.set_title(f"start-up bench at {corner}, 10 nF outputs from 0 V", fontsize=9)
-    axis.legend(fontsize=7, ncol=3, loc="lower right")
-    axis.grid(alpha=0.3)
-    figure.text(0.99, 0.005, NOTE, ha="right", fontsize=6, color="gray")
-    figure.tight_layout()
-    figure.savefig(path, metadata={"Software": NOTE})
-    plt.close(figure)
+    finish(figure, axis, path, columns=3)
 
 
 def main(argv=None):
