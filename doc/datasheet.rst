@@ -225,4 +225,21 @@ further, because the thresholds are taken from the comparator levels and not fro
 Known limitations
 -----------------
 
-LIMITATIONS
+The limits below are missed in the present release. Each stays open, with its best figure, in
+the list of open items (``signoff/pending``), and the attempts made so far are in Design
+failures.
+
+* Efficiency is under the specification's 75 % at every corner (LIMIT_EFF). At 2.6 V of TX
+  amplitude the surplus at tt and at +10 % of drive is refused by freewheel runs, whose loss in
+  MOX is most of the gap, and the coil loses more than the plan's budget.
+* Start-up into 10 nF holds at most two outputs in their windows by 10 us, and the rails and
+  gates pass the 5.5 V rating at three corners (LIMIT_STARTUP). With VDD and IBIAS 20 us late
+  at fast_cold the rails reach 6.30 V.
+* The overvoltage detector trips at 4.84 to 5.45 V of rail span, over the 4.9 V that one more
+  half into 10 nF allows, and it does not watch VOUTP2, which can rise above its target without
+  loads or without VDD.
+* adiode_p turns on 2.88 to 3.85 ns after the clamp crossing (extracted), against 3 ns.
+* The output comparator's offset sigma is 4.6 mV at tt, over the plan's 2 mV; under mismatch a
+  few windows invert, and such an output regulates on its ABOVE threshold.
+* A whole-circuit run takes 15 to 32 CPU-minutes, over the 12 of the plan.
+* The coil-reused DC-DC mode is not part of this release.
