@@ -54,7 +54,19 @@ check: cosim test layout
 pending:
 	@cat signoff/pending
 
-model longruns datasheet testmode:
+# the model bench at tt: block characterisation, the model and its own transistor run; fails only when the run
+# gave no figures
+model: cosim layout
+	-$(SIGNOFF) sim signoff/rectifier.toml model --corner tt
+	@grep -Eq '^model_agreement,tt,-?[0-9]' build/signoff/rectifier.sim.model/spec/values.csv \
+	  || { echo "make model: the model run at tt gave no figures"; exit 1; }
+
+# long records on the model, from the parameters of the last model run at each corner, and the datasheet plot
+longruns:
+	$(PYTHON) -m model.longruns --runs build/signoff/rectifier.sim.model/spec/model --out build/longruns.rst
+	$(PYTHON) -m model.plots --sweep build/longruns_efficiency.csv --out doc/efficiency_load.png
+
+datasheet testmode:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 clean:

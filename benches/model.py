@@ -1,0 +1,571 @@
+#!/usr/bin/env python3
+"""Model bench: block characterisation at the corner, the behavioural model at the corner's drive, and a
+transistor run of the steady deck on the steady bench's window, compared on efficiency."""
+
+import math
+import os
+import re
+import resource
+import shlex
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import importlib.util
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+# This script shares its name with the model package, so its own folder leaves the path and the other
+# bench scripts are loaded from their files.
+sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != BENCHES]
+sys.path.insert(0, str(ROOT))
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+post = load("post")
+mismatch = load("mismatch")
+
+from model import fits  # noqa: E402
+from model.regulation import TARGETS  # noqa: E402
+from model.stage import Comparator, Parameters, efficiency_run  # noqa: E402
+
+RAILS = {"vdrvp": 2.2, "voutp2": 1.1, "vdrvn": -2.2, "vsto": -1.8}
+
+# switch, its output rail, the sign of its forward drive, and the drive the circuit gives it
+SWITCHES = {
+    "mp1": ("vdrvp", -1),
+    "mp2": ("voutp2", -1),
+    "mn1": ("vdrvn", +1),
+    "mn2": ("vsto", +1),
+    "mox": ("gnd", +1),
+}
+DRIVE_FROM, DRIVE_TO, DRIVE_RAMP = -2.3, 4.6, 690e-9
+PROBE_V = 0.05
+
+# comparators: the switch each drives, its output rail, and p or n
+COMPARATORS = {"mp1": ("vdrvp", "p"), "mp2": ("voutp2", "p"), "mn1": ("vdrvn", "n"), "mn2": ("vsto", "n")}
+# input slopes through the output, V/s: the tank's swing at turn-on, the switch's drop at turn-off
+ON_SLOPES = (0.03e9, 0.06e9, 0.12e9, 0.24e9)
+OFF_SLOPES = (5e6, 10e6, 20e6, 40e6)
+ON_FROM, OFF_FROM = -0.3, 0.08
+# MP2 is driven further past its output, which its passive path allows
+ON_TO = {"mp1": 0.5, "mp2": 1.0, "mn1": 0.5, "mn2": 0.5}
+T_ON_RAMP, T_HOLD, T_SETTLE, T_OFF_RAMP, T_STOP = 30e-9, 55e-9, 56e-9, 60e-9, 91e-9
+
+SWITCH_DECK = """\
+* model: switch on-resistance and gate charge against gate drive
+.include {header}
+.include {netlist}
+.options num_threads=1 method=gear
+
+* rails
+Vdrvp vdrvp 0 2.2
+Vp2 voutp2 0 1.1
+Vdrvn vdrvn 0 -2.2
+Vsto vsto 0 -1.8
+
+* gate drive ramp, off level to past the on level
+Vdrive drive 0 pwl(0 {drive_from} {ramp} {drive_to})
+
+{stages}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(drive) {saves}
+tran 1n {ramp} 0 1n
+wrdata switches.dat v(drive) {saves}
+rusage all
+quit
+.endc
+.end
+"""
+
+COMPARATOR_DECK = """\
+* model: comparator delay against overdrive, branch {branch}
+.include {header}
+.include {netlist}
+.options num_threads=1 method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6
+.param run=0
+.param aon={{{on} : 0}}
+.param aoff={{{off} : 0}}
+
+* rails and bias
+Vdrvp vdrvp 0 2.2
+Vp2 voutp2 0 1.1
+Vdrvn vdrvn 0 -2.2
+Vsto vsto 0 -1.8
+Ibias 0 ib 10u
+Xbias ib vdrvn nb bias
+
+* enable through its level shifter, branch {branch} selected from the start
+Vdd vdd 0 {vdd}
+Vens ens 0 pwl(0 0 1n 0 1.3n {vdd})
+Ren ens enl 2k
+Xls enl vdd vdrvp vdrvn 0 vdrvn vdrvn en lshift
+{branches}
+
+{stages}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save {saves}
+foreach run {runs}
+  alterparam run = $run
+  reset
+  tran 50p {stop} 0 0.1n
+  wrdata cmp_br{branch}_$run {saves}
+  destroy all
+end
+rusage all
+quit
+.endc
+.end
+"""
+
+NOISE_DECK = """\
+* model: comparator input noise at the turn-off decision, an estimate from .noise
+.include {header}
+.include {netlist}
+.options num_threads=1
+
+* rails and bias
+Vdrvp vdrvp 0 2.2
+Vdrvn vdrvn 0 -2.2
+Ibias 0 ib 10u
+Xbias ib vdrvn nb bias
+
+* armed, input at the output rail
+Ven en 0 2.2
+Vbr0 br0 0 2.2
+Vbr1 br1 0 -2.2
+Vbr2 br2 0 -2.2
+Vbr3 br3 0 -2.2
+Vinp inp 0 dc 2.2 ac 1
+Vinn inn 0 dc -2.2 ac 1
+Xp inp vdrvp vdrvp vdrvn nb en br0 br1 br2 br3 gp adiode_p
+Xn inn vdrvn vdrvp vdrvn nb en br0 br1 br2 br3 gn adiode_n
+* each gate bus loaded as its switch, with no switch in the noise path
+Cgp gp 0 20p
+Cgn gn 0 10p
+
+.control
+set wr_singlescale
+set wr_vecnames
+noise v({node_p}) Vinp dec 10 1e3 1e10
+setplot noise1
+wrdata noise_p.dat onoise_spectrum inoise_spectrum
+noise v({node_n}) Vinn dec 10 1e3 1e10
+setplot noise3
+wrdata noise_n.dat onoise_spectrum inoise_spectrum
+rusage all
+quit
+.endc
+.end
+"""
+
+IDLE_DECK = """\
+* model: controller's standing power, rectifier idle with its outputs held and the sequencer's outputs low
+.include {header}
+.include {netlist}
+.include {stdcells}
+.include {rectifier}
+.options num_threads=1
+
+Vp1 voutp1 0 2.2
+Vp2 voutp2 0 1.1
+Vn1 voutn1 0 -2.2
+Vsto vsto 0 -1.8
+Vvdd vdd 0 {vdd}
+Vref ref 0 1.2
+Ibias 0 biasin 10u
+Vbias biasin bias 0
+Vac vac 0 -0.3
+Vlow low 0 0
+Xdut vac 0 voutp1 voutp2 voutn1 vsto voutp1 voutn1 vdd ref bias atest
++ low low low low low low low low low low low low low low
++ zs below_p1 below_p2 below_n1 below_sto above_p1 above_p2 above_n1 above_sto por_n rectifier
+Ratest atest 0 1meg
+
+.control
+tran 1n 400n 0 1n
+meas tran ip1 avg i(vp1) from=200n to=400n
+meas tran ip2 avg i(vp2) from=200n to=400n
+meas tran in1 avg i(vn1) from=200n to=400n
+meas tran isto avg i(vsto) from=200n to=400n
+meas tran ivdd avg i(vvdd) from=200n to=400n
+meas tran iref avg i(vref) from=200n to=400n
+meas tran ibs avg i(vbias) from=200n to=400n
+meas tran vbs avg v(bias) from=200n to=400n
+let standing = -(2.2 * ip1 + 1.1 * ip2 - 2.2 * in1 - 1.8 * isto + {vdd} * ivdd + 1.2 * iref + vbs * ibs)
+echo "idle_standing_w = $&standing"
+rusage all
+quit
+.endc
+.end
+"""
+
+
+class BadRun(Exception):
+    pass
+
+
+def rail_value(name):
+    return 0.0 if name == "gnd" else RAILS[name]
+
+
+def switch_deck(header, netlist):
+    """Five power stages, each with one switch driven by the ramp and its drain PROBE_V past its output."""
+    stages, saves = [], []
+    for name, (rail, sign) in SWITCHES.items():
+        gates = {"gp1": "vdrvp", "gp2": "vdrvp", "gn1": "vdrvn", "gn2": "vdrvn", "gox": "vdrvn"}
+        gates["g" + name[1:]] = f"g_{name}"
+        source = rail_value(rail)
+        drain = source - sign * PROBE_V
+        # a pmos gate falls below its output by the drive, an nmos gate rises above it
+        stages.append(f"E{name} g_{name}_src {rail if rail != 'gnd' else 0} drive 0 {sign}\n"
+                      f"Vg{name} g_{name}_src g_{name} 0\n"
+                      f"Vd{name} d_{name} 0 {drain:.4f}\n"
+                      f"Xs{name} d_{name} 0 0 vdrvp voutp2 vdrvn vsto vdrvn "
+                      f"{gates['gp1']} {gates['gp2']} {gates['gn1']} {gates['gn2']} {gates['gox']} pstage")
+        saves += [f"i(vd{name})", f"i(vg{name})"]
+    return SWITCH_DECK.format(header=header, netlist=netlist, stages="\n".join(stages), saves=" ".join(saves),
+                              drive_from=DRIVE_FROM, drive_to=DRIVE_TO, ramp=f"{DRIVE_RAMP:g}")
+
+
+def vac_wave(rail, kind, top):
+    """The input of a comparator: from rest, a ramp at aon through its output to 0.3 V past it, back to
+    OFF_FROM past it to settle, then a ramp at aoff back through the output."""
+    sense = 1 if kind == "p" else -1
+    out = rail_value(rail)
+
+    def level(offset):
+        return f"{{{out} + {sense} * ({offset})}}"
+
+    points = [("0", f"{-sense}"), ("20n", f"{-sense}"), (f"{T_ON_RAMP:g}", level(ON_FROM)),
+              (f"{{{T_ON_RAMP:g} + {top - ON_FROM:g} / aon}}", level(top)), (f"{T_HOLD:g}", level(top)),
+              (f"{T_SETTLE:g}", level(OFF_FROM)), (f"{T_OFF_RAMP:g}", level(OFF_FROM)),
+              (f"{{{T_OFF_RAMP:g} + {OFF_FROM + 0.3:g} / aoff}}", level(-0.3))]
+    return "pwl(" + " ".join(f"{time} {value}" for time, value in points) + ")"
+
+
+def on_zero(slope):
+    return T_ON_RAMP - ON_FROM / slope
+
+
+def off_zero(slope):
+    return T_OFF_RAMP + OFF_FROM / slope
+
+
+def comparator_deck(header, netlist, vdd, branch):
+    lines = []
+    for index in range(4):
+        level = 2.2 if index == branch else -2.2
+        lines.append(f"Vbr{index} br{index}s 0 {level}\nRbr{index} br{index}s br{index} 3k")
+    stages = []
+    saves = []
+    buses = {"mp1": 0.6, "mp2": 0.95, "mn1": 0.5, "mn2": 0.45}
+    for name, (rail, kind) in COMPARATORS.items():
+        gates = {"gp1": "vdrvp", "gp2": "vdrvp", "gn1": "vdrvn", "gn2": "vdrvn", "gox": "vdrvn"}
+        gates["g" + name[1:]] = f"g_{name}"
+        stages.append(
+            f"Vac{name} vac_{name} 0 {vac_wave(rail, kind, ON_TO[name])}\n"
+            f"Xc{name} vac_{name} {rail} vdrvp vdrvn nb en br0 br1 br2 br3 d_{name} adiode_{kind}\n"
+            f"Rg{name} d_{name} g_{name} {buses[name]}\n"
+            f"Xs{name} vac_{name} 0 0 vdrvp voutp2 vdrvn vsto vdrvn "
+            f"{gates['gp1']} {gates['gp2']} {gates['gn1']} {gates['gn2']} {gates['gox']} pstage")
+        saves += [f"v(g_{name})"]
+    saves += ["i(vdrvp)", "i(vdrvn)"]
+    on = " : ".join(f"run == {j} ? {slope:g}" for j, slope in enumerate(ON_SLOPES))
+    off = " : ".join(f"run == {j} ? {slope:g}" for j, slope in enumerate(OFF_SLOPES))
+    return COMPARATOR_DECK.format(header=header, netlist=netlist, vdd=vdd, branch=branch,
+                                  branches="\n".join(lines), stages="\n\n".join(stages),
+                                  saves=" ".join(saves), runs=" ".join(str(j) for j in range(len(ON_SLOPES))),
+                                  stop=f"{T_STOP:g}", on=on, off=off)
+
+
+def check_log(text, what):
+    """ngspice can report a failed analysis and still exit with 0."""
+    for line in text.split("\n"):
+        if re.search(r"\berror\b|\bfailed\b|timestep too small|singular matrix|aborted|no such|cannot|unknown subckt", line,
+                     re.IGNORECASE):
+            raise BadRun(f"{what}: ngspice: {line.strip()}")
+
+
+def run_deck(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise BadRun(f"{name}: ngspice exited with {result.returncode}, see {folder / (name + '.log')}")
+    check_log(text, name)
+    return text, cpu
+
+
+def read_columns(path, names):
+    """Columns of a wrdata file with the given names, in order."""
+    if not path.is_file():
+        raise BadRun(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text(errors="replace").split("\n") if line.strip()]
+    if not lines or [word.lower() for word in lines[0]] != names:
+        raise BadRun(f"{path}: columns {lines[0] if lines else []} where {names} were expected")
+    try:
+        data = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError:
+        raise BadRun(f"{path}: a value is not a number") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
+        raise BadRun(f"{path}: fewer than two rows of {len(names)} values")
+    return [data[:, index] for index in range(len(names))]
+
+
+def echoed(text, name):
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if not found:
+        raise BadRun(f"the log prints no {name}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise BadRun(f"{name} = {found[-1]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise BadRun(f"{name} is not finite")
+    return value
+
+
+def characterise_switches(folder, header, netlist):
+    _, cpu = run_deck(folder, "switches", switch_deck(header, netlist))
+    columns = post.read(folder / "switches.dat")
+    drive = post.need(columns, "v(drive)")
+    time = post.need(columns, "time")
+    result = {}
+    for name, (rail, sign) in SWITCHES.items():
+        # forward current: out of the drain source for a pmos (VAC above its output), into it for an nmos
+        current = sign * post.need(columns, f"i(vd{name})")
+        curve = fits.on_resistance(drive, np.full_like(drive, PROBE_V), current)
+        gate = post.need(columns, f"i(vg{name})")
+        result[name] = {"drive": drive, "resistance": curve, "time": time, "gate_current": gate}
+    return result, cpu
+
+
+def characterise_comparators(folder, header, netlist, vdd):
+    """Turn-on and turn-off delay against input slope for each comparator and branch, as DelayLaws."""
+    cpu = 0.0
+    on = {name: [] for name in COMPARATORS}
+    off = {name: [[] for _ in range(4)] for name in COMPARATORS}
+    armed = []
+    for branch in range(4):
+        _, used = run_deck(folder, f"cmp_br{branch}", comparator_deck(header, netlist, vdd, branch))
+        cpu += used
+        for run, (aon, aoff) in enumerate(zip(ON_SLOPES, OFF_SLOPES)):
+            columns = post.read(folder / f"cmp_br{branch}_{run}")
+            time = post.need(columns, "time")
+            for name, (rail, kind) in COMPARATORS.items():
+                gate = post.need(columns, f"v(g_{name})")
+                rising = kind == "n"
+                ton = fits.first_crossing(time, gate, 0.0, rising, T_ON_RAMP, T_HOLD)
+                if ton is None:
+                    raise BadRun(f"{name}, branch {branch}, run {run}: the switch never turned on")
+                toff = fits.first_crossing(time, gate, 0.0, not rising, T_SETTLE, T_STOP)
+                if toff is None:
+                    raise BadRun(f"{name}, branch {branch}, run {run}: the switch never turned off")
+                on[name].append((aon, ton - on_zero(aon)))
+                off[name][branch].append((aoff, toff - off_zero(aoff)))
+            armed.append(post.mean(time, -post.need(columns, "i(vdrvp)"), 8e-9, 18e-9))
+    comparators, miss = {}, 0.0
+    for name in COMPARATORS:
+        try:
+            comparators[name] = Comparator(turn_on=fits.ramp_law(*zip(*on[name])),
+                                           turn_off=tuple(fits.ramp_law(*zip(*points)) for points in off[name]))
+        except fits.BadFit as problem:
+            raise BadRun(f"{name}: {problem}") from None
+        miss = max([miss, fits.ramp_miss(comparators[name].turn_on, *zip(*on[name]))]
+                   + [fits.ramp_miss(law, *zip(*points)) for law, points in zip(comparators[name].turn_off, off[name])])
+    # four comparators armed, with their rails 4.4 V apart
+    return comparators, float(np.median(armed)) * 4.4 / 4, miss, cpu
+
+
+def characterise_noise(folder, header, netlist):
+    """Input noise of each comparator kind, integrated from 1 kHz to 10 GHz at the sensing pair's output.
+
+    An estimate: ngspice's devices are silent in transient, and the enable foot and the branch switches are
+    fully-on nfet_g5v0d10v5, which the kit gives a negative thermal noise, so the figure can read low.
+    """
+    for kind in ("p", "n"):
+        (folder / f"noise_{kind}.dat").unlink(missing_ok=True)
+    _, cpu = run_deck(folder, "noise", NOISE_DECK.format(header=header, netlist=netlist, node_p="xp.x", node_n="xn.x"))
+    found = {}
+    for kind in ("p", "n"):
+        columns = read_columns(folder / f"noise_{kind}.dat", ["frequency", "onoise_spectrum", "inoise_spectrum"])
+        found[kind] = fits.referred_noise(*columns)
+    return found, cpu
+
+
+def characterise_thresholds(folder, header, netlist, stdcells, vdd):
+    text = mismatch.deck(header, netlist, stdcells)
+    (folder / "mismatch.dat").unlink(missing_ok=True)
+    _, cpu = run_deck(folder, "mismatch", text)
+    columns = mismatch.read(folder / "mismatch.dat", [key for name in TARGETS for key in mismatch.columns_of(name)])
+    found = {}
+    for name in TARGETS:
+        try:
+            found[name] = mismatch.thresholds(columns, name, vdd)
+        except mismatch.BadRun as problem:
+            raise BadRun(f"thresholds of {name}: {problem}") from None
+    return found, cpu
+
+
+def characterise_idle(folder, header, netlist, stdcells, vdd):
+    text, cpu = run_deck(folder, "idle", IDLE_DECK.format(header=header, netlist=netlist, stdcells=stdcells,
+                                                          rectifier=ROOT / "cells/rectifier.spice", vdd=vdd))
+    standing = echoed(text, "idle_standing_w")
+    if standing <= 0:
+        raise BadRun(f"the controller's standing power reads {standing:g} W")
+    return standing, cpu
+
+
+def steady_deck(header, netlist, stdcells, tx_gain):
+    """benches/steady.sp with its cells from the netlist and its bench files inlined."""
+    bench = (ROOT / "benches/rectifier_bench.inc").read_text()
+    kept = []
+    for line in bench.split("\n"):
+        match = re.match(r"\.include\s+(\S+)", line)
+        if match:
+            target = match.group(1)
+            if target.endswith("rectifier.spice"):
+                kept.append((ROOT / "cells/rectifier.spice").read_text())
+            elif target.endswith("tx.inc"):
+                kept.append((ROOT / "benches/tx.inc").read_text())
+            continue
+        kept.append(line)
+    bench = "\n".join(kept)
+    bench = bench.replace("$ROOT/build/sequencer_cosim.vvp", "sequencer_cosim.vvp")
+    bench = re.sub(r"tx_gain=[0-9.]+", f"tx_gain={tx_gain}", bench)
+    deck = (ROOT / "benches/steady.sp").read_text()
+    deck = re.sub(r"^\.param vdd=.*$", "", deck, flags=re.MULTILINE)
+    title, _, rest = deck.partition("\n")
+    rest = rest.replace(".include rectifier_bench.inc",
+                        f".include {header}\n.include {netlist}\n.include {stdcells}\n{bench}")
+    return title + "\n" + rest.replace(".options klu", ".options num_threads=1 klu")
+
+
+def tx_amplitude():
+    """The TX amplitude of the whole-circuit benches, so that the model drives its tank alike."""
+    found = re.findall(r"tx_amp=([0-9.]+)", (ROOT / "benches/tx.inc").read_text())
+    if len(found) != 1:
+        raise BadRun("benches/tx.inc does not give exactly one tx_amp")
+    return float(found[0])
+
+
+def steady_window():
+    """The steady bench's post line from the configuration, as post.steady's arguments."""
+    config = tomllib.loads((ROOT / "signoff/rectifier.toml").read_text())
+    line = next((bench.get("post") for bench in config.get("bench", []) if bench.get("name") == "steady"), None)
+    if not line:
+        raise BadRun("signoff/rectifier.toml has no steady bench with a post line")
+    words = shlex.split(line)
+    options = {}
+    for flag in ("--start", "--stop", "--events-from", "--shortest", "--latest-start"):
+        if flag in words:
+            options[flag] = float(words[words.index(flag) + 1])
+    if "--start" not in options or "--stop" not in options:
+        raise BadRun(f"the steady post line gives no window: {line}")
+    return options
+
+
+def transistor_run(folder, header, netlist, stdcells, tx_gain):
+    link = folder / "sequencer_cosim.vvp"
+    module = ROOT / "build/sequencer_cosim.vvp"
+    if not module.is_file():
+        raise BadRun(f"{module} is missing (make cosim)")
+    link.unlink(missing_ok=True)
+    link.symlink_to(module)
+    (folder / "steady.dat").unlink(missing_ok=True)
+    text, cpu = run_deck(folder, "steady", steady_deck(header, netlist, stdcells, tx_gain))
+    window = steady_window()
+    columns = post.read(folder / "steady.dat")
+    loads = post.parse_loads("p1=100,p2=50,n1=100,sto=1000")
+    tank_cap = 1 / ((2 * math.pi * post.F0) ** 2 * post.L_RX)
+    figures = post.steady(columns, window["--start"], window["--stop"], loads, tank_cap, None,
+                          window.get("--events-from"), window.get("--shortest"), window.get("--latest-start"))
+    return figures, cpu
+
+
+def environment():
+    values = {}
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                "SIGNOFF_TX_GAIN", "SIGNOFF_CORNER"):
+        if not os.environ.get(key):
+            raise BadRun(f"{key} is not set")
+        values[key] = os.environ[key]
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(values[key]).is_file():
+            raise BadRun(f"{key}: {values[key]} is not a file")
+    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not stdcells.is_file():
+        raise BadRun(f"{stdcells}: no standard-cell netlist")
+    numbers = {}
+    for key in ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_TX_GAIN"):
+        try:
+            numbers[key] = float(values[key])
+        except ValueError:
+            raise BadRun(f"{key} {values[key]!r} is not a number") from None
+    return (Path(values["SIGNOFF_DIR"]), values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], stdcells,
+            numbers["SIGNOFF_VDD"], numbers["SIGNOFF_TEMP"], numbers["SIGNOFF_TX_GAIN"])
+
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    skip_transistors = "--no-transistors" in argv
+    figures = []
+    try:
+        folder, header, netlist, stdcells, vdd, temp, tx_gain = environment()
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        cpu = {}
+        switches, cpu["switches"] = characterise_switches(folder, header, netlist)
+        comparators, armed_w, miss, cpu["comparators"] = characterise_comparators(folder, header, netlist, vdd)
+        noise, cpu["noise"] = characterise_noise(folder, header, netlist)
+        thresholds, cpu["thresholds"] = characterise_thresholds(folder, header, netlist, stdcells, vdd)
+        standing, cpu["idle"] = characterise_idle(folder, header, netlist, stdcells, vdd)
+        parameters = Parameters.from_characterisation(switches, comparators, noise, thresholds, standing, armed_w,
+                                                      tx_amplitude())
+        (folder / "parameters.json").write_text(parameters.to_json())
+        model = efficiency_run(parameters, tx_gain)
+        figures += [(f"model_{key}", value) for key, value in model.items()]
+        figures += parameters.figures() + [("law_miss_ns", miss * 1e9)]
+        figures += [(f"cpu_{key}_s", value) for key, value in cpu.items()]
+        if not skip_transistors:
+            transistor, cpu["steady"] = transistor_run(folder, header, netlist, stdcells, tx_gain)
+            figures += [("eff_model_pct", model["eff_pct"]), ("eff_transistor_pct", transistor["eff_pct"]),
+                        ("eff_error_pts", abs(model["eff_pct"] - transistor["eff_pct"]))]
+            figures += [(f"transistor_{key}", value) for key, value in transistor.items()]
+            figures += [("cpu_steady_s", cpu["steady"])]
+        else:
+            figures += [("eff_model_pct", model["eff_pct"])]
+        figures += [("cpu_s", sum(cpu.values()))]
+    except (BadRun, post.BadInput, mismatch.BadRun, fits.BadFit, ValueError) as problem:
+        print(f"model: {problem}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

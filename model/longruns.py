@@ -1,0 +1,162 @@
+import argparse
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from model.regulation import TARGETS
+from model.stage import Parameters, simulate
+
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
+TX_GAIN = {"tt": 1.0, "slow_cold": 0.9, "slow_hot": 1.1, "fast_cold": 1.1}
+DEFAULT_LOADS = (100.0, 50.0, 100.0, 1000.0)
+SWEEP = (1000.0, 500.0, 300.0, 200.0, 100.0, 50.0)
+NAMES = tuple(TARGETS)
+
+
+def load_parameters(folder, corner):
+    path = Path(folder) / corner / "parameters.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no parameters; run the model bench at {corner} first")
+    return Parameters.from_json(path.read_text())
+
+
+def efficiency_against_load(parameters, tx_gain, output, values=SWEEP, duration=25e-6, settle=5e-6):
+    rows = []
+    for ohms in values:
+        loads = list(DEFAULT_LOADS)
+        loads[output] = ohms
+        result = simulate(parameters, tx_gain, duration=duration, settle=settle, loads=tuple(loads))
+        errors = [100 * (abs(m) - abs(t)) / abs(t) for m, t in zip(result.mean_outputs(), TARGETS.values())]
+        rows.append((ohms, result.efficiency_pct(), result.power_mw("output"), max(abs(e) for e in errors)))
+    return rows
+
+
+def load_step(parameters, tx_gain, output, step_at=10e-6, back_at=30e-6, duration=50e-6):
+    """Largest excursion of every other output outside its 3 % window while one load steps 1 kohm to 300 ohm
+    and back."""
+    light = list(DEFAULT_LOADS)
+    light[output] = 1000.0
+    heavy = list(light)
+    heavy[output] = 300.0
+    result = simulate(parameters, tx_gain, duration=duration, settle=step_at - 5e-6, loads=tuple(light),
+                      load_changes=((step_at, tuple(heavy)), (back_at, tuple(light))))
+    start = result.window[0]
+    inside = result.time >= start
+    found = {}
+    for k, (name, target) in enumerate(TARGETS.items()):
+        error = np.abs(result.outputs[inside, k] - target) - 0.03 * abs(target)
+        found[name] = max(0.0, float(error.max())) * 1e3
+    return found
+
+
+def startup(parameters, tx_gain, duration=150e-6, supply_good=3.0):
+    """Start-up from 0 V into 1 uF on every output with the default loads; time for each output to reach and
+    stay in its 3 % window."""
+    result = simulate(parameters, tx_gain, duration=duration, settle=duration / 2, outputs=(0.0,) * 4,
+                      supply_good=supply_good, record_every=64)
+    settled = {}
+    for k, (name, target) in enumerate(TARGETS.items()):
+        outside = np.flatnonzero(np.abs(result.outputs[:, k] - target) > 0.03 * abs(target))
+        if outside.size and outside[-1] == len(result.time) - 1:
+            settled[name] = math.nan
+        else:
+            settled[name] = result.time[outside[-1] + 1] * 1e6 if outside.size else 0.0
+    return result.supply_good * 1e6, settled
+
+
+def ripple_spectrum(parameters, tx_gain, duration=105e-6, settle=5e-6, count=3):
+    """The largest spectral lines of each output's ripple over a steady run, as (MHz, mV peak)."""
+    result = simulate(parameters, tx_gain, duration=duration, settle=settle, record_every=4)
+    start, stop = result.window
+    inside = (result.time >= start) & (result.time < stop)
+    time = result.time[inside]
+    step = float(np.median(np.diff(time)))
+    lines = {}
+    for k, name in enumerate(NAMES):
+        values = result.outputs[inside, k] - result.outputs[inside, k].mean()
+        window = np.hanning(len(values))
+        spectrum = 2 * np.abs(np.fft.rfft(values * window)) / window.sum()
+        frequency = np.fft.rfftfreq(len(values), step)
+        order = np.argsort(spectrum[1:])[::-1][:count] + 1
+        lines[name] = [(frequency[i] / 1e6, spectrum[i] * 1e3) for i in sorted(order)]
+    return lines, result.ripple_mv()
+
+
+def table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
+    return "\n".join(lines + [rule])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.longruns")
+    parser.add_argument("--runs", default="build/signoff/rectifier.sim.model/spec/model",
+                        help="folder with one parameters.json a corner, from the model bench")
+    parser.add_argument("--out", default="build/longruns.rst")
+    parser.add_argument("--sweep", default="build/longruns_efficiency.csv")
+    options = parser.parse_args(argv)
+    sections, failures = [], []
+    begun = time.process_time()
+
+    parameters = {}
+    for corner in CORNERS:
+        try:
+            parameters[corner] = load_parameters(options.runs, corner)
+        except (FileNotFoundError, ValueError, KeyError) as problem:
+            failures.append(f"{corner}: {problem}")
+
+    rows = []
+    for corner, values in parameters.items():
+        for output in (0, 1):
+            for ohms, efficiency, power, error in efficiency_against_load(values, TX_GAIN[corner], output):
+                rows.append((corner, f"R{NAMES[output].upper()}", f"{ohms:g}", f"{efficiency:.1f}", f"{power:.1f}",
+                             f"{error:.2f}"))
+    Path(options.sweep).parent.mkdir(parents=True, exist_ok=True)
+    with open(options.sweep, "w") as sweep:
+        sweep.write("corner,load,ohms,efficiency_pct,output_mw,regulation_pct\n")
+        sweep.writelines(",".join(row) + "\n" for row in rows)
+    sections.append(("Efficiency against load",
+                     table(("corner", "load", "ohms", "efficiency %", "output mW", "worst regulation %"), rows)))
+
+    rows = []
+    for corner, values in parameters.items():
+        for output in (0, 1):
+            found = load_step(values, TX_GAIN[corner], output)
+            rows.append((corner, f"R{NAMES[output].upper()}", *(f"{found[name]:.1f}" for name in NAMES)))
+    sections.append(("Load steps, 1 kohm to 300 ohm and back",
+                     table(("corner", "load", *(f"{name} mV" for name in NAMES)), rows)))
+
+    rows = []
+    for corner, values in parameters.items():
+        good, settled = startup(values, TX_GAIN[corner])
+        rows.append((corner, f"{good:.1f}", *(f"{settled[name]:.1f}" for name in NAMES)))
+    sections.append(("Start-up into 1 uF",
+                     table(("corner", "supply good us", *(f"{name} settled us" for name in NAMES)), rows)))
+
+    rows = []
+    for corner, values in parameters.items():
+        lines, ripple = ripple_spectrum(values, TX_GAIN[corner])
+        for k, name in enumerate(NAMES):
+            rows.append((corner, name, f"{ripple[k]:.1f}",
+                         ", ".join(f"{mhz:.3f} MHz {mv:.1f} mV" for mhz, mv in lines[name])))
+    sections.append(("Ripple spectrum", table(("corner", "output", "peak-to-peak mV", "largest lines"), rows)))
+
+    text = []
+    for title, body in sections:
+        text += [title, "-" * len(title), "", body, ""]
+    if failures:
+        text += ["Failures", "--------", ""] + [f"- {line}" for line in failures] + [""]
+    text.append(f"CPU time: {time.process_time() - begun:.0f} s.")
+    Path(options.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(options.out).write_text("\n".join(text) + "\n")
+    print("\n".join(text))
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
