@@ -36,7 +36,7 @@ mismatch = load("mismatch")
 
 from model import fits  # noqa: E402
 from model.regulation import TARGETS  # noqa: E402
-from model.stage import Comparator, Parameters, efficiency_run  # noqa: E402
+from model.stage import Comparator, Parameters, efficiency_run, steady_run  # noqa: E402
 
 RAILS = {"vdrvp": 2.2, "voutp2": 1.1, "vdrvn": -2.2, "vsto": -1.8}
 
@@ -470,6 +470,30 @@ def tx_amplitude():
     return float(found[0])
 
 
+def steady_precharge():
+    """The output voltages that the steady deck's .ic line starts from."""
+    text = (ROOT / "benches/steady.sp").read_text()
+    found = dict(re.findall(r"v\((\w+)\)=(-?[0-9.]+)", next((line for line in text.split("\n")
+                                                            if line.startswith(".ic")), "")))
+    try:
+        return tuple(float(found[node]) for node in ("voutp1", "voutp2", "voutn1", "vsto"))
+    except KeyError as missing:
+        raise BadRun(f"benches/steady.sp sets no initial {missing}") from None
+
+
+def model_steady(parameters, tx_gain):
+    """The model on the steady bench's precharge, length and window rule."""
+    window = steady_window()
+
+    def choose(columns):
+        if "--shortest" in window:
+            return post.settled_window(columns, window["--start"], window["--stop"], window["--shortest"],
+                                       window.get("--latest-start"))
+        return post.whole_periods(window["--start"], window["--stop"])
+
+    return steady_run(parameters, tx_gain, steady_precharge(), window["--stop"], choose)
+
+
 def steady_window():
     """The steady bench's post line from the configuration, as post.steady's arguments."""
     config = tomllib.loads((ROOT / "signoff/rectifier.toml").read_text())
@@ -546,8 +570,10 @@ def main(argv=None):
         parameters = Parameters.from_characterisation(switches, comparators, noise, thresholds, standing, armed_w,
                                                       tx_amplitude())
         (folder / "parameters.json").write_text(parameters.to_json())
-        model = efficiency_run(parameters, tx_gain)
+        model = model_steady(parameters, tx_gain)
+        longer = efficiency_run(parameters, tx_gain)
         figures += [(f"model_{key}", value) for key, value in model.items()]
+        figures += [(f"model_long_{key}", value) for key, value in longer.items()]
         figures += parameters.figures() + [("law_miss_ns", miss * 1e9)]
         figures += [(f"cpu_{key}_s", value) for key, value in cpu.items()]
         if not skip_transistors:

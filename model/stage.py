@@ -176,6 +176,8 @@ class StageResult:
     control_w: float
     supply_good: float = 0.0
     halves: list = field(default_factory=list)
+    ledger: dict = field(default_factory=dict)
+    events: dict = field(default_factory=dict)
 
     @property
     def span(self):
@@ -268,6 +270,9 @@ def simulate(parameters, tx_gain=1.0, rules=Rules(), duration=35e-6, settle=5e-6
     conductions = []
     turn_ons = {name: 0 for name in SWITCHES}
     armed_halves = 0
+    moments = {name: [] for name in (*SWITCHES, "armed")}
+    taken = delivered = 0.0
+    ledger = {key: [] for key in ("input", "load", "tank", "outputs")}
     energy = dict(input=0.0, output=0.0, coil=0.0, conduction=0.0, reverse=0.0, passive=0.0, freewheel=0.0,
                   freewheel_coil=0.0, tank_storage=0.0)
     stored_start = stored_stop = None
@@ -315,12 +320,14 @@ def simulate(parameters, tx_gain=1.0, rules=Rules(), duration=35e-6, settle=5e-6
                         event.forward += charge
                     else:
                         event.reverse -= charge
+        coil = 0.5 * tank.rx_resistance * (state[I_RX] ** 2 + start_state[I_RX] ** 2) * dt
+        load = sum(v * v / r for v, r in zip(vout, tank.loads))
+        start_load = sum(v * v / r for v, r in zip(start_state[V_OUT:V_OUT + 4], tank.loads))
+        taken += coil + power_in * dt
+        delivered += 0.5 * (load + start_load) * dt
         if inside:
-            coil = 0.5 * tank.rx_resistance * (state[I_RX] ** 2 + start_state[I_RX] ** 2) * dt
             energy["coil"] += coil
             energy["input"] += coil + power_in * dt
-            load = sum(v * v / r for v, r in zip(vout, tank.loads))
-            start_load = sum(v * v / r for v, r in zip(start_state[V_OUT:V_OUT + 4], tank.loads))
             energy["output"] += 0.5 * (load + start_load) * dt
             if configuration >> MOX & 1:
                 energy["freewheel_coil"] += coil
@@ -347,6 +354,7 @@ def simulate(parameters, tx_gain=1.0, rules=Rules(), duration=35e-6, settle=5e-6
                     gate_on[name] = True
                     new_configuration |= 1 << index
                     turn_ons[name] += inside
+                    moments[name].append(time)
                     releases[name] = Decision(parameters.comparators[name].turn_off[branches[name]])
                     events[name] = Conduction(name, branches[name], time)
                     conductions.append(events[name])
@@ -392,6 +400,7 @@ def simulate(parameters, tx_gain=1.0, rules=Rules(), duration=35e-6, settle=5e-6
                 if wanted and not gate_on[name] and not in_reset:
                     armed[name] = Decision(parameters.comparators[name].turn_on)
                     armed_halves += inside
+                    moments["armed"].append(time)
                 branches[name] = sequencer.branch[starting]
             for name in ACTIVE:
                 branches.setdefault(name, sequencer.branch[POSITIVE if SENSE[name] > 0 else NEGATIVE])
@@ -405,6 +414,7 @@ def simulate(parameters, tx_gain=1.0, rules=Rules(), duration=35e-6, settle=5e-6
         if time >= mox_at:
             if not configuration >> MOX & 1:
                 turn_ons["mox"] += inside
+                moments["mox"].append(time)
             new_configuration |= 1 << MOX
         configuration = new_configuration
 
@@ -414,6 +424,11 @@ def simulate(parameters, tx_gain=1.0, rules=Rules(), duration=35e-6, settle=5e-6
             times.append(time)
             samples.append(vout.copy())
             vacs.append(vac)
+            stored = stored_energy(tank, state)
+            ledger["input"].append(taken)
+            ledger["load"].append(delivered)
+            ledger["tank"].append(stored["tank"])
+            ledger["outputs"].append(stored["outputs"])
 
     if stored_start is not None and stored_stop is not None:
         energy["tank_storage"] = stored_stop["tank"] - stored_start["tank"]
@@ -422,7 +437,26 @@ def simulate(parameters, tx_gain=1.0, rules=Rules(), duration=35e-6, settle=5e-6
     window = (window_start * dt, window_stop * dt)
     control = control_power(parameters, turn_ons, armed_halves, window[1] - window[0], tank.targets)
     return StageResult(np.array(times), np.array(samples), np.array(vacs), window, energy, conductions, turn_ons,
-                       armed_halves, control, good_time)
+                       armed_halves, control, good_time,
+                       ledger={key: np.array(values) for key, values in ledger.items()}, events=moments)
+
+
+def window_efficiency(parameters, result, begin, end):
+    """Efficiency over [begin, end] from the recorded ledger, as the steady bench takes it."""
+    time = result.time
+    if not time[0] <= begin < end <= time[-1]:
+        raise ValueError(f"the window {begin:g} to {end:g} s is not inside the run")
+
+    def at(key, instant):
+        return float(np.interp(instant, time, result.ledger[key]))
+
+    span = end - begin
+    taken = at("input", end) - at("input", begin) + at("tank", end) - at("tank", begin)
+    delivered = at("load", end) - at("load", begin) + at("outputs", end) - at("outputs", begin)
+    counts = {name: sum(begin <= moment < end for moment in moments) for name, moments in result.events.items()}
+    armed = counts.pop("armed")
+    control = control_power(parameters, counts, armed, span, tuple(TARGETS.values()))
+    return 100.0 * delivered / (taken + control * span), control
 
 
 def efficiency_run(parameters, tx_gain, duration=35e-6, settle=5e-6):
@@ -436,3 +470,16 @@ def efficiency_run(parameters, tx_gain, duration=35e-6, settle=5e-6):
     for name, value in zip(TARGETS, result.ripple_mv()):
         found[f"ripple_{name}_mv"] = value
     return found
+
+
+def steady_run(parameters, tx_gain, initial, stop, choose_window):
+    """The steady bench's conditions on the model: its precharge, its length, and the window that
+    choose_window(columns) picks from the output waveforms, named as in the bench's data."""
+    result = simulate(parameters, tx_gain, duration=stop, settle=0.0, outputs=initial, record_every=4)
+    columns = {"time": result.time}
+    for k, node in enumerate(("v(voutp1)", "v(voutp2)", "v(voutn1)", "v(vsto)")):
+        columns[node] = result.outputs[:, k]
+    begin, end = choose_window(columns)
+    efficiency, control = window_efficiency(parameters, result, begin, end)
+    return {"eff_pct": efficiency, "window_start_us": begin * 1e6, "window_us": (end - begin) * 1e6,
+            "ctrl_mw": control * 1e3}

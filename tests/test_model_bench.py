@@ -95,3 +95,8 @@ def test_a_missing_environment_fails(bench, monkeypatch):
     for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(key, raising=False)
     assert bench.main(["--no-transistors"]) == 1
+
+
+def test_precharge_of_the_steady_deck(bench):
+    p1, p2, n1, sto = bench.steady_precharge()
+    assert 2.0 < p1 < 2.3 and 1.0 < p2 < 1.2 and -2.3 < n1 < -2.0 and -1.9 < sto < -1.7

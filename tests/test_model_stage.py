@@ -6,7 +6,7 @@ import pytest
 
 from model.fits import BadFit, DelayLaw
 from model.stage import (Comparator, Conduction, Decision, Parameters, StageResult, control_power, gate_drives,
-                         simulate)
+                         simulate, window_efficiency)
 
 ON = DelayLaw(1.5e-9, 100e-12, 0.02)
 OFF = DelayLaw(3e-9, 50e-12, -0.04)
@@ -137,3 +137,23 @@ def test_outputs_regulate_between_their_thresholds(runs):
     means = base.mean_outputs()
     for mean, (below, above) in zip(means, parameters().thresholds.values()):
         assert abs(mean - (below + above) / 2) < 0.03 * abs(below)
+
+
+def test_window_efficiency_from_a_known_ledger():
+    time = np.linspace(0, 10e-6, 101)
+    ledger = {"input": 0.2 * time, "load": 0.12 * time, "tank": np.zeros_like(time),
+              "outputs": np.where(time < 5e-6, 0.0, 1e-9)}
+    events = {name: [] for name in ("mp1", "mp2", "mn1", "mn2", "mox", "armed")}
+    events["mp1"] = [2e-6, 3e-6, 9e-6]
+    result = StageResult(time, np.zeros((101, 4)), np.zeros(101), (0.0, 10e-6), {}, [], {}, 0, 0.0,
+                         ledger=ledger, events=events)
+    p = parameters(standing_w=0.0, armed_w=0.0)
+    efficiency, control = window_efficiency(p, result, 1e-6, 4e-6)
+    # two MP1 turn-ons of 75 pC across 4.4 V in 3 us
+    assert control == pytest.approx(2 * 75e-12 * 4.4 / 3e-6)
+    assert efficiency == pytest.approx(100 * 0.12 / (0.2 + control))
+    # the output capacitors' 1 nJ gained inside the window counts as output
+    efficiency, _ = window_efficiency(p, result, 4e-6, 8e-6)
+    assert efficiency == pytest.approx(100 * (0.12 * 4e-6 + 1e-9) / (0.2 * 4e-6))
+    with pytest.raises(ValueError):
+        window_efficiency(p, result, 8e-6, 12e-6)

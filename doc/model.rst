@@ -1,0 +1,119 @@
+Behavioural model
+=================
+
+The model (``model/stage.py``) is the tank calculation of ``model/tank.py`` with a power stage
+built from block simulations. The TX, the link and the receive tank are integrated exactly
+between switching events (matrix exponential, 1024 steps a period), the sequencer is the
+calculation's twin of ``rtl/sequencer.sv``, and each switch, comparator and output comparator
+takes its figures from decks that the model bench (``benches/model.py``) runs at the same
+corner through the project's header and netlist. Nothing in the model is typed in from an
+earlier run.
+
+Power stage
+-----------
+
+Each of MP1, MP2, MN1, MN2 and MOX is a resistance while its gate is on, in both directions:
+
+.. math::
+
+   i_k = \frac{V_{AC} - V_{OUT,k}}{R_{on,k}(V_{GS,k})}
+
+with the gate drive that the circuit gives it. Every driver swings between VOUTN1 and VOUTP1,
+so the drive is 4.4 V for MP1 and MN1, 3.3 V for MP2 (source on VOUTP2), 4.0 V for MN2
+(source on VSTO) and 2.2 V for MOX (source on GND). The passive paths (the PMOS channels
+with their gates on VOUTP1, the NMOS bodies and MN2's channel) are those of the tank
+calculation (Phase sequencer and tank rules, Tank calculation), with their fixed clamp
+voltages and 2 ohm.
+
+An armed comparator decides from its input :math:`u`, the voltage across its switch in the
+direction of the edge (VAC past the output to turn on, back through it to turn off). It
+integrates the input past a threshold and acts a fixed time after the integral reaches a
+charge:
+
+.. math::
+
+   \int_{t_\theta}^{t} \left(u(\tau) - \theta\right) d\tau = Q_c,
+   \qquad t_{edge} = t + t_0
+
+where :math:`t_\theta` is the last time :math:`u` rose through :math:`\theta`. For a step of
+overdrive :math:`u` this is the usual delay against overdrive,
+:math:`t_d = t_0 + Q_c / (u - \theta)`, and for a ramp :math:`u = a t` through zero it is
+
+.. math::
+
+   t_d = \frac{\theta}{a} + \sqrt{\frac{2 Q_c}{a}} + t_0 .
+
+The turn-on law is one per comparator. The turn-off law is one per comparator and
+compensation branch, the branch being the action of the preceding half of the other
+polarity, as the sequencer selects it. A negative turn-off threshold is an early offset: the
+switch is released while its current still flows forward. Whatever current flows backward
+between the reversal and the gate edge is reverse charge and is counted, with its loss,
+apart from the forward conduction. A comparator turns its switch on once a half.
+
+MOX closes at the crossing that starts a freewheel half and opens at the crossing that ends
+it, as in the tank calculation. The zero-crossing detector's delay is not characterised and
+is taken as zero.
+
+Controller power
+----------------
+
+.. math::
+
+   P_{ctrl} = P_{standing} + \frac{1}{T}\sum_k n_k Q_{g,k} (V_{OUTP1} - V_{OUTN1})
+              + P_{armed}\,\frac{n_{armed} T_{half}}{T}
+
+:math:`P_{standing}` is the rectifier's own draw from its outputs, VDD, VREF and IBIAS with
+every switch off, :math:`Q_{g,k}` the charge that moves switch :math:`k`'s gate from its off to
+its on level, :math:`n_k` its turn-ons in the window :math:`T`, and :math:`P_{armed}` the extra
+draw of one armed comparator over the halves in which it is armed. Efficiency is taken as in
+the steady bench, output power over the power into the tank plus the controller's power, each
+corrected for the energy stored in the coil, the tank capacitor and the output capacitors.
+
+Regulation
+----------
+
+Each output's request is set below its BELOW threshold and cleared above its ABOVE threshold,
+both taken from the output comparators and dividers on a slow ramp (the mismatch bench's
+deck), and the output starts at the mean of ``model/regulation.py``.
+
+Parameters
+----------
+
+=====================================  ===========================================================
+parameter                              block simulation (deck written by ``benches/model.py``)
+=====================================  ===========================================================
+R_on of MP1, MP2, MN1, MN2, MOX        switches: five pstage copies, each with one gate ramped
+                                       from 2.3 V below its source to 4.6 V past it in 690 ns,
+                                       drain held 50 mV past its output; R = 50 mV / I
+Q_g of each switch                     switches: gate current integrated from the off level to
+                                       the on level
+turn-on law (t0, theta, Q_c)           cmp_brN: adiode_p on MP1 and MP2, adiode_n on MN1 and MN2,
+                                       each with its switch, gate bus and output rail; VAC ramps
+                                       through the output at 0.03 to 0.24 V/ns
+turn-off law, each branch              cmp_brN: VAC ramps back through the output at 5 to 40 mV/ns
+                                       with branch N selected; four runs a branch
+comparator noise                       noise: ``.noise`` of adiode_p and adiode_n armed, input at
+                                       the output rail, at the sensing pair's drain (node x)
+BELOW and ABOVE thresholds             mismatch: every ocmp and odiv ramped through its window
+P_standing                             idle: the rectifier with its outputs, VDD, VREF and IBIAS
+                                       from sources, VAC at -0.3 V and the sequencer's outputs low
+P_armed                                cmp_br0: rail current with the four comparators armed
+TX amplitude                           ``benches/tx.inc``, as in the whole-circuit benches
+=====================================  ===========================================================
+
+The delay laws are fitted by least squares on the ramp form above, which is linear in
+:math:`\theta`, :math:`\sqrt{2Q_c}` and :math:`t_0`. The bench prints the worst distance of a
+measured delay from its law (``law_miss_ns``).
+
+The comparator noise is an estimate. ngspice's devices are silent in transient, so the noise
+comes from ``.noise`` at a DC point, and it is referred to the input through the gain at the
+lowest frequency while the output noise is integrated from 1 kHz to 10 GHz. The enable foot and
+the branch switches of each comparator are fully-on nfet_g5v0d10v5, which the kit gives a
+negative thermal noise, so the figure can read low. The switches are left out of the noise
+deck for the same reason, and KLU is not used, since it breaks ``.noise``. The model turns the
+noise into a turn-off jitter (noise over the input slope) for reference only, and efficiency
+does not depend on it.
+
+The dwell parameter (``Parameters.dwell``) belongs to the tank calculation's dwell rule. The
+circuit has no dwell one-shot, since the sequencer keeps whole freewheel runs, so the parameter
+is unused.
