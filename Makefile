@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_cold slow_hot fast_cold
 export TMPDIR := /tmp
 
-.PHONY: all cosim tables sim corners test check pending layout layout-plot model longruns datasheet testmode clean
+.PHONY: all cosim tables sim corners test check pending layout layout-plot model model-corners longruns datasheet testmode clean
 
 all: cosim
 
@@ -61,10 +61,21 @@ model: cosim layout
 	@grep -Eq '^model_agreement,tt,-?[0-9]' build/signoff/rectifier.sim.model/spec/values.csv \
 	  || { echo "make model: the model run at tt gave no figures"; exit 1; }
 
-# long records on the model, from the parameters of the last model run at each corner, and the datasheet plot
+# the model bench at each corner, its parameters and figures kept in build/model for longruns
+model-corners: cosim layout
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim signoff/rectifier.toml model --corner $$corner; \
+	  mkdir -p build/model/$$corner; \
+	  cp build/signoff/rectifier.sim.model/spec/model/$$corner/parameters.json \
+	     build/model/$$corner/parameters.json \
+	    || { echo "make model-corners: the model run at $$corner gave no parameters"; exit 1; }; \
+	  cp build/signoff/rectifier.sim.model/spec/model/$$corner/command.log build/model/$$corner/command.log; \
+	done
+
+# long records on the model from the parameters in build/model, and the datasheet plot (needs matplotlib)
 longruns:
-	$(PYTHON) -m model.longruns --runs build/signoff/rectifier.sim.model/spec/model --out build/longruns.rst
-	$(PYTHON) -m model.plots --sweep build/longruns_efficiency.csv --out doc/efficiency_load.png
+	$(PYTHON) -m model.longruns --runs build/model --out doc/longruns.rst
+	$(PYTHON) -m model.plots --sweep build/longruns_efficiency.csv --runs build/model --out doc/efficiency_load.png
 
 datasheet testmode:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1

@@ -31,7 +31,7 @@ def read_sweep(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.plots")
     parser.add_argument("--sweep", default="build/longruns_efficiency.csv")
-    parser.add_argument("--runs", default="build/signoff/rectifier.sim.model/spec/model")
+    parser.add_argument("--runs", default="build/model")
     parser.add_argument("--out", default="doc/efficiency_load.png")
     options = parser.parse_args(argv)
 

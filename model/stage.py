@@ -45,7 +45,7 @@ class Parameters:
     noise: dict
     thresholds: dict
     standing_w: float
-    armed_w: float
+    switching: dict = None
     amplitude: float = AMPLITUDE
     # MOX is closed by the zero-crossing detector; its delay is not characterised here
     crossing_delay: float = 0.0
@@ -53,7 +53,8 @@ class Parameters:
     dwell: float = 30e-9
 
     @classmethod
-    def from_characterisation(cls, switches, comparators, noise, thresholds, standing_w, armed_w, amplitude=AMPLITUDE):
+    def from_characterisation(cls, switches, comparators, noise, thresholds, standing_w, switching=None,
+                              amplitude=AMPLITUDE):
         targets = tuple(TARGETS.values())
         drive = gate_drives(targets)
         swing = gate_swings(targets)
@@ -64,7 +65,8 @@ class Parameters:
             low, high = swing[name]
             charge[name] = abs(fits.gate_charge(sweep["drive"], sweep["time"], sweep["gate_current"], low, high))
         return cls(resistance=resistance, comparators=comparators, gate_charge=charge, noise=noise,
-                   thresholds=thresholds, standing_w=standing_w, armed_w=armed_w, amplitude=amplitude)
+                   thresholds=thresholds, standing_w=standing_w, switching=switching,
+                   amplitude=amplitude)
 
     def means(self):
         return tuple(regulation(*self.thresholds[name], target)[0] for name, target in TARGETS.items())
@@ -90,7 +92,9 @@ class Parameters:
             found.append((f"noise_{kind}_uv", value * 1e6))
         for name, (below, above) in self.thresholds.items():
             found += [(f"below_{name}_v", below), (f"above_{name}_v", above)]
-        found += [("standing_mw", self.standing_w * 1e3), ("armed_mw", self.armed_w * 1e3)]
+        found += [("standing_mw", self.standing_w * 1e3)]
+        if self.switching:
+            found += [(f"cycle_{name}_nj", value * 1e9) for name, value in self.switching.items()]
         return found
 
     def describe(self):
@@ -102,7 +106,7 @@ class Parameters:
                 for name, comparator in self.comparators.items()}
         return json.dumps({"resistance": self.resistance, "comparators": laws, "gate_charge": self.gate_charge,
                            "noise": self.noise, "thresholds": self.thresholds, "standing_w": self.standing_w,
-                           "armed_w": self.armed_w, "amplitude": self.amplitude}, indent=1)
+                           "switching": self.switching, "amplitude": self.amplitude}, indent=1)
 
     @classmethod
     def from_json(cls, text):
@@ -113,7 +117,7 @@ class Parameters:
         thresholds = {name: tuple(pair) for name, pair in data["thresholds"].items()}
         return cls(resistance=data["resistance"], comparators=comparators, gate_charge=data["gate_charge"],
                    noise=data["noise"], thresholds=thresholds, standing_w=data["standing_w"],
-                   armed_w=data["armed_w"], amplitude=data["amplitude"])
+                   switching=data["switching"], amplitude=data["amplitude"])
 
 
 def elements(parameters, tank):
@@ -208,12 +212,17 @@ class StageResult:
         return self.outputs[inside].mean(axis=0)
 
 
-def control_power(parameters, turn_ons, armed_halves, span, targets):
-    """Standing power, gate charge at every turn-on across the driver rails, and the comparators' armed bias."""
+def control_power(parameters, turn_ons, span, targets):
+    """Standing power and the energy of every switching cycle.
+
+    A switch with a characterised comparator costs that comparator's measured cycle energy (driver, gate charge
+    and shoot-through). Without one, as for MOX, the gate charge is taken across the driver rails.
+    """
     rails = targets[0] - targets[2]
-    gates = sum(turn_ons[name] * parameters.gate_charge[name] * rails for name in SWITCHES)
-    half = 0.5 / 6.78e6
-    return parameters.standing_w + gates / span + parameters.armed_w * armed_halves * half / span
+    cycles = parameters.switching or {}
+    gates = sum(turn_ons[name] * (cycles[name] if name in cycles else parameters.gate_charge[name] * rails)
+                for name in SWITCHES)
+    return parameters.standing_w + gates / span
 
 
 def simulate(parameters, tx_gain=1.0, rules=Rules(), duration=35e-6, settle=5e-6, outputs=None, loads=None,
@@ -435,7 +444,7 @@ def simulate(parameters, tx_gain=1.0, rules=Rules(), duration=35e-6, settle=5e-6
         energy["input"] += energy["tank_storage"]
         energy["output"] += stored_stop["outputs"] - stored_start["outputs"]
     window = (window_start * dt, window_stop * dt)
-    control = control_power(parameters, turn_ons, armed_halves, window[1] - window[0], tank.targets)
+    control = control_power(parameters, turn_ons, window[1] - window[0], tank.targets)
     return StageResult(np.array(times), np.array(samples), np.array(vacs), window, energy, conductions, turn_ons,
                        armed_halves, control, good_time,
                        ledger={key: np.array(values) for key, values in ledger.items()}, events=moments)
@@ -454,8 +463,8 @@ def window_efficiency(parameters, result, begin, end):
     taken = at("input", end) - at("input", begin) + at("tank", end) - at("tank", begin)
     delivered = at("load", end) - at("load", begin) + at("outputs", end) - at("outputs", begin)
     counts = {name: sum(begin <= moment < end for moment in moments) for name, moments in result.events.items()}
-    armed = counts.pop("armed")
-    control = control_power(parameters, counts, armed, span, tuple(TARGETS.values()))
+    counts.pop("armed")
+    control = control_power(parameters, counts, span, tuple(TARGETS.values()))
     return 100.0 * delivered / (taken + control * span), control
 
 

@@ -18,9 +18,11 @@ def bench():
 
 
 def test_a_clean_log_passes_and_a_failed_one_raises(bench):
-    bench.check_log("Warning: xs.xjw1:ndiode: IKR too small - model effect disabled!\nNo. of Data Rows : 10", "x")
+    bench.check_log("Warning: xs.xjw1:ndiode: IKR too small - model effect disabled!\n"
+                    "Warning: Dynamic gmin stepping failed\nNo. of Data Rows : 10", "x")
     for line in ("Error: no such vector drive", "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
-                 "tran simulation(s) aborted", "Fatal error: instance vgnd is a shorted VSRC"):
+                 "tran simulation(s) aborted", "Fatal error: instance vgnd is a shorted VSRC",
+                 "meas tran ip1 failed"):
         with pytest.raises(bench.BadRun):
             bench.check_log(f"first line\n{line}\n", "x")
 

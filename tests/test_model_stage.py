@@ -19,7 +19,7 @@ def parameters(**changes):
                   gate_charge=dict(mp1=75e-12, mp2=120e-12, mn1=35e-12, mn2=30e-12, mox=50e-12),
                   noise=dict(p=3e-4, n=4e-4),
                   thresholds=dict(p1=(2.18, 2.22), p2=(1.09, 1.11), n1=(-2.18, -2.22), sto=(-1.78, -1.82)),
-                  standing_w=1e-3, armed_w=0.1e-3)
+                  standing_w=1e-3, switching=None)
     values.update(changes)
     return Parameters(**values)
 
@@ -73,7 +73,7 @@ def test_parameters_from_sweeps_of_known_switches():
         sweeps[name] = dict(drive=drive, resistance=resistance, time=time, gate_current=gate)
     comparator = Comparator(ON, (OFF,) * 4)
     built = Parameters.from_characterisation(sweeps, {n: comparator for n in ("mp1", "mp2", "mn1", "mn2")},
-                                             dict(p=1e-4, n=1e-4), parameters().thresholds, 1e-3, 1e-4)
+                                             dict(p=1e-4, n=1e-4), parameters().thresholds, 1e-3)
     assert built.resistance["mp1"] == pytest.approx(0.5, rel=0.01)
     assert built.resistance["mn1"] == pytest.approx(1.0, rel=0.01)
     # MP2 has 3.3 V of drive, MN2 4.0 V and MOX 2.2 V
@@ -85,10 +85,17 @@ def test_parameters_from_sweeps_of_known_switches():
 
 
 def test_control_power_counts_gate_charge_across_the_rails():
-    p = parameters(standing_w=2e-3, armed_w=0.0)
-    turn_ons = dict(mp1=10, mp2=0, mn1=0, mn2=0, mox=0)
-    power = control_power(p, turn_ons, 0, 1e-6, (2.2, 1.1, -2.2, -1.8))
-    assert power == pytest.approx(2e-3 + 10 * 75e-12 * 4.4 / 1e-6)
+    p = parameters(standing_w=2e-3)
+    turn_ons = dict(mp1=10, mp2=0, mn1=0, mn2=0, mox=3)
+    power = control_power(p, turn_ons, 1e-6, (2.2, 1.1, -2.2, -1.8))
+    assert power == pytest.approx(2e-3 + (10 * 75e-12 + 3 * 50e-12) * 4.4 / 1e-6)
+
+
+def test_control_power_takes_a_measured_cycle_energy_over_gate_charge():
+    p = parameters(standing_w=0.0, switching=dict(mp1=0.5e-9, mp2=0.7e-9, mn1=0.27e-9, mn2=0.22e-9))
+    turn_ons = dict(mp1=2, mp2=0, mn1=1, mn2=0, mox=1)
+    power = control_power(p, turn_ons, 1e-6, (2.2, 1.1, -2.2, -1.8))
+    assert power == pytest.approx((2 * 0.5e-9 + 0.27e-9 + 50e-12 * 4.4) / 1e-6)
 
 
 def test_worst_reverse_charge_in_both_orders():
@@ -147,7 +154,7 @@ def test_window_efficiency_from_a_known_ledger():
     events["mp1"] = [2e-6, 3e-6, 9e-6]
     result = StageResult(time, np.zeros((101, 4)), np.zeros(101), (0.0, 10e-6), {}, [], {}, 0, 0.0,
                          ledger=ledger, events=events)
-    p = parameters(standing_w=0.0, armed_w=0.0)
+    p = parameters(standing_w=0.0)
     efficiency, control = window_efficiency(p, result, 1e-6, 4e-6)
     # two MP1 turn-ons of 75 pC across 4.4 V in 3 us
     assert control == pytest.approx(2 * 75e-12 * 4.4 / 3e-6)

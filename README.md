@@ -128,7 +128,7 @@ The decks keep ngspice's trtol at 1, to which it falls in a deck with XSPICE dev
 
 ## Running
 
-`make sim` runs the steady bench at typical through `signoff sim`, prints every row's verdict, and exits 0 when the run gave its figures, whatever the verdicts. `make corners` does the same at the four corners and adds the 30-seed mismatch bench. `make check` is the gate. `make test` runs the tests of the measurement scripts, the tank calculation and the regulation model. `make layout` draws adiode_p into build/gds and `make layout-plot` remakes its picture. `make tables` remakes the gm/ID and delay tables under `tables/`. The targets `model`, `longruns`, `datasheet` and `testmode` are not built yet and fail with a message.
+`make sim` runs the steady bench at typical through `signoff sim`, prints every row's verdict, and exits 0 when the run gave its figures, whatever the verdicts. `make corners` does the same at the four corners and adds the 30-seed mismatch bench. `make check` is the gate. `make test` runs the tests of the measurement scripts, the tank calculation and the regulation model. `make layout` draws adiode_p into build/gds and `make layout-plot` remakes its picture. `make tables` remakes the gm/ID and delay tables under `tables/`. `make model` runs the model bench at typical and exits 0 when it gave its figures. `make model-corners` runs it at the four corners and keeps each corner's parameters in build/model, from which `make longruns PYTHON=build/venv/bin/python` writes doc/longruns.rst and doc/efficiency_load.png (the plot needs matplotlib in that environment). The targets `datasheet` and `testmode` are not built yet and fail with a message.
 
 CI (`.ci/run`) installs what it uses (Debian's make, patch and python3-venv where missing, and numpy, pytest and gdstk from PyPI into a virtual environment), checks that the machine's ngspice, Icarus Verilog, Yosys, signoff and the sky130A kit are present, and runs `make check`.
 
@@ -138,4 +138,6 @@ CI (`.ci/run`) installs what it uses (Debian's make, patch and python3-venv wher
 - doc/tank_rules.rst: the phase sequencer's rules and the tank calculation that settled them.
 - doc/failures.rst: design failures met, with cause and fix, and the efficiency attempts.
 - doc/floorplan.rst: the floorplan sketch and the wire loads that the schematic carries.
+- doc/model.rst: the behavioural model, where each parameter comes from, and its agreement with the transistors.
+- doc/longruns.rst: efficiency against load, load steps, start-up into 1 uF and the ripple spectrum, on the model.
 - tables/README.md: the gm/ID and delay tables the blocks were sized from.
