@@ -583,10 +583,13 @@ def main(argv=None):
         parameters = Parameters.from_characterisation(switches, comparators, noise, thresholds, standing, switching,
                                                       tx_amplitude())
         (folder / "parameters.json").write_text(parameters.to_json())
-        model = model_steady(parameters, tx_gain)
-        longer = efficiency_run(parameters, tx_gain)
+        # A 5 us window of the steady deck reads 2 to 3 points either side of the long-run figure, depending
+        # on where it falls in the outputs' regulation cycles, and the model's own steady-deck window reads
+        # 2 to 5 points above its long-run figure. The long run is compared; the window is printed beside it.
+        model = efficiency_run(parameters, tx_gain, duration=65e-6, settle=5e-6)
+        window = model_steady(parameters, tx_gain)
         figures += [(f"model_{key}", value) for key, value in model.items()]
-        figures += [(f"model_long_{key}", value) for key, value in longer.items()]
+        figures += [(f"model_window_{key}", value) for key, value in window.items()]
         figures += parameters.figures() + [("law_miss_ns", miss * 1e9)]
         figures += [(f"cpu_{key}_s", value) for key, value in cpu.items()]
         if not skip_transistors:

@@ -59,14 +59,17 @@ Controller power
 
 .. math::
 
-   P_{ctrl} = P_{standing} + \frac{1}{T}\sum_k n_k Q_{g,k} (V_{OUTP1} - V_{OUTN1})
-              + P_{armed}\,\frac{n_{armed} T_{half}}{T}
+   P_{ctrl} = P_{standing} + \frac{1}{T}\left(\sum_{k \ne MOX} n_k E_{cycle,k}
+              + n_{MOX} Q_{g,MOX} (V_{OUTP1} - V_{OUTN1})\right)
 
-:math:`P_{standing}` is the rectifier's own draw from its outputs, VDD, VREF and IBIAS with
-every switch off, :math:`Q_{g,k}` the charge that moves switch :math:`k`'s gate from its off to
-its on level, :math:`n_k` its turn-ons in the window :math:`T`, and :math:`P_{armed}` the extra
-draw of one armed comparator over the halves in which it is armed. Efficiency is taken as in
-the steady bench, output power over the power into the tank plus the controller's power, each
+:math:`P_{standing}` is the rectifier's own draw from its outputs, VDD, VREF and IBIAS with every
+switch off and VAC swinging 1 V either side of GND at the carrier, so that the zero-crossing
+detector switches as in operation. :math:`E_{cycle,k}` is the energy that comparator
+:math:`k`'s own rails give for one turn-on and turn-off of its switch (driver, gate charge and
+shoot-through), :math:`n_k` the turn-ons in the window :math:`T`, and MOX, whose driver is not
+characterised here, costs its gate charge across the driver rails. The extra draw of an armed
+comparator over a disarmed one is not separated and is left out. Efficiency is taken as in the
+steady bench, output power over the power into the tank plus the controller's power, each
 corrected for the energy stored in the coil, the tank capacitor and the output capacitors.
 
 Regulation
@@ -97,7 +100,8 @@ comparator noise                       noise: ``.noise`` of adiode_p and adiode_
 BELOW and ABOVE thresholds             mismatch: every ocmp and odiv ramped through its window
 P_standing                             idle: the rectifier with its outputs, VDD, VREF and IBIAS
                                        from sources, VAC at -0.3 V and the sequencer's outputs low
-P_armed                                cmp_br0: rail current with the four comparators armed
+E_cycle of each comparator              cmp_brN: energy from the comparator's own rails over the
+                                       ramps, less their resting draw, median of 16 runs
 TX amplitude                           ``benches/tx.inc``, as in the whole-circuit benches
 =====================================  ===========================================================
 
