@@ -218,6 +218,79 @@ quit
 """
 
 
+OCMP_DECK = """\
+* model: output comparator delay for 10 mV of overdrive, at the common modes of VREF and GND
+.include {header}
+.include {netlist}
+.options num_threads=1
+
+Vdd vdd 0 {vdd}
+Vn vn 0 -2.2
+Ib 0 ib 10u
+Xbias ib vn nb bias
+
+* taps behind the dividers' 100 kohm, stepping 10 mV past the other input
+Vrefa refa 0 1.2
+Vsiga siga 0 pwl(0 1.19 5u 1.19 5.001u 1.21 10u 1.21 10.001u 1.19)
+Rsiga siga inpa 100k
+Rrefa refa inna 100k
+Vsigb sigb 0 pwl(0 -0.01 5u -0.01 5.001u 0.01 10u 0.01 10.001u -0.01)
+Rsigb sigb inpb 100k
+Rrefb 0 innb 100k
+Xa inpa inna vdd vn nb ya ocmp
+Xb inpb innb vdd vn nb yb ocmp
+Cya ya 0 40f
+Cyb yb 0 40f
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2n 15u
+wrdata ocmp.dat v(ya) v(yb)
+rusage all
+quit
+.endc
+.end
+"""
+
+ZCD_DECK = """\
+* model: zero crossing of VAC to MOX's gate, through the zero-crossing detector and oxdrv
+.include {header}
+.include {netlist}
+.options num_threads=1
+
+Vdd vdd 0 {vdd}
+Vp vp 0 2.2
+Vn vn 0 -2.2
+Ib 0 ib 10u
+Xbias ib vn nb bias
+
+* tank voltage through the sense line, crossings every 73.7 ns
+Vac src 0 sin(0 2.5 6.78meg)
+Rsrc src vac 50
+Xzcd vac 0 vp vn vdd nb zp zn zs zcd
+
+* one driver armed for positive halves, one for negative halves, no overvoltage
+Rarm vp arm 1k
+Rdis vn dis 1k
+Rov vn ov 1k
+Xpos zp zn arm dis ov vp vn goxp qpp qnp oxdrv
+Xneg zp zn dis arm ov vp vn goxn qpn qnn oxdrv
+Cmoxp goxp vn 25p
+Cmoxn goxn vn 25p
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p 400n
+wrdata zcd.dat v(vac) v(goxp) v(goxn)
+rusage all
+quit
+.endc
+.end
+"""
+
+
 class BadRun(Exception):
     pass
 
@@ -441,6 +514,40 @@ def characterise_thresholds(folder, header, netlist, stdcells, vdd):
     return found, cpu
 
 
+def characterise_sensing(folder, header, netlist, vdd):
+    """Output comparator delay for 10 mV of overdrive (mean of both edges at both common modes), and the
+    delay from a zero crossing of VAC to MOX's gate (mean of both crossings)."""
+    _, cpu = run_deck(folder, "ocmp", OCMP_DECK.format(header=header, netlist=netlist, vdd=vdd))
+    columns = post.read(folder / "ocmp.dat")
+    time = post.need(columns, "time")
+    delays = []
+    for name in ("v(ya)", "v(yb)"):
+        output = post.need(columns, name)
+        for rising, step, stop in ((True, 5.001e-6, 10e-6), (False, 10.001e-6, 15e-6)):
+            edge = fits.first_crossing(time, output, vdd / 2, rising, step, stop)
+            if edge is None:
+                raise BadRun(f"the output comparator's {name} never switched after {step * 1e6:g} us")
+            delays.append(edge - step)
+    sense = float(np.mean(delays))
+
+    _, used = run_deck(folder, "zcd", ZCD_DECK.format(header=header, netlist=netlist, vdd=vdd))
+    cpu += used
+    columns = post.read(folder / "zcd.dat")
+    time = post.need(columns, "time")
+    vac = post.need(columns, "v(vac)")
+    crossings = []
+    for rising, gate in ((True, "v(goxp)"), (False, "v(goxn)")):
+        # the second crossing of each kind, after the bias has settled
+        first = fits.first_crossing(time, vac, 0.0, rising, 0.0, time[-1])
+        second = fits.first_crossing(time, vac, 0.0, rising, first + 10e-9, time[-1]) if first is not None else None
+        edge = (fits.first_crossing(time, post.need(columns, gate), 0.0, True, second, second + 70e-9)
+                if second is not None else None)
+        if edge is None:
+            raise BadRun(f"MOX's gate {gate} did not rise after a crossing of VAC")
+        crossings.append(edge - second)
+    return sense, float(np.mean(crossings)), cpu
+
+
 def characterise_idle(folder, header, netlist, stdcells, vdd):
     text, cpu = run_deck(folder, "idle", IDLE_DECK.format(header=header, netlist=netlist, stdcells=stdcells,
                                                           rectifier=ROOT / "cells/rectifier.spice", vdd=vdd))
@@ -580,8 +687,9 @@ def main(argv=None):
         noise, cpu["noise"] = characterise_noise(folder, header, netlist)
         thresholds, cpu["thresholds"] = characterise_thresholds(folder, header, netlist, stdcells, vdd)
         standing, cpu["idle"] = characterise_idle(folder, header, netlist, stdcells, vdd)
+        sense_delay, crossing_delay, cpu["sensing"] = characterise_sensing(folder, header, netlist, vdd)
         parameters = Parameters.from_characterisation(switches, comparators, noise, thresholds, standing, switching,
-                                                      tx_amplitude())
+                                                      tx_amplitude(), sense_delay, crossing_delay)
         (folder / "parameters.json").write_text(parameters.to_json())
         # A 5 us window of the steady deck reads 2 to 3 points either side of the long-run figure, depending
         # on where it falls in the outputs' regulation cycles, and the model's own steady-deck window reads

@@ -1,5 +1,6 @@
 import json
 import math
+from collections import deque
 from dataclasses import astuple, dataclass, field, replace
 
 import numpy as np
@@ -47,14 +48,16 @@ class Parameters:
     standing_w: float
     switching: dict = None
     amplitude: float = AMPLITUDE
-    # MOX is closed by the zero-crossing detector; its delay is not characterised here
+    # MOX closes this long after the crossing, through the zero-crossing detector and oxdrv
     crossing_delay: float = 0.0
+    # output comparator delay, by which the sequencer sees each output late
+    sense_delay: float = 0.0
     # kept for the tank calculation's dwell rule, which the circuit does not have: unused
     dwell: float = 30e-9
 
     @classmethod
     def from_characterisation(cls, switches, comparators, noise, thresholds, standing_w, switching=None,
-                              amplitude=AMPLITUDE):
+                              amplitude=AMPLITUDE, sense_delay=0.0, crossing_delay=0.0):
         targets = tuple(TARGETS.values())
         drive = gate_drives(targets)
         swing = gate_swings(targets)
@@ -66,7 +69,7 @@ class Parameters:
             charge[name] = abs(fits.gate_charge(sweep["drive"], sweep["time"], sweep["gate_current"], low, high))
         return cls(resistance=resistance, comparators=comparators, gate_charge=charge, noise=noise,
                    thresholds=thresholds, standing_w=standing_w, switching=switching,
-                   amplitude=amplitude)
+                   amplitude=amplitude, sense_delay=sense_delay, crossing_delay=crossing_delay)
 
     def means(self):
         return tuple(regulation(*self.thresholds[name], target)[0] for name, target in TARGETS.items())
@@ -92,7 +95,8 @@ class Parameters:
             found.append((f"noise_{kind}_uv", value * 1e6))
         for name, (below, above) in self.thresholds.items():
             found += [(f"below_{name}_v", below), (f"above_{name}_v", above)]
-        found += [("standing_mw", self.standing_w * 1e3)]
+        found += [("standing_mw", self.standing_w * 1e3), ("sense_delay_ns", self.sense_delay * 1e9),
+                  ("crossing_delay_ns", self.crossing_delay * 1e9)]
         if self.switching:
             found += [(f"cycle_{name}_nj", value * 1e9) for name, value in self.switching.items()]
         return found
@@ -106,7 +110,8 @@ class Parameters:
                 for name, comparator in self.comparators.items()}
         return json.dumps({"resistance": self.resistance, "comparators": laws, "gate_charge": self.gate_charge,
                            "noise": self.noise, "thresholds": self.thresholds, "standing_w": self.standing_w,
-                           "switching": self.switching, "amplitude": self.amplitude}, indent=1)
+                           "switching": self.switching, "amplitude": self.amplitude,
+                           "sense_delay": self.sense_delay, "crossing_delay": self.crossing_delay}, indent=1)
 
     @classmethod
     def from_json(cls, text):
@@ -117,7 +122,8 @@ class Parameters:
         thresholds = {name: tuple(pair) for name, pair in data["thresholds"].items()}
         return cls(resistance=data["resistance"], comparators=comparators, gate_charge=data["gate_charge"],
                    noise=data["noise"], thresholds=thresholds, standing_w=data["standing_w"],
-                   switching=data["switching"], amplitude=data["amplitude"])
+                   switching=data["switching"], amplitude=data["amplitude"], sense_delay=data["sense_delay"],
+                   crossing_delay=data["crossing_delay"])
 
 
 def elements(parameters, tank):
@@ -262,6 +268,7 @@ def simulate(parameters, tx_gain=1.0, rules=Rules(), duration=35e-6, settle=5e-6
     below_at = [parameters.thresholds[name][0] for name in TARGETS]
     above_at = [parameters.thresholds[name][1] for name in TARGETS]
     sequencer = Sequencer(rules)
+    history = deque(maxlen=max(1, int(round(parameters.sense_delay / dt)) + 1))
     in_reset = supply_good is not None
     good_time = 0.0 if not in_reset else math.nan
     passive_mask = (1 << MP1_PASSIVE) | (1 << BODY_N1) | (1 << MN2_PASSIVE)
@@ -298,6 +305,7 @@ def simulate(parameters, tx_gain=1.0, rules=Rules(), duration=35e-6, settle=5e-6
         state = circuit.transition(configuration) @ state
         vac = state[V_AC]
         vout = state[V_OUT:V_OUT + 4]
+        history.append(vout.copy())
         inside = window_start <= step < window_stop
 
         # currents and losses over the step
@@ -386,8 +394,9 @@ def simulate(parameters, tx_gain=1.0, rules=Rules(), duration=35e-6, settle=5e-6
         new_zcd = 1 if vac > 0 else 0
         if new_zcd != zcd:
             zcd = new_zcd
-            below = sum(1 << k for k in range(4) if sign[k] * vout[k] < sign[k] * below_at[k])
-            above = sum(1 << k for k in range(4) if sign[k] * vout[k] > sign[k] * above_at[k])
+            sensed = history[0] if len(history) == history.maxlen else history[-1]
+            below = sum(1 << k for k in range(4) if sign[k] * sensed[k] < sign[k] * below_at[k])
+            above = sum(1 << k for k in range(4) if sign[k] * sensed[k] > sign[k] * above_at[k])
             starting = POSITIVE if zcd else NEGATIVE
             if in_reset:
                 sequencer.reset()
