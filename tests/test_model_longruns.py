@@ -1,0 +1,41 @@
+import pytest
+
+from model import longruns, plots
+
+
+def test_table_lines_up_its_columns():
+    text = longruns.table(("corner", "ohms"), [("tt", "100"), ("slow_cold", "50")])
+    lines = text.split("\n")
+    assert lines[0] == lines[2] == lines[-1]
+    assert lines[1].startswith("corner     ohms")
+    assert lines[4].startswith("slow_cold  50")
+
+
+def test_missing_parameters_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        longruns.load_parameters(tmp_path, "tt")
+
+
+def test_garbled_parameters_fail(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "parameters.json").write_text('{"resistance": {}}')
+    with pytest.raises((KeyError, ValueError)):
+        longruns.load_parameters(tmp_path, "tt")
+
+
+def test_transistor_points_take_the_last_printed_figure(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "command.log").write_text("eff_transistor_pct = 61.0\neff_transistor_pct = 69.7\n")
+    (tmp_path / "slow_hot").mkdir()
+    (tmp_path / "slow_hot" / "command.log").write_text("model: steady: ngspice failed\n")
+    assert plots.transistor_points(tmp_path) == {"tt": 69.7}
+
+
+def test_sweep_without_its_columns_fails(tmp_path):
+    path = tmp_path / "sweep.csv"
+    path.write_text("corner,ohms\ntt,100\n")
+    with pytest.raises(ValueError):
+        plots.read_sweep(path)
+    path.write_text("")
+    with pytest.raises(ValueError):
+        plots.read_sweep(path)
