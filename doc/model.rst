@@ -50,9 +50,8 @@ switch is released while its current still flows forward. Whatever current flows
 between the reversal and the gate edge is reverse charge and is counted, with its loss,
 apart from the forward conduction. A comparator turns its switch on once a half.
 
-MOX closes at the crossing that starts a freewheel half and opens at the crossing that ends
-it, as in the tank calculation. The zero-crossing detector's delay is not characterised and
-is taken as zero.
+MOX closes at the crossing that starts a freewheel half, late by the crossing detector's delay,
+and opens at the crossing that ends it, as in the tank calculation.
 
 Controller power
 ----------------
@@ -121,3 +120,58 @@ does not depend on it.
 The dwell parameter (``Parameters.dwell``) belongs to the tank calculation's dwell rule. The
 circuit has no dwell one-shot, since the sequencer keeps whole freewheel runs, so the parameter
 is unused.
+
+Output comparators and the crossing detector
+--------------------------------------------
+
+The sequencer sees each output through its output comparator, which takes about 50 ns for
+10 mV of overdrive, two thirds of a half period. The model therefore decides each crossing on
+the outputs as they were one comparator delay earlier. MOX closes one crossing-detector delay
+after the crossing (zero-crossing detector and oxdrv, about 3 ns) and opens at the crossing
+that ends its run.
+
+================================  ===============================================================
+parameter                         block simulation
+================================  ===============================================================
+output comparator delay           ocmp: two ocmp on 100 kohm taps stepped 10 mV past the other
+                                  input at the common modes of VREF and GND, mean of four edges
+crossing-to-MOX delay             zcd: zcd and two oxdrv, VAC a 2.5 V sine through 50 ohm, MOX's
+                                  gate edge after the second crossing of each kind, mean of two
+================================  ===============================================================
+
+Comparison with the transistors
+-------------------------------
+
+The model bench runs the steady deck itself, through the same header and netlist and with the
+extracted adiode_p, and takes its efficiency with the steady bench's own functions on the steady
+bench's window. The model's figure (``eff_model_pct``) is its average over 60 us after 5 us of
+settling at the corner's TX drive. It also prints the figure of the steady deck's conditions on
+the model (``model_window_eff_pct``: the deck's precharge, 9 us and the same window rule).
+
+A window of 5 us holds one or two regulation cycles of each output, so where it falls decides
+how many freewheel runs it holds. On the model the efficiency of 5 us windows spread with a
+standard deviation of 2 to 3 points about the long-run figure (60 us at slow_cold, fast_cold
+and slow_hot), which is close to the 3 points of the agreement row.
+
+Planted fault
+-------------
+
+The fault ``driver_pull_up_width`` (``tests/faults/driver_pull_up_width.patch``, a [[fault]] of
+``signoff/rectifier.toml`` on the turn_on_n row) draws the pull-up of adiode_n's output stage at
+a tenth of its width. On the adiode_n bench at tt it moves MN1's turn-on from 2.25 to 3.97 ns
+(``signoff sim signoff/rectifier.toml adiode_n --corner tt`` on a patched copy, schematic). In
+the model it moves the fixed part of the turn-on laws, with the turn-off laws and the switches
+unchanged. The figures below are from one run of the model's characterisation by hand
+(``benches/model.py --no-transistors`` with the tt header and the bench's netlist, adiode_n
+patched, extracted adiode_p) against the model bench's own run at tt.
+
+=================================  ============  ============
+model parameter at tt              as drawn      fault
+=================================  ============  ============
+MN1 turn-on, fixed part            1.09 ns       2.79 ns
+MN2 turn-on, fixed part            1.05 ns       2.35 ns
+MN1 turn-on threshold              13.7 mV       6.5 mV
+MN1 turn-off, branch 0, fixed      2.85 ns       2.73 ns
+MN1 switching cycle energy         0.273 nJ      0.255 nJ
+model efficiency                   62.96 %       64.68 %
+=================================  ============  ============

@@ -120,6 +120,16 @@ The figures below are from `signoff sim signoff/rectifier.toml mismatch --corner
 
 The comparators dominate. In hand runs of the same bench on 30 seeds with the comparators' mismatch switched off in a copy of the cells, the error sigma is 0.04 to 0.09 %. Five of the 120 windows are inverted (three of VOUTP2, two of VSTO), which `signoff/pending` lists under ocmp_offset.
 
+### Model
+
+The model bench (`benches/model.py`, bench `model`) characterises the switches, both active-diode comparators with each compensation branch, the output comparators and dividers, the crossing detector and the controller's standing draw at the corner, runs the behavioural model (`model/stage.py`, doc/model.rst) at the corner's drive, and runs the steady deck itself for the transistor figure. The figures below are from `signoff sim signoff/rectifier.toml model --corner X` at each corner (extracted adiode_p, the rest schematic). The model's figure is its 60 us average.
+
+| corner | model, % | transistors, % | error, points (3 max) | bench CPU, s (steady part) |
+|---|---|---|---|---|
+MODEL_ROWS
+
+The agreement row is met at slow_hot and slow_cold and missed at tt and fast_cold, where the transistors' 5 us window holds fewer freewheel runs than the model's average (doc/model.rst). Long records on the model are in doc/longruns.rst.
+
 ## Simulation time
 
 Every whole-circuit deck prints its own `cpu_s`. With the extracted comparator and the wire loads, a run takes 18 to 32 CPU-minutes, over the budget of 12 (open in `signoff/pending`): steady at 12 us took 1366 to 1599 s at slow_hot and fast_cold and passed 30 minutes at tt and slow_cold, and steady at 9 us took 1331 to 1669 s at slow_cold (hand runs of the signoff decks, five in parallel). Steady therefore runs 9 us (3 to 4 us settling, then a window of at least 4.5 us), xreg 8 us, startup 10 us and the late-supply start-up 30 us at fast_cold only, and `patience = 2` doubles signoff's 30-minute watchdog of a run. The last CI run took 56 minutes on 8 cores (`signoff run signoff/rectifier.toml` 3220 s of it), over the 35 minutes it aims at; its whole-circuit runs took 1057 to 1239 s of CPU for xreg, 1081 to 1448 s for steady, 1250 to 1362 s for startup and 1906 s for startup_late.
