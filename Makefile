@@ -5,8 +5,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_cold slow_hot fast_cold
 export TMPDIR := /tmp
+comma := ,
 
-.PHONY: all cosim tables sim corners test check pending layout layout-plot model longruns datasheet testmode logic flow clean
+.PHONY: all cosim tables sim corners test check pending layout layout-plot model model-corners longruns datasheet testmode logic flow clean
 
 all: cosim
 
@@ -93,8 +94,34 @@ datasheet: datasheet-steady datasheet-startup
 	  --steady build/signoff/rectifier.sim.steady/spec/steady/tt/steady.dat \
 	  --startup build/signoff/rectifier.sim.startup/spec/startup/tt/startup.dat
 
-model longruns:
-	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+# the model bench at tt: block characterisation, the model and its own transistor run; fails only when the run
+# gave no figures
+model: $(VENV)/.ready cosim
+	$(IN_VENV) $(MAKE) layout
+	-$(IN_VENV) $(SIGNOFF) sim signoff/rectifier.toml model --corner tt
+	@grep -Eq '^model_agreement,tt,-?[0-9]' build/signoff/rectifier.sim.model/spec/values.csv \
+	  || { echo "make model: the model run at tt gave no figures"; exit 1; }
+
+# the model bench at the four corners, each corner's parameters and log kept in build/model
+MODEL_RUNS := build/signoff/rectifier.sim.model/spec/model
+model-corners: $(VENV)/.ready cosim
+	$(IN_VENV) $(MAKE) layout
+	-$(IN_VENV) $(SIGNOFF) sim signoff/rectifier.toml model --corner $(subst $(eval) ,$(comma),$(CORNERS))
+	for corner in $(CORNERS); do \
+	  mkdir -p build/model/$$corner; \
+	  cp $(MODEL_RUNS)/$$corner/parameters.json build/model/$$corner/parameters.json \
+	    || { echo "make model-corners: the model run at $$corner gave no parameters"; exit 1; }; \
+	  cp $(MODEL_RUNS)/$$corner/command.log build/model/$$corner/command.log; \
+	done
+
+# long records on the model from build/model, the transistors' start-up alone into 10 nF at fast_cold, and
+# the efficiency plot; doc/longruns.rst and doc/efficiency_load.png are generated
+STARTUP_ALONE := build/signoff/rectifier.sim.startup_alone/spec/startup_alone/fast_cold/run.log
+longruns: model-corners
+	-$(IN_VENV) $(SIGNOFF) sim signoff/rectifier.toml startup_alone --corner fast_cold
+	$(VENV)/bin/python -m model.longruns --runs build/model --startup-alone $(STARTUP_ALONE) --out doc/longruns.rst
+	$(VENV)/bin/python -m model.plots --sweep build/longruns_efficiency.csv --runs build/model --out doc/efficiency_load.png
 
 clean:
 	rm -rf build

@@ -121,6 +121,16 @@ The figures below are from `signoff sim signoff/rectifier.toml mismatch --corner
 
 The comparators dominate. In hand runs of the same bench on 30 seeds with the comparators' mismatch switched off in a copy of the cells, the error sigma is 0.04 to 0.09 %. Five of the 120 windows are inverted (three of VOUTP2, two of VSTO), which `signoff/pending` lists under ocmp_offset.
 
+### Model
+
+The model bench (`benches/model.py`, bench `model`) characterises the switches, both active-diode comparators with each compensation branch, the output comparators and dividers, the crossing detector and the controller's standing draw at the corner, runs the behavioural model (`model/stage.py`, doc/model.rst) at the corner's drive, and runs the steady deck itself for the transistor figure. The figures below are from `signoff sim signoff/rectifier.toml model --corner X` at each corner (extracted adiode_p, the rest schematic). The model's figure is its 60 us average.
+
+| corner | model, % | transistors, % | error, points (3 max) | bench CPU, s (steady part) |
+|---|---|---|---|---|
+MODEL_ROWS
+
+The agreement row is met at slow_hot and slow_cold and missed at tt and fast_cold, where the transistors' 5 us window holds fewer freewheel runs than the model's average (doc/model.rst). Long records on the model are in doc/longruns.rst.
+
 ## Simulation time
 
 Every whole-circuit deck prints its own `cpu_s`. With the extracted comparator and the wire loads, a run takes 18 to 32 CPU-minutes, over the budget of 12 (open in `signoff/pending`): steady at 12 us took 1366 to 1599 s at slow_hot and fast_cold and passed 30 minutes at tt and slow_cold, and steady at 9 us took 1331 to 1669 s at slow_cold (hand runs of the signoff decks, five in parallel). Steady therefore runs 9 us (3 to 4 us settling, then a window of at least 4.5 us), xreg 8 us, startup 10 us and the late-supply start-up 30 us at fast_cold only, and `patience = 2` doubles signoff's 30-minute watchdog of a run. The last CI run took 56 minutes on 8 cores (`signoff run signoff/rectifier.toml` 3220 s of it), over the 35 minutes it aims at; its whole-circuit runs took 1057 to 1239 s of CPU for xreg, 1081 to 1448 s for steady, 1250 to 1362 s for startup and 1906 s for startup_late.
@@ -129,16 +139,19 @@ The decks keep ngspice's trtol at 1, to which it falls in a deck with XSPICE dev
 
 ## Running
 
-`make sim` runs the steady bench at typical through `signoff sim`, prints every row's verdict, and exits 0 when the run gave its figures, whatever the verdicts. `make corners` does the same at the four corners and adds the 30-seed mismatch bench. `make check` is the gate. `make test` runs the tests of the measurement scripts, the tank calculation and the regulation model. `make layout` draws adiode_p into build/gds and `make layout-plot` remakes its picture. `make tables` remakes the gm/ID and delay tables under `tables/`. `make logic` runs the sequencer's testbench against its reference model, with the reset test, and `make flow` takes the sequencer through the stock OpenROAD flow and prints its slacks and route violations. The targets `model`, `longruns`, `datasheet` and `testmode` are not built yet and fail with a message.
+`make sim` runs the steady bench at typical through `signoff sim`, prints every row's verdict, and exits 0 when the run gave its figures, whatever the verdicts. `make corners` does the same at the four corners and adds the 30-seed mismatch bench. `make check` is the gate. `make test` runs the tests of the measurement scripts, the tank calculation and the regulation model. `make layout` draws adiode_p into build/gds and `make layout-plot` remakes its picture. `make tables` remakes the gm/ID and delay tables under `tables/`. `make logic` runs the sequencer's testbench against its reference model, with the reset test, and `make flow` takes the sequencer through the stock OpenROAD flow and prints its slacks and route violations. `make model` runs the model bench at typical (block characterisation, the model and its own transistor run) and exits 0 when it gave its figures; `make model-corners` does so at the four corners and keeps each corner's parameters in build/model, and `make longruns` runs it, the transistors' start-up alone into 10 nF at fast_cold, and writes doc/longruns.rst and doc/efficiency_load.png from them. `make testmode TM=3` runs the tester procedure in one test mode on the whole rectifier at typical, with VAC driven from a source through 5 ohm and the coil removed. `make datasheet` runs the steady and start-up benches at typical and remakes the datasheet's waveform and layout pictures. The targets outside `make check` build the project's virtual environment in build/venv (numpy, pytest, gdstk and matplotlib) when they need it.
 
 CI (`.ci/run`) installs what it uses (Debian's make, patch and python3-venv where missing, and numpy, pytest and gdstk from PyPI into a virtual environment), checks that the machine's ngspice, Icarus Verilog, Yosys, signoff and the sky130A kit are present, and runs `make check`.
 
 ## Documents
 
+- doc/datasheet.rst: the reference manual: pins, operating conditions, results at the four corners, test mode and tester procedure, known limitations.
 - doc/design_review.rst: the findings of the design review and the test or run that covers each.
 - doc/tank_rules.rst: the phase sequencer's rules and the tank calculation that settled them.
 - doc/logic.rst: the sequencer's testbench, its reference model, the reset test and the planted fault.
 - doc/flow.rst: the sequencer's flow, its constraints and its timing and route figures.
 - doc/failures.rst: design failures met, with cause and fix, and the efficiency attempts.
 - doc/floorplan.rst: the floorplan sketch and the wire loads that the schematic carries.
+- doc/model.rst: the behavioural model, where each parameter comes from, and its agreement with the transistors.
+- doc/longruns.rst: efficiency against load, load steps, start-up into 1 uF and the ripple spectrum, on the model.
 - tables/README.md: the gm/ID and delay tables the blocks were sized from.
