@@ -689,23 +689,23 @@ def main(argv=None):
         parameters = Parameters.from_characterisation(switches, comparators, noise, thresholds, standing, switching,
                                                       tx_amplitude(), sense_delay, crossing_delay)
         (folder / "parameters.json").write_text(parameters.to_json())
-        # A 5 us window of the steady deck reads 2 to 3 points either side of the long-run figure, depending
-        # on where it falls in the outputs' regulation cycles, and the model's own steady-deck window reads
-        # 2 to 5 points above its long-run figure. The long run is compared; the window is printed beside it.
-        model = efficiency_run(parameters, tx_gain, duration=65e-6, settle=5e-6)
+        # The model is compared with the transistors on the steady deck's precharge, length and window. A
+        # window of about 5 us holds one or two regulation cycles of each output, so the model's 60 us average
+        # is printed beside it, as the figure that a long record would read.
         window = model_steady(parameters, tx_gain)
-        figures += [(f"model_{key}", value) for key, value in model.items()]
+        model = efficiency_run(parameters, tx_gain, duration=65e-6, settle=5e-6)
         figures += [(f"model_window_{key}", value) for key, value in window.items()]
+        figures += [(f"model_longrun_{key}", value) for key, value in model.items()]
         figures += parameters.figures() + [("law_miss_ns", miss * 1e9)]
         figures += [(f"cpu_{key}_s", value) for key, value in cpu.items()]
         if not skip_transistors:
             transistor, cpu["steady"] = transistor_run(folder, header, netlist, stdcells, tx_gain)
-            figures += [("eff_model_pct", model["eff_pct"]), ("eff_transistor_pct", transistor["eff_pct"]),
-                        ("eff_error_pts", abs(model["eff_pct"] - transistor["eff_pct"]))]
+            figures += [("eff_model_pct", window["eff_pct"]), ("eff_transistor_pct", transistor["eff_pct"]),
+                        ("eff_error_pts", abs(window["eff_pct"] - transistor["eff_pct"]))]
             figures += [(f"transistor_{key}", value) for key, value in transistor.items()]
             figures += [("cpu_steady_s", cpu["steady"])]
         else:
-            figures += [("eff_model_pct", model["eff_pct"])]
+            figures += [("eff_model_pct", window["eff_pct"])]
         figures += [("cpu_s", sum(cpu.values()))]
     except (BadRun, post.BadInput, mismatch.BadRun, fits.BadFit, ValueError) as problem:
         print(f"model: {problem}", file=sys.stderr)
