@@ -117,7 +117,7 @@ model-corners: $(VENV)/.ready cosim
 
 # long records on the model from build/model, the transistors' start-up alone into 10 nF at fast_cold, and
 # the efficiency plot; doc/longruns.rst and doc/efficiency_load.png are generated
-STARTUP_ALONE := build/signoff/rectifier.sim.startup_alone/spec/startup_alone/fast_cold/run.log
+STARTUP_ALONE := build/signoff/rectifier.sim.startup_alone/spec/startup_alone/fast_cold/post.log
 longruns: model-corners
 	-$(IN_VENV) $(SIGNOFF) sim signoff/rectifier.toml startup_alone --corner fast_cold
 	$(VENV)/bin/python -m model.longruns --runs build/model --startup-alone $(STARTUP_ALONE) --out doc/longruns.rst

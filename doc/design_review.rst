@@ -95,7 +95,11 @@ Findings of the first review
      - efficiency, model agreement
      - Efficiency on the receive side, corrected for stored energy, over whole periods.
      - ``tests/test_post.py`` (known real power with a reactive part five times larger, windows
-       of 203.0 and 203.4 periods, three start phases, within 0.1 %).
+       of 203.0 and 203.4 periods, three start phases, within 0.1 %). ``model`` bench (row
+       ``model_agreement``): the model and the bench's own transistor run are both taken with
+       the steady bench's functions on the same window; the model's 60 us average is printed
+       beside it and reads 7.4 points lower at tt (Behavioural model, Comparison with the
+       transistors).
    * - DR11
      - The steady deck needs 10 to 22 CPU-minutes a corner.
      - CI time

@@ -343,6 +343,23 @@ Window placed on VSTO's recovery
   its mean and ripple still taken in the window (steady, extracted adiode_p, signoff sim at
   each corner, post script rerun on the same data).
 
+Model compared on a different span than the transistors
+  The model bench first compared the model's 60 us average with the transistors' steady
+  window of about 4.6 us. The agreement row missed at tt (6.69 points) and fast_cold (3.80),
+  and met at slow_cold (0.73) and slow_hot (0.37), because a window that short holds one or two
+  regulation cycles of each output and, at tt, fewer freewheel runs than a long record (model
+  bench at the four corners, ``make model-corners``). The model is now run on the steady deck's
+  precharge, length and window rule and compared there (0.75, 2.54, 1.79 and 1.97 points on the
+  same run), and its 60 us average is printed beside it.
+
+Model's steady deck lost the sequencer
+  The model bench inlines the includes of the whole-circuit bench file into its own steady
+  deck and dropped every include it did not name. Once the sequencer and the TM pins moved
+  into their own include, the deck would have run without a sequencer, and the idle deck still
+  instanced the rectifier without its test-mode ports. Found on reading the bench before its
+  first run on this circuit; the bench now inlines the sequencer's include, fails on any other
+  include it does not know, and the idle deck ties the test-mode ports low.
+
 Simulation
 ----------
 

@@ -53,18 +53,31 @@ def load_step(parameters, tx_gain, output, step_at=10e-6, back_at=30e-6, duratio
     return found
 
 
+def settled_time(time, values, target, span=10e-6, window=0.03):
+    """The time after which the output's mean over the preceding span stays within the window of its target,
+    or nan if it never does. The ripple (up to 80 mV, at 0.2 to 0.4 MHz) is larger than VOUTP2's 3 % window,
+    so the samples themselves leave the window to the end of any run; a 10 us mean holds two to four of its
+    cycles."""
+    step = float(np.median(np.diff(time)))
+    count = max(1, int(round(span / step)))
+    if len(values) <= count:
+        raise ValueError("the run is shorter than the averaging span")
+    total = np.concatenate(([0.0], np.cumsum(values)))
+    mean = (total[count:] - total[:-count]) / count
+    ends = time[count - 1:]
+    outside = np.flatnonzero(np.abs(mean - target) > window * abs(target))
+    if outside.size and outside[-1] == len(mean) - 1:
+        return math.nan
+    return float(ends[outside[-1] + 1]) if outside.size else float(ends[0])
+
+
 def startup(parameters, tx_gain, duration=150e-6, supply_good=3.0):
-    """Start-up from 0 V into 1 uF on every output with the default loads; time for each output to reach and
-    stay in its 3 % window."""
+    """Start-up from 0 V into 1 uF on every output with the default loads; time for each output's 10 us mean
+    to reach and stay in its 3 % window."""
     result = simulate(parameters, tx_gain, duration=duration, settle=duration / 2, outputs=(0.0,) * 4,
                       supply_good=supply_good, record_every=64)
-    settled = {}
-    for k, (name, target) in enumerate(TARGETS.items()):
-        outside = np.flatnonzero(np.abs(result.outputs[:, k] - target) > 0.03 * abs(target))
-        if outside.size and outside[-1] == len(result.time) - 1:
-            settled[name] = math.nan
-        else:
-            settled[name] = result.time[outside[-1] + 1] * 1e6 if outside.size else 0.0
+    settled = {name: settled_time(result.time, result.outputs[:, k], target) * 1e6
+               for k, (name, target) in enumerate(TARGETS.items())}
     return result.supply_good * 1e6, settled
 
 
@@ -108,8 +121,8 @@ def transistor_figures(path):
 def table(header, rows):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
     return "\n".join(lines + [rule])
 
 
@@ -157,7 +170,7 @@ def main(argv=None):
         good, settled = startup(values, TX_GAIN[corner])
         rows.append((corner, f"{good:.1f}", *(f"{settled[name]:.1f}" for name in NAMES)))
     sections.append(("Start-up into 1 uF",
-                     table(("corner", "supply good us", *(f"{name} settled us" for name in NAMES)), rows)))
+                     table(("corner", "supply good us", *(f"{name} settled us (10 us mean)" for name in NAMES)), rows)))
 
     rows = []
     for corner, values in parameters.items():

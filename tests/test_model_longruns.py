@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from model import longruns, plots
@@ -57,3 +58,30 @@ def test_transistor_figures_fail_on_a_missing_garbled_or_empty_log(tmp_path):
     path.write_text("")
     with pytest.raises(ValueError):
         longruns.transistor_figures(path)
+
+
+def _ripple_approach(target, tau, ripple):
+    """An output approaching its target from 0 V with a square ripple larger than its 3 % window."""
+    time = np.arange(0, 60e-6, 10e-9)
+    square = np.where(np.floor(time / 1e-6) % 2 == 0, ripple, -ripple)
+    return time, target * (1 - np.exp(-time / tau)) + square
+
+
+def _settled(target_fraction, tau, span=10e-6):
+    """When the mean of 1 - exp(-s/tau) over [t - span, t] comes within the fraction of 1."""
+    return tau * np.log(tau * (np.exp(span / tau) - 1) / (span * target_fraction))
+
+
+def test_settled_time_follows_the_mean_through_a_ripple_larger_than_the_window():
+    time, values = _ripple_approach(1.1, 5e-6, 0.04)
+    assert longruns.settled_time(time, values, 1.1) == pytest.approx(_settled(0.03, 5e-6), abs=0.1e-6)
+    time, values = _ripple_approach(-2.2, 10e-6, 0.04)
+    assert longruns.settled_time(time, values, -2.2) == pytest.approx(_settled(0.03, 10e-6), abs=0.1e-6)
+
+
+def test_settled_time_is_nan_for_a_wrong_sign_or_a_short_run():
+    time, values = _ripple_approach(1.1, 5e-6, 0.04)
+    assert np.isnan(longruns.settled_time(time, -values, 1.1))
+    assert np.isnan(longruns.settled_time(time, values / 2, 1.1))
+    with pytest.raises(ValueError):
+        longruns.settled_time(time[:50], values[:50], 1.1)
