@@ -246,17 +246,18 @@ The first circuit was reviewed from its netlists, decks and CI waveforms. Its ei
        ``startup_late`` print ``rail_span_max_v`` and every switch's gate-source and gate-drain
        stress (project rows ``gate_stress``, ``rail_span``, ``startup_gate_stress``,
        ``startup_rail_span``, ``late_supply_rail_span``). Not met: the detector trips at 4.84 to
-       5.45 V (ovp bench), and the 10 nF rails reach 5.40 to 5.85 V and the gates 5.45 to
-       6.23 V (startup, extracted adiode_p, last CI run). The steady gates stay within 4.81 to
+       5.45 V (ovp bench), and the 10 nF rails reach 5.40 to 5.73 V and the gates 5.45 to
+       6.29 V (startup, extracted adiode_p, last CI run). The steady gates stay within 4.81 to
        5.42 V.
    * - C8
      - Steady took 617 to 760 s of CPU, and a longer window would pass the 30-minute limit.
      - Steady runs 9 us and xreg 8 us; the window is placed by the stored energy, not by its
        length; signoff's watchdog is doubled. trtol and looser tolerances were tried and
        changed the results (Design failures, Simulation).
-     - Every whole-circuit deck prints ``cpu_s``; CI wall time in the README. Not met: a run
-       takes 18 to 32 CPU-minutes with the extracted comparator, and the last CI run took 56
-       minutes (``cpu_budget`` is open).
+     - Every whole-circuit deck prints ``cpu_s``; CI wall time in the README. Not met: in the
+       last CI run steady took 693 to 941 s, startup 826 to 899 s and startup_late 1252 s
+       (xreg 491 to 618 s is within 12 minutes), the model bench 940 to 1214 s, and the run
+       took 58 minutes (``cpu_budget`` is open).
 
 Changes after the review
 ------------------------
