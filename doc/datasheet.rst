@@ -389,4 +389,7 @@ failures.
 * Simulation time: in the CI run, xreg took 8 to 10 CPU-minutes a corner, within the plan's
   12, but steady took 12 to 16, startup 14 to 15 and startup_late 21, and the model bench 16
   to 20 against its 14.
+* The test-mode tap switches are 1.8 V devices with their wells on VDD and GND. In the 10 nF
+  start-up at fast_cold, a copy without them holds two outputs in their windows where this
+  release holds none (Design failures, Start-up into 10 nF).
 * The coil-reused DC-DC mode is not part of this release.

@@ -325,4 +325,6 @@ of its own yet.
        driver for the comparator levels, selected by the sequencer without level shifters.
      - The taps lie within 0 to 1.3 V and the selects come from the sequencer on VDD, so eight
        level shifters for g5v0d10v5 pass devices were not needed.
-     - ``tester`` at tt: ATEST within 3 mV of each tap
+     - ``tester`` at tt: ATEST within 3 mV of each tap. It costs the 10 nF start-up: no
+       output holds its window with the switches, and 2 of 4 without them at fast_cold
+       (Design failures, Start-up into 10 nF; open as ``atest_taps``).

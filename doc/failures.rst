@@ -543,6 +543,11 @@ slow_hot, fast_cold).
      - 0, 0, 2, 2
      - 5.72, 5.40, 5.67, 5.85
      - 6.23, 5.45, 5.89, 5.89
+   * - 5
+     - as 4 with atest's 1.8 V tap switches, not an attempt at the row (CI run of this release)
+     - 0, 0, 0, 0
+     - 5.55, 5.40, 5.53, 5.73
+     - 6.23, 5.45, 5.58, 6.29
 
 A half carries 0.3 to 2 V on 10 nF and the request sets two crossings late and clears one
 late, so the outputs swing far past their taps (VOUTP2 reaches 2.34 to 2.76 V in attempt 3 and
@@ -550,6 +555,18 @@ late, so the outputs swing far past their taps (VOUTP2 reaches 2.34 to 2.76 V in
 detector trips at 4.84 to 5.45 V and the half in which it trips charges to its end, so the
 span passes 5.5 V at every corner in attempt 3, and at all but slow_cold in attempt 4. The next steps are a detector level near 4.8 V that does not collapse the start-up, a
 VOUTP2 watch, and fewer halves into an output in the first microseconds.
+
+Test-mode tap switches in the start-up
+  Once atest's tap switches became 1.8 V transmission gates with their wells on VDD and GND,
+  no output held its window by 10 us at any corner (startup, CI run of this release; before,
+  2 of 4 at slow_hot and fast_cold), the late-supply span rose from 6.30 to 6.95 V, and
+  xreg at slow_hot from 13.1 to 19.7 mV, while steady read the same to six digits. A hand run
+  of startup at fast_cold with the tap switches deleted from a copy of atest held 2 of 4
+  outputs again (VOUTN1 2.4 % and VSTO 2.2 % off, against 6.2 and 11.5 % with them), with a
+  5.82 V span and 6.29 V gate stress. The likely cause is the switches' junctions to VDD and
+  GND conducting while a tap swings past the logic rails in the overshoot, which loads the
+  high-impedance divider. Not fixed in this release: the next step is thick-oxide switches
+  with their wells on the driver rails and level-shifted gates (open as ``atest_taps``).
 
 With VDD and IBIAS 20 us after the field (startup_late, fast_cold, extracted adiode_p, signoff
 sim), the reset

@@ -159,16 +159,17 @@ The figures below are from one hand run of the bench at the four corners
 (``make model-corners``, four corners in parallel; extracted adiode_p, the rest schematic).
 That run compared the long-run figure, and the agreement row missed at tt and fast_cold; the
 comparison was then moved to the window that the transistors simulate, which the table's
-window column gives from the same run. The last CI run's figures are in the Datasheet, Results.
+window column gives from the same run. The CI run of this release printed the same figures
+(Datasheet, Results, Model agreement).
 
-=========  ===========  ==============  ===========  ==================  =================
-corner     transistors  model, window   model, 60 us window error, pts  60 us error, pts
-=========  ===========  ==============  ===========  ==================  =================
-tt         69.65        70.40           62.96        0.75                6.69
-slow_cold  66.73        69.27           67.46        2.54                0.73
-slow_hot   60.03        61.81           60.39        1.79                0.37
-fast_cold  61.57        63.54           65.38        1.97                3.80
-=========  ===========  ==============  ===========  ==================  =================
+=========  ===========  ==============  ============  ==================  ================
+corner     transistors  model, window   model, 60 us  window error, pts   60 us error, pts
+=========  ===========  ==============  ============  ==================  ================
+tt         69.65        70.40           62.96         0.75                6.69
+slow_cold  66.73        69.27           67.46         2.54                0.73
+slow_hot   60.03        61.81           60.39         1.79                0.37
+fast_cold  61.57        63.54           65.38         1.97                3.80
+=========  ===========  ==============  ============  ==================  ================
 
 At tt the model's window reads 7.4 points above its own 60 us average: the steady deck's window
 at tt holds fewer freewheel runs than a long record does, and the model puts 24.7 mW into MOX
