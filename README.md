@@ -37,6 +37,8 @@ daedal-rectifier is a 6.78 MHz single-stage bipolar quad-output regulating recti
 | atest | cells/atest.spice | divider taps (transmission gates) and comparator levels (tri-state driver) onto ATEST in test mode |
 | sequencer | rtl/sequencer.sv | request latches, action table, branch selection, test-mode decode |
 | top level | cells/rectifier.spice | the IP with its wire loads (doc/floorplan.rst), included by the benches |
+| model | model/stage.py, model/fits.py, benches/model.py | behavioural model of the whole rectifier with its parameters characterised at the corner (doc/model.rst) |
+| tester | benches/tester.py | production test procedure: on-resistances, thresholds and taps through ATEST |
 | layout | layout/adiode_p.py | gdstk drawing of adiode_p (`make layout`), picture in doc/adiode_p_layout.png |
 
 ## Ports
@@ -58,7 +60,7 @@ daedal-rectifier is a 6.78 MHz single-stage bipolar quad-output regulating recti
 
 ## Results
 
-The datasheet (doc/datasheet.rst, Results) gives every figure at the four corners with the run that made it, from the last CI run: whole-circuit benches with the extracted adiode_p and the other blocks from their schematics, block benches, regulation under 30 seeds of mismatch, the model's agreement with the transistors, the sequencer's testbench and flow, and the tester. In that run 40 of the 47 row-and-bench items of `signoff/rectifier.toml` passed, and the rows still missed are efficiency (60.0 to 69.7 % against 75), start-up into 10 nF (no output in its window by 10 us, rails up to 5.73 V and gates up to 6.29 V), the late-supply start-up at fast_cold (6.95 V), the overvoltage level (4.84 to 5.45 V against 4.9) and, in `signoff/adiode_p.toml`, adiode_p's turn-on (2.88 to 3.85 ns against 3). Each is in `signoff/pending` with its best figure. Long records on the model are in doc/longruns.rst.
+The datasheet (doc/datasheet.rst, Results) gives every figure at the four corners with the run that made it, from the last CI run: whole-circuit benches with the extracted adiode_p and the other blocks from their schematics, block benches, regulation under 30 seeds of mismatch, the model's agreement with the transistors, the sequencer's testbench and flow, and the tester. In that run the spec check of `signoff/rectifier.toml` passed 40 of its 47 items, and the rows still missed are efficiency (60.0 to 69.7 % against 75), start-up into 10 nF (no output in its window by 10 us, rails up to 5.73 V and gates up to 6.29 V), the late-supply start-up at fast_cold (6.95 V), the overvoltage level (4.84 to 5.45 V against 4.9) and, in `signoff/adiode_p.toml`, adiode_p's turn-on (2.88 to 3.85 ns against 3). Each is in `signoff/pending` with its best figure. Long records on the model are in doc/longruns.rst.
 
 ## Simulation time
 
@@ -82,7 +84,7 @@ The decks keep ngspice's trtol at 1, to which it falls in a deck with XSPICE dev
 
 ## Running
 
-`make sim` runs the steady bench at typical through `signoff sim`, prints every row's verdict, and exits 0 when the run gave its figures, whatever the verdicts. `make corners` does the same at the four corners and adds the 30-seed mismatch bench. `make check` is the gate. `make test` runs the tests of the measurement scripts, the tank calculation and the regulation model. `make layout` draws adiode_p into build/gds and `make layout-plot` remakes its picture. `make tables` remakes the gm/ID and delay tables under `tables/`. `make logic` runs the sequencer's testbench against its reference model, with the reset test, and `make flow` takes the sequencer through the stock OpenROAD flow and prints its slacks and route violations. `make model` runs the model bench at typical (block characterisation, the model and its own transistor run) and exits 0 when it gave its figures; `make model-corners` does so at the four corners and keeps each corner's parameters in build/model, and `make longruns` runs it, the transistors' start-up alone into 10 nF at fast_cold, and writes doc/longruns.rst and doc/efficiency_load.png from them. `make testmode TM=3` runs the tester procedure in one test mode on the whole rectifier at typical, with VAC driven from a source through 5 ohm and the coil removed. `make datasheet` runs the steady and start-up benches at typical and remakes the datasheet's waveform and layout pictures. The targets outside `make check` build the project's virtual environment in build/venv (numpy, pytest, gdstk and matplotlib) when they need it.
+`make sim` runs the steady bench at typical through `signoff sim`, prints every row's verdict, and exits 0 when the run gave its figures, whatever the verdicts. `make corners` does the same at the four corners and adds the 30-seed mismatch bench. `make check` is the gate. `make test` runs the tests of the measurement scripts, the tank calculation, the regulation and behavioural models, the tester, the sequencer's reference model and the flow's report reader. `make layout` draws adiode_p into build/gds and `make layout-plot` remakes its picture. `make tables` remakes the gm/ID and delay tables under `tables/`. `make logic` runs the sequencer's testbench against its reference model, with the reset test, and `make flow` takes the sequencer through the stock OpenROAD flow and prints its slacks and route violations. `make model` runs the model bench at typical (block characterisation, the model and its own transistor run) and exits 0 when it gave its figures; `make model-corners` does so at the four corners and keeps each corner's parameters in build/model, and `make longruns` runs it, the transistors' start-up alone into 10 nF at fast_cold, and writes doc/longruns.rst and doc/efficiency_load.png from them. `make testmode TM=3` runs the tester procedure in one test mode on the whole rectifier at typical, with VAC driven from a source through 5 ohm and the coil removed. `make datasheet` runs the steady and start-up benches at typical and remakes the datasheet's waveform and layout pictures. The targets outside `make check` build the project's virtual environment in build/venv (numpy, pytest, gdstk and matplotlib) when they need it.
 
 CI (`.ci/run`) installs what it uses (Debian's make, patch and python3-venv where missing, and numpy, pytest and gdstk from PyPI into a virtual environment), checks that the machine's ngspice, Icarus Verilog, Yosys, signoff and the sky130A kit are present, and runs `make check`.
 
