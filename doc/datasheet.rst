@@ -274,7 +274,7 @@ Start-up at tt from 0 V into 10 nF with the default loads (startup bench, extrac
 
 Efficiency against load on the model at the four corners, RP1 (left) or RP2 (right) swept from
 1 kohm to 50 ohm with the other loads at their defaults; each point is a 20 us average after
-5 us of settling, which holds few regulation cycles, so the curves scatter by 2 to 3 points (``make longruns``, doc/longruns.rst, made by ``model/plots.py``). The crosses
+5 us of settling, which holds few regulation cycles, so the curves scatter by 2 to 3 points (``make longruns``, Long records on the model, made by ``model/plots.py``). The crosses
 are the transistors at the default loads, from the model bench's own steady run on the steady
 deck's window of about 4.6 us (extracted adiode_p). At tt that window holds fewer freewheel
 runs than a long record, so the cross sits about 7 points above the model's curve, while the

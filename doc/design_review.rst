@@ -34,7 +34,7 @@ Findings of the first review
        Requests are all set at reset and each clears when its comparator reports the output
        above its high tap.
      - ``startup`` (default loads and 10 nF) in CI, and ``startup_alone`` (10 nF without loads)
-       at fast_cold in ``make longruns`` (doc/longruns.rst). Not met there: without loads VOUTP2
+       at fast_cold in ``make longruns`` (Long records on the model). Not met there: without loads VOUTP2
        rises to 2.64 V in the 5 to 10 us window and nothing drains it (open as ``ovp_voutp2``).
    * - DR3
      - With VDD or IBIAS late, nothing arms MOX and the rails reach 7.8 V.
