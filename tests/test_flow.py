@@ -15,32 +15,32 @@ def timing(name):
 
 
 def test_slow_corner_worse_in_setup():
-    slacks = timing("flow_slow_worse.log")
+    slacks = timing("flow_slow_worse.txt")
     assert bench.worst(slacks, "setup") == 1.25
     assert bench.worst(slacks, "hold") == 0.12
 
 
 def test_fast_corner_worse_in_setup():
-    slacks = timing("flow_fast_worse.log")
+    slacks = timing("flow_fast_worse.txt")
     assert bench.worst(slacks, "setup") == 0.6
     assert bench.worst(slacks, "hold") == 0.04
 
 
 def test_negative_slack_keeps_its_sign():
-    slacks = timing("flow_negative.log")
+    slacks = timing("flow_negative.txt")
     assert bench.worst(slacks, "setup") == -0.35
     assert bench.worst(slacks, "hold") == -0.015
 
 
-@pytest.mark.parametrize("name", ["flow_missing_hold.log", "flow_garbled.log",
-                                  "flow_unconstrained.log"])
+@pytest.mark.parametrize("name", ["flow_missing_hold.txt", "flow_garbled.txt",
+                                  "flow_unconstrained.txt"])
 def test_bad_timing_fails(name):
     with pytest.raises(bench.FlowError):
         timing(name)
 
 
 def test_twice_reported_slack_fails():
-    text = (CASES / "flow_slow_worse.log").read_text() + "figure setup slow 9.0000\n"
+    text = (CASES / "flow_slow_worse.txt").read_text() + "figure setup slow 9.0000\n"
     with pytest.raises(bench.FlowError):
         bench.parse_timing(text)
 
@@ -56,7 +56,7 @@ def test_garbled_drc_report_fails():
 
 
 def test_antenna_count_is_the_nets():
-    assert bench.parse_antenna((CASES / "flow_violations.log").read_text()) == 2
+    assert bench.parse_antenna((CASES / "flow_violations.txt").read_text()) == 2
 
 
 @pytest.mark.parametrize("text", ["", "figure antenna two\n", "figure antenna 1\nfigure antenna 1\n"])

@@ -14,7 +14,7 @@ def parse(name):
 
 
 def test_clean_run():
-    figures = parse("logic_pass.log")
+    figures = parse("logic_pass.txt")
     assert figures["failures"] == 0
     assert figures["unknown_outputs"] == 0
     assert figures["checks"] == 27541
@@ -22,7 +22,7 @@ def test_clean_run():
 
 
 def test_misses_are_counted_and_listed():
-    figures = parse("logic_misses.log")
+    figures = parse("logic_misses.txt")
     assert figures["failures"] == 3
     assert figures["unknown_outputs"] == 2
     assert figures["checks"] == 512
@@ -30,15 +30,15 @@ def test_misses_are_counted_and_listed():
     assert figures["misses"][2].startswith("miss every_output_requesting:2")
 
 
-@pytest.mark.parametrize("name", ["logic_no_summary.log", "logic_garbled.log",
-                                  "logic_no_checks.log", "logic_unreadable_vector.log"])
+@pytest.mark.parametrize("name", ["logic_no_summary.txt", "logic_garbled.txt",
+                                  "logic_no_checks.txt", "logic_unreadable_vector.txt"])
 def test_bad_logs_fail(name):
     with pytest.raises(run.BenchError):
         parse(name)
 
 
 def test_two_summaries_fail():
-    text = (CASES / "logic_pass.log").read_text() * 2
+    text = (CASES / "logic_pass.txt").read_text() * 2
     with pytest.raises(run.BenchError):
         run.parse_log(text)
 
