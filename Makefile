@@ -6,6 +6,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_cold slow_hot fast_cold
 export TMPDIR := /tmp
 comma := ,
+empty :=
+space := $(empty) $(empty)
 
 .PHONY: all cosim tables sim corners test check pending layout layout-plot model model-corners longruns datasheet testmode logic flow clean
 
@@ -107,7 +109,7 @@ model: $(VENV)/.ready cosim
 MODEL_RUNS := build/signoff/rectifier.sim.model/spec/model
 model-corners: $(VENV)/.ready cosim
 	$(IN_VENV) $(MAKE) layout
-	-$(IN_VENV) $(SIGNOFF) sim signoff/rectifier.toml model --corner $(subst $(eval) ,$(comma),$(CORNERS))
+	-$(IN_VENV) $(SIGNOFF) sim signoff/rectifier.toml model --corner $(subst $(space),$(comma),$(CORNERS))
 	for corner in $(CORNERS); do \
 	  mkdir -p build/model/$$corner; \
 	  cp $(MODEL_RUNS)/$$corner/parameters.json build/model/$$corner/parameters.json \

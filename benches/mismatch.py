@@ -199,7 +199,8 @@ def check_log(text):
         raise BadRun("ngspice ran no analysis")
 
 
-def simulate(folder, text, name="mismatch"):
+def simulate(folder, text, name="mismatch", check=check_log):
+    """Runs the deck in batch mode in the folder, judges its log with check, and returns the CPU seconds."""
     (folder / f"{name}.dat").unlink(missing_ok=True)
     (folder / f"{name}.sp").write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -208,7 +209,7 @@ def simulate(folder, text, name="mismatch"):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if result.returncode != 0:
         raise BadRun(f"ngspice exited with {result.returncode}, see {folder / f'{name}.log'}")
-    check_log((folder / f"{name}.log").read_text(errors="replace"))
+    check((folder / f"{name}.log").read_text(errors="replace"))
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 

@@ -5,9 +5,7 @@ transistor run of the steady deck on the steady bench's window, compared on effi
 import math
 import os
 import re
-import resource
 import shlex
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -382,18 +380,9 @@ def check_log(text, what):
 
 
 def run_deck(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise BadRun(f"{name}: ngspice exited with {result.returncode}, see {folder / (name + '.log')}")
-    check_log(text, name)
-    return text, cpu
+    """mismatch.simulate with this bench's log check; returns the log and the CPU seconds."""
+    cpu = mismatch.simulate(folder, text, name, check=lambda log: check_log(log, name))
+    return (folder / f"{name}.log").read_text(errors="replace"), cpu
 
 
 def read_columns(path, names):
@@ -502,9 +491,7 @@ def characterise_noise(folder, header, netlist):
 
 
 def characterise_thresholds(folder, header, netlist, stdcells, vdd):
-    text = mismatch.deck(header, netlist, stdcells)
-    (folder / "mismatch.dat").unlink(missing_ok=True)
-    _, cpu = run_deck(folder, "mismatch", text)
+    _, cpu = run_deck(folder, "mismatch", mismatch.deck(header, netlist, stdcells))
     columns = mismatch.read(folder / "mismatch.dat", [key for name in TARGETS for key in mismatch.columns_of(name)])
     found = {}
     for name in TARGETS:

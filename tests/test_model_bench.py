@@ -114,3 +114,14 @@ def test_a_garbled_corner_drive_fails(bench, monkeypatch, tmp_path):
         monkeypatch.setenv(key, value)
     with pytest.raises(bench.BadRun):
         bench.environment()
+
+
+def test_run_deck_judges_the_log_with_this_bench_check(bench, tmp_path):
+    # a warning that gmin stepping failed passes this bench's check, and fails the mismatch bench's
+    deck = "* warning only\nV1 a 0 1\nR1 a 0 1k\n.control\necho \"Warning: Dynamic gmin stepping failed\"\nquit\n.endc\n.end\n"
+    log, cpu = bench.run_deck(tmp_path, "warned", deck)
+    assert "gmin stepping failed" in log and cpu >= 0
+    with pytest.raises(bench.mismatch.BadRun):
+        bench.mismatch.simulate(tmp_path, deck, "warned")
+    with pytest.raises((bench.BadRun, bench.mismatch.BadRun)):
+        bench.run_deck(tmp_path, "broken", deck.replace("echo", "echo \"Error: no such vector\"\necho"))
