@@ -249,7 +249,7 @@ def threshold(columns, slot, vdd):
 
 
 def tap_error(columns, slot, index):
-    """ATEST against the tap it selects, averaged over the second half of the slot."""
+    """The largest difference of ATEST from the tap it selects over the second half of the slot."""
     middle = (slot.start + slot.stop) / 2
     points = inside(columns, middle, slot.stop)
     if not points:

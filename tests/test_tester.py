@@ -162,3 +162,22 @@ def test_missing_environment_fails(monkeypatch, capsys):
     monkeypatch.setattr(sys, "argv", ["tester.py"])
     assert tester.main() == 1
     assert "is not set" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tap_error_takes_the_largest_difference_in_the_slot_second_half(sign):
+    slot = tester.Slot(16, 0.0, 10e-6, "tap", "p1")
+    time = np.linspace(0, 10e-6, 101)
+    tap = np.full_like(time, 0.6)
+    # 2 mV one way and 5 mV the other in the second half, 50 mV in the first half, which is not read
+    atest = tap + np.where(time < 5e-6, 0.05, sign * 0.002)
+    atest[80] = 0.6 - sign * 0.005
+    columns = {"time": list(time), "v(atest)": list(atest), f"v(xdut.{tester.TAPS[0]})": list(tap)}
+    assert tester.tap_error(columns, slot, 0) == pytest.approx(0.005, abs=1e-9)
+
+
+def test_tap_error_without_samples_fails():
+    slot = tester.Slot(16, 20e-6, 30e-6, "tap", "p1")
+    columns = {"time": [0.0, 1e-6], "v(atest)": [0.6, 0.6], f"v(xdut.{tester.TAPS[0]})": [0.6, 0.6]}
+    with pytest.raises(BadRun):
+        tester.tap_error(columns, slot, 0)
