@@ -360,6 +360,25 @@ Model's steady deck lost the sequencer
   first run on this circuit; the bench now inlines the sequencer's include, fails on any other
   include it does not know, and the idle deck ties the test-mode ports low.
 
+Datasheet target stopped on a missed row
+  ``make datasheet`` ran the steady and start-up benches through ``signoff sim``, which exits
+  non-zero when a row is missed, so the first run from a clean clone stopped before the plots
+  although both runs had written their data. The target now ignores that exit status and
+  fails only when a run wrote no data file; the plots of that run were made by hand from the
+  same data.
+
+Long-run report read the ngspice log
+  The first ``make longruns`` read the start-up-alone figures from the run's ``run.log``,
+  which is ngspice's own log, and stopped on its first line. The post script's figures are in
+  ``post.log``; the target reads that, and the generator was rerun by hand on the same
+  parameters and data.
+
+Start-up on the model judged on single samples
+  The first long-run report took an output as settled after its last sample outside the 3 %
+  window. VOUTP2's ripple (76 mV at tt on the model) is wider than its window (66 mV), so every
+  corner read VOUTP2 settled at 145 to 149 us of a 150 us run. Settling is now taken on each
+  output's 10 us mean, which holds two to four ripple cycles (54 to 72 us for VOUTP2).
+
 Simulation
 ----------
 
