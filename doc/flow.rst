@@ -71,7 +71,9 @@ vectors and the reset test of the sequencer testbench (Sequencer testbench). A m
 slack that shows no constrained path stops the bench without figures.
 
 The figures below were made by ``signoff sim signoff/rectifier.toml flow --corner tt`` on the RTL
-of this revision.
+of this revision, by hand; the slacks are OpenROAD's on the routed netlist with its extracted
+SPEF, and the netlist checks simulate the routed gate netlist. The CI run of this release gave
+the same slacks and route count, with cpu_s 188.2.
 
 =======================  ========  ========
 figure                   limit     value

@@ -115,7 +115,8 @@ Results
 -------
 
 The figures below were made by ``signoff sim signoff/rectifier.toml logic --corner tt`` on the RTL
-of this revision.
+of this revision, by hand, in Icarus on the RTL (no transistor netlist). The CI run of this
+release gave the same failures and unknown outputs, with cpu_s 1.2.
 
 =================  =======  =====
 figure             limit    value
