@@ -232,10 +232,10 @@ transistors itself (extracted adiode_p).
 =========  ===========  ==============  ===============  ===================  ==========
 corner     model, %     transistors, %  error, pts (3)   model over 60 us, %  CPU, s
 =========  ===========  ==============  ===============  ===================  ==========
-tt         70.40        69.65           0.75             62.96                970
-slow_cold  69.27        66.73           2.54             67.46                1214
-slow_hot   61.81        60.03           1.79             60.39                940
-fast_cold  63.54        61.57           1.97             65.38                940
+tt         70.40        69.65           0.75             62.96                1103
+slow_cold  69.27        66.73           2.54             67.46                1317
+slow_hot   61.81        60.03           1.79             60.39                1097
+fast_cold  63.54        61.57           1.97             65.38                1098
 =========  ===========  ==============  ===============  ===================  ==========
 
 Logic, flow and test mode
@@ -356,7 +356,7 @@ VSTO thresholds, V                    -1.7864  -1.7871    -1.7867   -1.7861
                                       -1.8140  -1.8132    -1.8137   -1.8143
 worst threshold error, mV (10 max)    1.81     1.91       1.89      1.71
 worst ATEST tap error, mV             2.95     10.53      4.17      1.72
-CPU, s                                411      393        382       440
+CPU, s                                424      410        408       470
 ====================================  =======  =========  ========  =========
 
 Each output's first threshold is its BELOW (low) threshold and the second its ABOVE (high)
@@ -386,9 +386,9 @@ failures.
 * adiode_p turns on 2.88 to 3.85 ns after the clamp crossing (extracted), against 3 ns.
 * The output comparator's offset sigma is 4.6 mV at tt, over the plan's 2 mV; under mismatch a
   few windows invert, and such an output regulates on its ABOVE threshold.
-* Simulation time: in the CI run, xreg took 8 to 10 CPU-minutes a corner, within the plan's
-  12, but steady took 12 to 16, startup 14 to 15 and startup_late 21, and the model bench 16
-  to 20 against its 14.
+* Simulation time: in the last CI run, xreg took 10 to 12 CPU-minutes a corner, at the
+  plan's 12, and steady took 11 to 14, startup 13 to 14 and startup_late 19, and the model
+  bench 18 to 22 against its 14.
 * The test-mode tap switches are 1.8 V devices with their wells on VDD and GND. In the 10 nF
   start-up at fast_cold, a copy without them holds two outputs in their windows where this
   release holds none (Design failures, Start-up into 10 nF).

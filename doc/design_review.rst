@@ -255,9 +255,9 @@ The first circuit was reviewed from its netlists, decks and CI waveforms. Its ei
        length; signoff's watchdog is doubled. trtol and looser tolerances were tried and
        changed the results (Design failures, Simulation).
      - Every whole-circuit deck prints ``cpu_s``; CI wall time in the README. Not met: in the
-       last CI run steady took 693 to 941 s, startup 826 to 899 s and startup_late 1252 s
-       (xreg 491 to 618 s is within 12 minutes), the model bench 940 to 1214 s, and the run
-       took 58 minutes (``cpu_budget`` is open).
+       last CI run steady took 644 to 855 s, startup 769 to 824 s and startup_late 1153 s
+       (xreg 602 to 722 s, at 12 minutes), the model bench 1097 to 1317 s, and the run
+       took 57 minutes (``cpu_budget`` is open).
 
 Changes after the review
 ------------------------

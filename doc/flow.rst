@@ -73,7 +73,7 @@ slack that shows no constrained path stops the bench without figures.
 The figures below were made by ``signoff sim signoff/rectifier.toml flow --corner tt`` on the RTL
 of this revision, by hand; the slacks are OpenROAD's on the routed netlist with its extracted
 SPEF, and the netlist checks simulate the routed gate netlist. The CI run of this release gave
-the same slacks and route count, with cpu_s 188.2.
+the same slacks and route count, with cpu_s 188.2 and 177.0 in the two CI runs.
 
 =======================  ========  ========
 figure                   limit     value

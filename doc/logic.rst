@@ -116,7 +116,7 @@ Results
 
 The figures below were made by ``signoff sim signoff/rectifier.toml logic --corner tt`` on the RTL
 of this revision, by hand, in Icarus on the RTL (no transistor netlist). The CI run of this
-release gave the same failures and unknown outputs, with cpu_s 1.2.
+release gave the same failures and unknown outputs, with cpu_s 1.2 and 1.3 in the two CI runs.
 
 =================  =======  =====
 figure             limit    value

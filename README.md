@@ -66,19 +66,19 @@ The datasheet (doc/datasheet.rst, Results) gives every figure at the four corner
 
 Every whole-circuit deck and every command bench prints its own `cpu_s`; the block decks run for seconds and print none. With the extracted comparator and the wire loads, a whole-circuit run exceeds the plan's 12 CPU-minutes at most corners (open in `signoff/pending`), so steady runs 9 us (3 to 4 us settling, then a window of at least 4.5 us), xreg 8 us, startup 10 us and the late-supply start-up 30 us at fast_cold only, and `patience = 2` doubles signoff's 30-minute watchdog of a run.
 
-The last CI run (`.ci/run` in a clean clone, 8 cores) took 58 minutes of wall time, over the 40 it aims at; `signoff run signoff/rectifier.toml` took 3030 s of it for its rows and 359 s for its planted faults. Its runs took, in CPU seconds at tt, slow_cold, slow_hot and fast_cold:
+The last CI run (`.ci/run` in a clean clone, 8 cores) took 57 minutes of wall time, over the 40 it aims at; `signoff run signoff/rectifier.toml` took 2991 s of it for its rows and 356 s for its planted faults. The run before it, on an earlier commit with the same circuit, gave the same figures with CPU times 8 to 15 % different either way. Its runs took, in CPU seconds at tt, slow_cold, slow_hot and fast_cold:
 
 | deck | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| steady | 789 | 941 | 693 | 709 |
-| xreg | 557 | 618 | 491 | 517 |
-| startup | 899 | 826 | 855 | 885 |
-| startup_late | | | | 1252 |
-| model (its own steady run) | 970 (729) | 1214 (968) | 940 (699) | 940 (701) |
-| tester | 411 | 393 | 382 | 440 |
-| testmode_driven | 300 | | | |
+| steady | 730 | 855 | 644 | 649 |
+| xreg | 652 | 722 | 602 | 622 |
+| startup | 813 | 769 | 786 | 824 |
+| startup_late | | | | 1153 |
+| model (its own steady run) | 1103 (828) | 1317 (1030) | 1097 (778) | 1098 (778) |
+| tester | 424 | 410 | 408 | 470 |
+| testmode_driven | 252 | | | |
 
-The mismatch bench took 4.9 to 7.5 s a seed (30 seeds at tt), the logic bench 1.2 s and the flow 188 s.
+The mismatch bench took 4.4 to 8.0 s a seed (30 seeds at tt), the logic bench 1.3 s and the flow 177 s.
 
 The decks keep ngspice's trtol at 1, to which it falls in a deck with XSPICE devices, and their tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA). A full steady run with trtol 3 or 7, or with vntol 0.1 mV and abstol 1 nA, was 30 to 60 % faster and changed the circuit's behaviour: efficiency at tt went from 68.6 to 66.1 and 61.6 %, and at fast_cold from 65.5 to 51.0 % (Design failures, Simulation).
 
