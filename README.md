@@ -66,7 +66,7 @@ The datasheet (doc/datasheet.rst, Results) gives every figure at the four corner
 
 Every whole-circuit deck and every command bench prints its own `cpu_s`; the block decks run for seconds and print none. With the extracted comparator and the wire loads, a whole-circuit run exceeds the plan's 12 CPU-minutes at most corners (open in `signoff/pending`), so steady runs 9 us (3 to 4 us settling, then a window of at least 4.5 us), xreg 8 us, startup 10 us and the late-supply start-up 30 us at fast_cold only, and `patience = 2` doubles signoff's 30-minute watchdog of a run.
 
-The last CI run (`.ci/run` in a clean clone, 8 cores) took 57 minutes of wall time, over the 40 it aims at; `signoff run signoff/rectifier.toml` took 2991 s of it for its rows and 356 s for its planted faults. The run before it, on an earlier commit with the same circuit, gave the same figures with CPU times 8 to 15 % different either way. Its runs took, in CPU seconds at tt, slow_cold, slow_hot and fast_cold:
+The last CI run (`.ci/run` in a clean clone, 8 cores) took 57 minutes of wall time, over the 40 it aims at; `signoff run signoff/rectifier.toml` took 2991 s of it for its rows and 356 s for its planted faults. The run before it, on an earlier commit with the same circuit, gave the same figures with CPU times up to 17 % different either way. Its runs took, in CPU seconds at tt, slow_cold, slow_hot and fast_cold:
 
 | deck | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
