@@ -9,7 +9,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: all cosim tables sim corners test check pending layout layout-plot model model-corners longruns datasheet testmode logic flow clean
+.PHONY: all cosim tables sim corners test check pending layout merged layout-plot model model-corners longruns datasheet testmode logic flow clean
 
 all: cosim
 
@@ -32,13 +32,13 @@ tables:
 	$(PYTHON) tables/gmid.py --corner tt
 
 # prints every row's verdict; fails only when the run itself gave no figures
-sim: cosim layout
+sim: cosim merged
 	-$(SIGNOFF) sim signoff/rectifier.toml steady --corner tt
 	@grep -Eq '^efficiency,tt,-?[0-9]' build/signoff/rectifier.sim.steady/spec/values.csv \
 	  || { echo "make sim: the steady run at tt gave no figures"; exit 1; }
 
 # the steady bench at each corner and the mismatch run; fails only when a run gave no figures
-corners: cosim layout
+corners: cosim merged
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim signoff/rectifier.toml steady --corner $$corner; \
 	  grep -Eq "^efficiency,$$corner,-?[0-9]" build/signoff/rectifier.sim.steady/spec/values.csv \
@@ -55,10 +55,16 @@ test:
 layout:
 	$(PYTHON) layout/adiode_p.py --out build/gds/adiode_p.gds
 
+# Magic's netlist of the drawn comparator with its identical parallel fingers merged, for the whole-circuit
+# benches; signoff/adiode_p.toml keeps Magic's own
+merged: layout
+	$(SIGNOFF) extract signoff/adiode_p.toml adiode_p
+	$(PYTHON) layout/merge_fingers.py build/extracted/adiode_p.spice --out build/merged/adiode_p.spice
+
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/adiode_p.gds doc/adiode_p_layout.png
 
-check: cosim test layout
+check: cosim test merged
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
@@ -76,7 +82,7 @@ pending:
 # one production test mode on the whole rectifier at typical, coil removed (make testmode TM=3)
 TM ?= 3
 testmode: $(VENV)/.ready cosim
-	$(IN_VENV) $(MAKE) layout
+	$(IN_VENV) $(MAKE) merged
 	-TESTER_TM=$(TM) $(IN_VENV) $(SIGNOFF) sim signoff/rectifier.toml tester --corner tt
 	@grep -E '^[a-z0-9_]+ = -?[0-9]' build/signoff/rectifier.sim.tester/spec/tester/tt/command.log \
 	  || { echo "make testmode: the run of TM=$(TM) gave no figures"; exit 1; }
@@ -88,6 +94,7 @@ datasheet-layout: $(VENV)/.ready
 	$(IN_VENV) $(MAKE) layout-plot
 
 datasheet-steady datasheet-startup: datasheet-layout cosim
+	$(IN_VENV) $(MAKE) merged
 	-$(IN_VENV) $(SIGNOFF) sim signoff/rectifier.toml $(@:datasheet-%=%) --corner tt
 	test -s build/signoff/rectifier.sim.$(@:datasheet-%=%)/spec/$(@:datasheet-%=%)/tt/$(@:datasheet-%=%).dat
 
@@ -100,7 +107,7 @@ datasheet: datasheet-steady datasheet-startup
 # the model bench at tt: block characterisation, the model and its own transistor run; fails only when the run
 # gave no figures
 model: $(VENV)/.ready cosim
-	$(IN_VENV) $(MAKE) layout
+	$(IN_VENV) $(MAKE) merged
 	-$(IN_VENV) $(SIGNOFF) sim signoff/rectifier.toml model --corner tt
 	@grep -Eq '^model_agreement,tt,-?[0-9]' build/signoff/rectifier.sim.model/spec/values.csv \
 	  || { echo "make model: the model run at tt gave no figures"; exit 1; }
@@ -108,7 +115,7 @@ model: $(VENV)/.ready cosim
 # the model bench at the four corners, each corner's parameters and log kept in build/model
 MODEL_RUNS := build/signoff/rectifier.sim.model/spec/model
 model-corners: $(VENV)/.ready cosim
-	$(IN_VENV) $(MAKE) layout
+	$(IN_VENV) $(MAKE) merged
 	-$(IN_VENV) $(SIGNOFF) sim signoff/rectifier.toml model --corner $(subst $(space),$(comma),$(CORNERS))
 	for corner in $(CORNERS); do \
 	  mkdir -p build/model/$$corner; \

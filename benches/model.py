@@ -571,6 +571,7 @@ def steady_deck(header, netlist, stdcells, tx_gain):
     title, _, rest = deck.partition("\n")
     rest = rest.replace(".include rectifier_bench.inc",
                         f".include {header}\n.include {netlist}\n.include {stdcells}\n{bench}")
+    rest = rest.replace("$ROOT/benches/cpu_time.py", str(ROOT / "benches/cpu_time.py"))
     return title + "\n" + rest.replace(".options klu", ".options num_threads=1 klu")
 
 
@@ -635,7 +636,7 @@ def transistor_run(folder, header, netlist, stdcells, tx_gain):
     columns = post.read(folder / "steady.dat")
     loads = post.parse_loads("p1=100,p2=50,n1=100,sto=1000")
     tank_cap = 1 / ((2 * math.pi * post.F0) ** 2 * post.L_RX)
-    figures = post.steady(columns, window["--start"], window["--stop"], loads, tank_cap, None,
+    figures = post.steady(columns, window["--start"], window["--stop"], loads, tank_cap,
                           window.get("--events-from"), window.get("--shortest"), window.get("--latest-start"))
     return figures, cpu
 

@@ -269,7 +269,7 @@ def crossings(time, values, level, start, stop, rising=True):
     return [time[i] for i in index if start <= time[i] <= stop]
 
 
-def steady(columns, start, stop, loads, tank_cap, log, events_from=None, shortest=None, latest=None):
+def steady(columns, start, stop, loads, tank_cap, events_from=None, shortest=None, latest=None):
     """events_from is where request edges start to count (default: the window's start). With shortest, the window
     starts between start and latest and ends where the output capacitors' energy returns nearest its start, at
     least shortest later."""
@@ -327,7 +327,6 @@ def steady(columns, start, stop, loads, tank_cap, log, events_from=None, shortes
     inside = (time >= start) & (time <= stop)
     figures["overshoot_p1_mv"] = max(0.0, float(np.max(vac[inside] - need(columns, "v(voutp1)")[inside]))) * 1e3
     figures["vac_minus_n1_min_mv"] = float(np.min(vac[inside] - need(columns, "v(voutn1)")[inside])) * 1e3
-    figures.update(cpu(log))
     return figures
 
 
@@ -374,16 +373,19 @@ def freewheel(columns, start, stop):
             "fw_vac_mv": max(vac, default=0.0) * 1e3, "zcd_gap_max_ns": float(np.max(gaps)) * 1e9}
 
 
-def cpu(log):
-    if log is None:
-        return {}
+def check_cpu(log):
+    """The deck prints its ngspice process's CPU time as cpu_s, since ngspice's own analysis times are wall time
+    in this build; a run without it fails."""
     path = Path(log)
     if not path.is_file():
         raise BadInput(f"{path}: no ngspice log")
-    found = re.findall(r"Transient analysis time\s*=\s*(\S+)", path.read_text(errors="replace"))
+    found = re.findall(r"^cpu_s = (\S+)$", path.read_text(errors="replace"), re.MULTILINE)
     if not found:
-        raise BadInput(f"{path}: the log has no transient analysis time")
-    return {"cpu_s": float(found[-1])}
+        raise BadInput(f"{path}: the log has no CPU time of the ngspice process")
+    try:
+        float(found[-1])
+    except ValueError:
+        raise BadInput(f"{path}: unreadable CPU time {found[-1]!r}") from None
 
 
 def excursion(columns, start, stop, names=("p2", "n1", "sto")):
@@ -489,21 +491,22 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     try:
+        check_cpu(folder / args.log)
         columns = read(folder / (args.data or f"{args.bench}.dat"))
         if args.bench == "steady":
-            figures = steady(columns, args.start, args.stop, parse_loads(args.loads), args.tank_cap, folder / args.log,
-                             args.events_from, args.shortest, args.latest_start)
+            figures = steady(columns, args.start, args.stop, parse_loads(args.loads), args.tank_cap, args.events_from,
+                             args.shortest, args.latest_start)
             if figures["cap_term_pct"] > CAP_TERM_PCT:
                 print(f"warning: the output capacitors' energy term is {figures['cap_term_pct']:.2f} % of the load "
                       f"power, over the {CAP_TERM_PCT:g} % of a steady window", file=sys.stderr)
         elif args.bench == "testmode_driven":
-            figures = ignored_test_mode(columns, args.start, args.stop) | cpu(folder / args.log)
+            figures = ignored_test_mode(columns, args.start, args.stop)
         elif args.bench == "xreg":
-            figures = excursion(columns, args.start, args.stop) | cpu(folder / args.log)
+            figures = excursion(columns, args.start, args.stop)
         else:
             time = need(columns, "time")
             figures = (cycle_means(columns, args.start, args.stop) | release(columns)
-                       | stress(columns, time[0], time[-1]) | cpu(folder / args.log))
+                       | stress(columns, time[0], time[-1]))
     except BadInput as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

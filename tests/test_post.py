@@ -222,7 +222,7 @@ def test_energy_term_of_a_known_charging_ramp():
     columns["v(voutp1)"] = 2.2 + 1e4 * (time - 3e-6)
     columns[post.SOURCES["p1"]] = columns["v(voutp1)"]
     start, stop = post.whole_periods(3e-6, 3e-6 + 20 / F0)
-    figures = post.steady(columns, start, stop, LOADS, 1e-9, None)
+    figures = post.steady(columns, start, stop, LOADS, 1e-9)
     load = sum(target ** 2 / LOADS[name] for name, target in TARGETS.items())
     assert figures["cap_term_pct"] == pytest.approx(100 * 22e-3 / load, rel=2e-2)
 
@@ -287,11 +287,11 @@ def test_losses_name_mox_and_the_npn():
 def test_ctrl_includes_the_comparators_and_dividers():
     columns = base(periods=220.0)
     start, stop = post.whole_periods(5e-6, 30e-6)
-    before = post.steady(columns, start, stop, LOADS, 1e-9, None)["ctrl_mw"]
+    before = post.steady(columns, start, stop, LOADS, 1e-9)["ctrl_mw"]
     # 100 uA into the VOUTP1 comparator and 100 uA out of VOUTN1's: 2.2 V x 0.1 mA each
     columns[post.SENSE_OUT["p1"]] = np.full_like(columns["time"], 1e-4)
     columns[post.SENSE_OUT["n1"]] = np.full_like(columns["time"], -1e-4)
-    after = post.steady(columns, start, stop, LOADS, 1e-9, None)["ctrl_mw"]
+    after = post.steady(columns, start, stop, LOADS, 1e-9)["ctrl_mw"]
     assert after - before == pytest.approx(0.44, rel=1e-6)
 
 
@@ -300,7 +300,7 @@ def test_ripple_and_regulation():
     time = columns["time"]
     columns["v(voutp2)"] = 1.1 + 0.02 * np.sin(2 * math.pi * 1e6 * time) + 0.011
     start, stop = post.whole_periods(5e-6, 30e-6)
-    figures = post.steady(columns, start, stop, LOADS, 1e-9, None)
+    figures = post.steady(columns, start, stop, LOADS, 1e-9)
     assert figures["ripple_p2_mv"] == pytest.approx(40.0, rel=1e-2)
     assert figures["reg_p2_pct"] == pytest.approx(1.0, abs=0.05)
     assert figures["reg_n1_pct"] == pytest.approx(0.0, abs=1e-6)
@@ -327,14 +327,15 @@ def test_excursion_inside_window_is_zero():
 def test_main_prints_figures(tmp_path, capsys):
     columns = base(periods=220.0, points_per_period=60)
     write(tmp_path / "xreg.dat", columns)
-    (tmp_path / "run.log").write_text("Transient analysis time = 12.5\n")
+    (tmp_path / "run.log").write_text("Transient analysis time = 99.0\nngspice process CPU time: 12.50 s\n")
     assert post.main(["xreg", "--folder", str(tmp_path), "--start", "1e-6", "--stop", "30e-6"]) == 0
     printed = capsys.readouterr().out
     assert "excursion_mv = 0" in printed
     assert "cpu_s = 12.5" in printed
 
 
-@pytest.mark.parametrize("damage", ["missing", "number", "short_row", "no_header", "backwards", "no_column", "no_log"])
+@pytest.mark.parametrize("damage", ["missing", "number", "short_row", "no_header", "backwards", "no_column", "no_log",
+                                    "wall_time_only", "garbled_cpu"])
 def test_garbled_input_fails(tmp_path, damage):
     columns = base(periods=220.0, points_per_period=40)
     if damage == "no_column":
@@ -354,8 +355,10 @@ def test_garbled_input_fails(tmp_path, damage):
         lines[5], lines[6] = lines[6], lines[5]
     if damage != "missing":
         path.write_text("\n".join(lines))
+    log = {"wall_time_only": "Transient analysis time = 1\n",
+           "garbled_cpu": "ngspice process CPU time: 1.2.3 s\n"}.get(damage, "ngspice process CPU time: 1.00 s\n")
     if damage != "no_log":
-        (tmp_path / "run.log").write_text("Transient analysis time = 1\n")
+        (tmp_path / "run.log").write_text(log)
     assert post.main(["xreg", "--folder", str(tmp_path), "--start", "1e-6", "--stop", "30e-6"]) == 1
 
 
@@ -374,7 +377,7 @@ def test_outputs_ok_needs_a_cleared_request(order):
     regulated_output(columns, order[0], cleared=True)
     regulated_output(columns, order[1], cleared=False)
     start, stop = post.whole_periods(3e-6, 30e-6)
-    figures = post.steady(columns, start, stop, LOADS, 1e-9, None)
+    figures = post.steady(columns, start, stop, LOADS, 1e-9)
     assert figures["outputs_ok"] == 1
     assert figures[f"turn_offs_{order[0]}"] == figures[f"turn_offs_{order[1]}"] > 150
 
@@ -384,9 +387,9 @@ def test_outputs_ok_needs_the_mean_in_its_window():
     regulated_output(columns, "p2")
     columns["v(voutp2)"] = np.full_like(columns["time"], 1.1 * 1.035)
     start, stop = post.whole_periods(3e-6, 30e-6)
-    assert post.steady(columns, start, stop, LOADS, 1e-9, None)["outputs_ok"] == 0
+    assert post.steady(columns, start, stop, LOADS, 1e-9)["outputs_ok"] == 0
     columns["v(voutp2)"] = np.full_like(columns["time"], 1.1 * 1.025)
-    assert post.steady(columns, start, stop, LOADS, 1e-9, None)["outputs_ok"] == 1
+    assert post.steady(columns, start, stop, LOADS, 1e-9)["outputs_ok"] == 1
 
 
 def test_freewheel_entries_and_zcd_gap():
@@ -417,7 +420,7 @@ def test_request_edges_before_the_window_count_from_events_from():
     columns["v(below_sto)"] = np.where((time > 1e-6) & (time < 1.5e-6), 1.8, 0.0)
     columns["v(above_sto)"] = np.where((time > 2e-6) & (time < 2.5e-6), 1.8, 0.0)
     start, stop = post.whole_periods(3e-6, 30e-6)
-    assert post.steady(columns, start, stop, LOADS, 1e-9, None)["outputs_ok"] == 0
+    assert post.steady(columns, start, stop, LOADS, 1e-9)["outputs_ok"] == 0
     assert post.steady(columns, start, stop, LOADS, 1e-9, None, events_from=0.2e-6)["outputs_ok"] == 1
 
 
@@ -432,7 +435,7 @@ def test_a_charge_before_the_window_counts_from_events_from():
     figures = post.steady(columns, start, stop, LOADS, 1e-9, None, events_from=0.2e-6)
     assert figures["outputs_ok"] == 1
     assert figures["turn_offs_sto"] == 0
-    assert post.steady(columns, start, stop, LOADS, 1e-9, None)["outputs_ok"] == 0
+    assert post.steady(columns, start, stop, LOADS, 1e-9)["outputs_ok"] == 0
     # the same request edges without a charge by the switch do not count
     quiet = base(periods=220.0)
     quiet["v(below_sto)"], quiet["v(above_sto)"] = columns["v(below_sto)"], columns["v(above_sto)"]
