@@ -327,11 +327,12 @@ def test_excursion_inside_window_is_zero():
 def test_main_prints_figures(tmp_path, capsys):
     columns = base(periods=220.0, points_per_period=60)
     write(tmp_path / "xreg.dat", columns)
-    (tmp_path / "run.log").write_text("Transient analysis time = 99.0\nngspice process CPU time: 12.50 s\n")
+    (tmp_path / "run.log").write_text("Transient analysis time = 99.0\ncpu_s = 12.50\n")
     assert post.main(["xreg", "--folder", str(tmp_path), "--start", "1e-6", "--stop", "30e-6"]) == 0
     printed = capsys.readouterr().out
     assert "excursion_mv = 0" in printed
-    assert "cpu_s = 12.5" in printed
+    # the deck prints its own CPU time; the post script only checks that it is there
+    assert "cpu_s" not in printed
 
 
 @pytest.mark.parametrize("damage", ["missing", "number", "short_row", "no_header", "backwards", "no_column", "no_log",
@@ -356,7 +357,7 @@ def test_garbled_input_fails(tmp_path, damage):
     if damage != "missing":
         path.write_text("\n".join(lines))
     log = {"wall_time_only": "Transient analysis time = 1\n",
-           "garbled_cpu": "ngspice process CPU time: 1.2.3 s\n"}.get(damage, "ngspice process CPU time: 1.00 s\n")
+           "garbled_cpu": "cpu_s = 1.2.3\n"}.get(damage, "cpu_s = 1.00\n")
     if damage != "no_log":
         (tmp_path / "run.log").write_text(log)
     assert post.main(["xreg", "--folder", str(tmp_path), "--start", "1e-6", "--stop", "30e-6"]) == 1
@@ -421,7 +422,7 @@ def test_request_edges_before_the_window_count_from_events_from():
     columns["v(above_sto)"] = np.where((time > 2e-6) & (time < 2.5e-6), 1.8, 0.0)
     start, stop = post.whole_periods(3e-6, 30e-6)
     assert post.steady(columns, start, stop, LOADS, 1e-9)["outputs_ok"] == 0
-    assert post.steady(columns, start, stop, LOADS, 1e-9, None, events_from=0.2e-6)["outputs_ok"] == 1
+    assert post.steady(columns, start, stop, LOADS, 1e-9, events_from=0.2e-6)["outputs_ok"] == 1
 
 
 def test_a_charge_before_the_window_counts_from_events_from():
@@ -432,14 +433,14 @@ def test_a_charge_before_the_window_counts_from_events_from():
     columns["v(below_sto)"] = np.where((time > 0.5e-6) & (time < 1e-6), 1.8, 0.0)
     columns["v(above_sto)"] = np.where((time > 2e-6) & (time < 2.5e-6), 1.8, 0.0)
     start, stop = post.whole_periods(3e-6, 30e-6)
-    figures = post.steady(columns, start, stop, LOADS, 1e-9, None, events_from=0.2e-6)
+    figures = post.steady(columns, start, stop, LOADS, 1e-9, events_from=0.2e-6)
     assert figures["outputs_ok"] == 1
     assert figures["turn_offs_sto"] == 0
     assert post.steady(columns, start, stop, LOADS, 1e-9)["outputs_ok"] == 0
     # the same request edges without a charge by the switch do not count
     quiet = base(periods=220.0)
     quiet["v(below_sto)"], quiet["v(above_sto)"] = columns["v(below_sto)"], columns["v(above_sto)"]
-    assert post.steady(quiet, start, stop, LOADS, 1e-9, None, events_from=0.2e-6)["outputs_ok"] == 0
+    assert post.steady(quiet, start, stop, LOADS, 1e-9, events_from=0.2e-6)["outputs_ok"] == 0
 
 
 def test_release_time_span_and_absence():
