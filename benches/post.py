@@ -368,9 +368,12 @@ def freewheel(columns, start, stop):
     level = 0.5 * need(columns, "v(vdd)").mean()
     edges = sorted(crossings(time, zcd, level, start, stop) + crossings(time, zcd, level, start, stop, rising=False))
     gaps = np.diff([start, *edges, stop])
+    if len(edges) < 2:
+        raise BadInput("fewer than two crossings of the sequencer's clock in the window")
     return {"fw_entries": len(entries), "fw_per_us": len(entries) / ((stop - start) * 1e6),
             "fw_energy_nj": float(np.mean(energy)) * 1e9 if energy else 0.0,
-            "fw_vac_mv": max(vac, default=0.0) * 1e3, "zcd_gap_max_ns": float(np.max(gaps)) * 1e9}
+            "fw_vac_mv": max(vac, default=0.0) * 1e3, "zcd_gap_max_ns": float(np.max(gaps)) * 1e9,
+            "shortest_half_ns": float(np.min(np.diff(edges))) * 1e9}
 
 
 def check_cpu(log):

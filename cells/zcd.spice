@@ -22,9 +22,44 @@ XML2 D2 D1 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=3.84 as=3.
 XMG1 G D2 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=3.2 as=6.4 pd=11.28 ps=22.56
 XMG2 G NB VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=4 ad=3.84 as=6.4 pd=13.28 ps=22.56 ; 40 uA sink
 
+* blanked first stage
+* With MOX closed VAC is the coil current times MOX's resistance, and a current that touches zero gives
+* a second crossing within tens of ns. The first stage is a clocked inverter that is shut for a blanking
+* time after every edge of ZN, and a weak keeper holds H meanwhile.
+XPB1 HP G VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.56 as=5.12 pd=8.64 ps=17.28
+XPE1 H ENB HP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.56 as=5.12 pd=8.64 ps=17.28
+XNE1 H EN HN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
+XNB1 HN G VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
+XPK H ZN VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28 ; keeper, overdriven by the stage
+XNK H ZN VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
+
+* blanking time
+* Each edge of ZN fills a MIM capacitor to VDRVP through one of two PMOS stacks, for as long as ZN (or
+* ZP) and its copy two slow inverters later disagree. One bias unit then empties it, and the stage opens again
+* once it falls below the sense inverter's threshold, a little above VDRVN, so the time follows IBIAS
+* and the capacitor rather than a poly resistor. The capacitor starts full after every edge, so the time
+* does not depend on the previous half, and without edges the stage stays open.
+XPQ1 QB ZN VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28 ; about 2 ns a stage
+XNQ1 QB ZN VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
+XPQ2 Q QB VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
+XNQ2 Q QB VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
+XPQ3 QPB ZP VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
+XNQ3 QPB ZP VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
+XPQ4 QP QPB VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
+XNQ4 QP QPB VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
+XPR1 RD ZP R1 VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.56 as=5.12 pd=8.64 ps=17.28 ; zn rose, q still low
+XPR2 R1 Q VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.56 as=5.12 pd=8.64 ps=17.28
+XPF1 RD ZN F1 VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.56 as=5.12 pd=8.64 ps=17.28 ; zn fell, qp still low
+XPF2 F1 QP VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.56 as=5.12 pd=8.64 ps=17.28
+XCD RD VDRVN sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; about 75 fF, near 40 to 50 ns over the corners
+XNSINK RD NB VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28 ; one bias unit, 5 ua
+XNSINKX RD NBX VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28 ; without IBIAS, so the stage still opens
+XPD1 EN RD VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=8 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28 ; weak, puts the threshold near an nmos threshold
+XND1 EN RD VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
+XPD2 ENB EN VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
+XND2 ENB EN VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
+
 * driver-domain outputs
-XPB1 H G VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
-XNB1 H G VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
 XPB2 ZN H VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.56 as=5.12 pd=8.64 ps=17.28
 XNB2 ZN H VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
 XPB3 ZP ZN VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.56 as=5.12 pd=8.64 ps=17.28

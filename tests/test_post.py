@@ -413,6 +413,34 @@ def test_freewheel_entries_and_zcd_gap():
     assert figures["zcd_gap_max_ns"] == pytest.approx(2.5 / F0 * 1e9, rel=2e-3)
 
 
+@pytest.mark.parametrize("dips", [((60, 25e-9), (120, 15e-9)), ((60, 15e-9), (120, 25e-9))])
+def test_shortest_half_in_both_orders(dips):
+    columns = base(periods=220.0, points_per_period=2000)
+    time = columns["time"]
+    zcd = columns["v(zs)"].copy()
+    # each dip cuts a high half 30 ns after its rising edge
+    for period, length in dips:
+        begin = period / F0 + 30e-9
+        zcd[(time >= begin) & (time < begin + length)] = 0.0
+    columns["v(zs)"] = zcd
+    start, stop = post.whole_periods(3e-6, 30e-6)
+    assert post.freewheel(columns, start, stop)["shortest_half_ns"] == pytest.approx(15.0, abs=0.1)
+
+
+def test_shortest_half_of_a_clean_clock():
+    columns = base(periods=220.0, points_per_period=2000)
+    start, stop = post.whole_periods(3e-6, 30e-6)
+    assert post.freewheel(columns, start, stop)["shortest_half_ns"] == pytest.approx(0.5e9 / F0, abs=0.1)
+
+
+def test_shortest_half_needs_crossings():
+    columns = base(periods=220.0)
+    columns["v(zs)"] = np.zeros_like(columns["time"])
+    start, stop = post.whole_periods(3e-6, 30e-6)
+    with pytest.raises(post.BadInput):
+        post.freewheel(columns, start, stop)
+
+
 def test_request_edges_before_the_window_count_from_events_from():
     columns = base(periods=220.0)
     regulated_output(columns, "sto")
