@@ -28,9 +28,9 @@ module sequencer (
   localparam logic [1:0] FREE      = 2'd2;
   localparam logic [1:0] FREEWHEEL = 2'd3;
 
-  // spare-half rules, one bit per action of the preceding half
-  localparam logic [3:0] FREE_AFTER_POSITIVE = 4'b1010;
-  localparam logic [3:0] FREE_AFTER_NEGATIVE = 4'b1010;
+  // crossings that a run lasts once MOX has closed, unless two outputs request
+  localparam int RUN_HOLD = 8;
+  localparam logic [2:0] RUN_FULL = RUN_HOLD - 1;
 
   // outputs that a half starting from an empty tank can charge (bit order of below)
   localparam logic [3:0] AFTER_FREEWHEEL = 4'b0010;
@@ -75,42 +75,31 @@ module sequencer (
     end
   end
 
+  // halves of the run that ends with the latest half decided, less one, held at RUN_HOLD - 1
+  logic [2:0] run_halves_rise, run_halves_fall, run_halves;
+  logic       run_held;
+
+  assign run_halves = run_halves_rise ^ run_halves_fall;
+  assign run_held   = run_halves != RUN_FULL;
+
   // action table
   function automatic logic reachable(input logic [1:0] output_index, input logic [1:0] previous);
     return previous != FREEWHEEL || AFTER_FREEWHEEL[output_index];
   endfunction
 
-  function automatic logic [1:0] decide(
+  // alternation, pairing and reachability among the wanted outputs
+  function automatic logic [1:0] charge(
       input logic       negative,
       input logic [1:0] previous,
-      input logic [1:0] last,
-      input logic [3:0] word,
+      input logic       high,
+      input logic       low,
       input logic       alternate
   );
-    logic       high, low;
     logic [1:0] choice, other;
     logic [1:0] high_index, low_index;
-    logic [3:0] free_after;
-    logic [1:0] other_word;
 
     high_index = negative ? 2'd2 : 2'd0;
     low_index  = negative ? 2'd3 : 2'd1;
-    high       = word[high_index];
-    low        = word[low_index];
-    free_after = negative ? FREE_AFTER_NEGATIVE : FREE_AFTER_POSITIVE;
-
-    // a freewheel run lasts a whole period, and longer while nothing is requested
-    if (previous == FREEWHEEL && (word == 4'b0000 || last != FREEWHEEL))
-      return FREEWHEEL;
-
-    // A run that would restart on a half that can charge none of its requests, while the other
-    // polarity requests nothing, is held one half longer: the restart half is then the other
-    // one, and the requesting output charges in the half after it.
-    other_word = negative ? word[1:0] : word[3:2];
-    if (previous == FREEWHEEL && (high || low) && other_word == 2'b00
-        && !(high && reachable(high_index, previous)) && !(low && reachable(low_index, previous)))
-      return FREEWHEEL;
-
     if (high && low) begin
       if (!negative)
         choice = alternate ? HIGH : LOW;
@@ -123,27 +112,70 @@ module sequencer (
         return other;
       return FREE;
     end
+    if (reachable(high ? high_index : low_index, previous))
+      return high ? HIGH : LOW;
+    return FREE;
+  endfunction
 
-    if (high || low) begin
-      choice = high ? HIGH : LOW;
-      if (reachable(high ? high_index : low_index, previous))
-        return choice;
-      return FREE;
-    end
+  function automatic logic [1:0] decide(
+      input logic       negative,
+      input logic [1:0] previous,
+      input logic [3:0] word,
+      input logic [3:0] above_sample,
+      input logic       held,
+      input logic       alternate
+  );
+    logic       high, low, fill_high, fill_low, several;
 
-    if (previous == FREEWHEEL)
-      return FREE;
-    if (word == 4'b0000)
+    high      = negative ? word[2] : word[0];
+    low       = negative ? word[3] : word[1];
+    fill_high = negative ? !above_sample[2] : !above_sample[0];
+    fill_low  = negative ? !above_sample[3] : !above_sample[1];
+    several   = (word & (word - 4'd1)) != 4'b0000;
+
+    // run hold
+    if (previous == FREEWHEEL && held && !several)
       return FREEWHEEL;
-    return free_after[previous] ? FREE : FREEWHEEL;
+
+    if (high || low)
+      return charge(negative, previous, high, low, alternate);
+
+    // fill
+    if (fill_high || fill_low)
+      return charge(negative, previous, fill_high, fill_low, alternate);
+
+    // both above: a run only while nothing is requested
+    return word == 4'b0000 ? FREEWHEEL : FREE;
   endfunction
 
   logic [1:0] action_positive, action_negative;
   logic [1:0] next_positive, next_negative;
   logic       alternate;
+  logic [2:0] run_halves_next_rise, run_halves_next_fall;
 
-  assign next_negative = decide(1'b1, action_positive, action_negative, request_next, alternate);
-  assign next_positive = decide(1'b0, action_negative, action_positive, request_next, alternate);
+  // ABOVE from the first flip-flop, as for the request clear
+  assign next_negative = decide(1'b1, action_positive, request_next, first[7:4], run_held, alternate);
+  assign next_positive = decide(1'b0, action_negative, request_next, first[7:4], run_held, alternate);
+
+  // run length
+  assign run_halves_next_rise = (next_negative == FREEWHEEL && action_positive == FREEWHEEL)
+                                ? (run_held ? run_halves + 3'd1 : run_halves) : 3'd0;
+  assign run_halves_next_fall = (next_positive == FREEWHEEL && action_negative == FREEWHEEL)
+                                ? (run_held ? run_halves + 3'd1 : run_halves) : 3'd0;
+
+  always_ff @(posedge zcd or negedge reset_n) begin
+    if (!reset_n)
+      run_halves_rise <= '0;
+    else
+      run_halves_rise <= run_halves_next_rise ^ run_halves_fall;
+  end
+
+  always_ff @(negedge zcd or negedge reset_n) begin
+    if (!reset_n)
+      run_halves_fall <= '0;
+    else
+      run_halves_fall <= run_halves_next_fall ^ run_halves_rise;
+  end
 
   logic       run_en_p1, run_en_p2, run_en_n1, run_en_n2, run_oxp, run_oxn;
   logic [3:0] run_brp, run_brn;

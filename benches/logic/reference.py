@@ -15,10 +15,14 @@ FREEWHEEL = "FW"
 # compensation branch armed after each action of the preceding half
 BRANCH = {"P1": 0, "N1": 0, "P2": 1, "STO": 1, FREE: 2, FREEWHEEL: 3}
 
+# a freewheel run lasts this many crossings once MOX has closed, unless two outputs request
+RUN_HOLD = 8
+
 # rules of the action table, each to be exercised at both polarities
-RULES = ("run_second_half", "run_held_idle", "run_held_for_restart", "two_requests",
-         "two_requests_second_choice", "own_unreachable", "one_request", "restart_free_opposite",
-         "idle_run_start", "free_spare", "spare_run_start")
+RULES = ("run_held_idle", "run_held_lone_request", "run_ended_by_two_requests", "two_requests",
+         "two_requests_second_choice", "own_unreachable", "one_request", "fill_both", "fill_second_choice",
+         "fill_one", "fill_unreachable", "run_start", "run_continued_idle", "run_refused",
+         "run_refused_after_run")
 PRECEDING = {"positive": ("N1", "STO", "FREE", "FW"), "negative": ("P1", "P2", "FREE", "FW")}
 
 # test-mode codes
@@ -77,7 +81,8 @@ class Sequencer:
         return (set(), set())
 
     def crossing(self, rising):
-        # a BELOW sets the request two crossings later, an ABOVE clears it one crossing later
+        # a BELOW sets the request two crossings later, an ABOVE clears it one crossing later, and the fill
+        # rule reads that same ABOVE sample
         below_two_back = self.sample(2)[0]
         above_one_back = self.sample(1)[1]
         self.requests = (self.requests | below_two_back) - above_one_back
@@ -85,7 +90,7 @@ class Sequencer:
 
         coming = "negative" if rising else "positive"
         preceding = self.halves[-1][1]
-        action, rule = self.plan(coming, frozenset(self.requests))
+        action, rule = self.plan(coming, frozenset(self.requests), frozenset(above_one_back))
         self.coverage[rule + ":" + coming] += 1
         self.coverage["branch:%s:after_%s" % (coming, preceding)] += 1
         self.halves.append((coming, action))
@@ -96,6 +101,7 @@ class Sequencer:
 
     # action table and freewheel runs
     def run_length(self):
+        """Freewheel halves at the end of the history: the run that the preceding half belongs to."""
         count = 0
         for _, action in reversed(self.halves):
             if action != FREEWHEEL:
@@ -103,10 +109,10 @@ class Sequencer:
             count += 1
         return count
 
-    def plan(self, coming, requests):
+    def plan(self, coming, requests, above):
         """The action of the coming half, and the rule that gave it."""
-        own = [output for output in OUTPUTS if output in requests and polarity(output) == coming]
-        other = [output for output in requests if polarity(output) != coming]
+        mine = [output for output in OUTPUTS if polarity(output) == coming]
+        own = [output for output in mine if output in requests]
         preceding = self.halves[-1][1]
         run = self.run_length()
         empty_tank = run > 0
@@ -114,36 +120,51 @@ class Sequencer:
         def chargeable(output):
             return not empty_tank or output == "P2"
 
-        if run == 1:
-            return FREEWHEEL, "run_second_half"
-        if run >= 2 and not requests:
-            return FREEWHEEL, "run_held_idle"
-        if run >= 2 and own and not other and not any(chargeable(output) for output in own):
-            return FREEWHEEL, "run_held_for_restart"
+        def first_in_order():
+            if coming == "positive":
+                return "P1" if self.last_positive_output == "P2" else "P2"
+            return "STO" if preceding == "P2" else "N1"
+
+        # run hold, counted from the crossing where MOX closed
+        if 0 < run < RUN_HOLD:
+            if not requests:
+                return FREEWHEEL, "run_held_idle"
+            if len(requests) == 1:
+                return FREEWHEEL, "run_held_lone_request"
+        ended = "run_ended_by_two_requests" if 0 < run < RUN_HOLD else None
 
         if len(own) == 2:
-            if coming == "positive":
-                first = "P1" if self.last_positive_output == "P2" else "P2"
-            else:
-                first = "STO" if preceding == "P2" else "N1"
+            first = first_in_order()
             second = own[0] if own[1] == first else own[1]
             if chargeable(first):
-                return first, "two_requests"
+                return first, ended or "two_requests"
             if chargeable(second):
-                return second, "two_requests_second_choice"
-            return FREE, "own_unreachable"
+                return second, ended or "two_requests_second_choice"
+            return FREE, ended or "own_unreachable"
         if len(own) == 1:
             if chargeable(own[0]):
-                return own[0], "one_request"
-            return FREE, "own_unreachable"
+                return own[0], ended or "one_request"
+            return FREE, ended or "own_unreachable"
 
-        if empty_tank:
-            return FREE, "restart_free_opposite"
+        # fill
+        fillable = [output for output in mine if output not in above]
+        if len(fillable) == 2:
+            first = first_in_order()
+            second = fillable[0] if fillable[1] == first else fillable[1]
+            if chargeable(first):
+                return first, ended or "fill_both"
+            if chargeable(second):
+                return second, ended or "fill_second_choice"
+            return FREE, ended or "fill_unreachable"
+        if len(fillable) == 1:
+            if chargeable(fillable[0]):
+                return fillable[0], ended or "fill_one"
+            return FREE, ended or "fill_unreachable"
+
+        # both above: a run only while nothing is requested, otherwise a free half
         if not requests:
-            return FREEWHEEL, "idle_run_start"
-        if preceding in ("P2", "STO"):
-            return FREE, "free_spare"
-        return FREEWHEEL, "spare_run_start"
+            return FREEWHEEL, "run_continued_idle" if empty_tank else "run_start"
+        return FREE, ended or ("run_refused_after_run" if empty_tank else "run_refused")
 
     # outputs
     def outputs(self):
@@ -203,34 +224,51 @@ def summary(pins):
 INSIDE = ({}, {})
 ALL_ABOVE = ((), OUTPUTS)
 
+ABOVE_BUT = {name: ((), tuple(other for other in OUTPUTS if other != name)) for name in OUTPUTS}
 DIRECTED = {
     "every_output_requesting": (
         [INSIDE] * 8,
         ["FREE/2 N1/2", "P2/0 N1/2", "P2/0 STO/1", "P1/1 STO/1",
          "P1/1 N1/0", "P2/0 N1/0", "P2/0 STO/1", "P1/1 STO/1"],
     ),
-    "freewheel_then_p1_alone": (
-        [ALL_ABOVE] + [INSIDE] * 4 + [(("P1",), ())] + [INSIDE] * 8,
-        ["FREE/2 N1/2", "FW/0 N1/2", "FW/0 FW/3", "FW/3 FW/3", "FW/3 FW/3", "FW/3 FW/3",
-         "FW/3 FW/3", "FW/3 FW/3", "FW/3 FREE/3", "P1/2 FREE/3", "P1/2 FW/0", "FW/3 FW/0",
-         "FW/3 FREE/3", "P1/2 FREE/3"],
-    ),
     "branch_after_a_cleared_request": (
         [((), ("STO",))] + [INSIDE] * 6 + [((), ("P1",))] + [INSIDE] * 4,
         ["FREE/2 N1/2", "P2/0 N1/2", "P2/0 N1/1", "P1/0 N1/1", "P1/0 N1/0", "P2/0 N1/0",
          "P2/0 N1/1", "P1/0 N1/1", "P1/0 N1/0", "P2/0 N1/0", "P2/0 N1/1", "P2/0 N1/1"],
     ),
-    "freewheel_then_n1_alone": (
-        [ALL_ABOVE] + [INSIDE] * 3 + [(("N1",), ())] + [INSIDE] * 8,
-        ["FREE/2 N1/2", "FW/0 N1/2", "FW/0 FW/3", "FW/3 FW/3", "FW/3 FW/3", "FW/3 FW/3",
-         "FW/3 FW/3", "FREE/3 FW/3", "FREE/3 N1/2", "FW/0 N1/2", "FW/0 FW/3", "FREE/3 FW/3",
-         "FREE/3 N1/2"],
+    # positives cleared, the negatives requesting: a positive spare half with both above is free, then
+    # VOUTP2 alone not above is filled, then both are filled in turn
+    "fill_positive": (
+        [((), ("P1", "P2"))] + [((), ("P1",))] * 4 + [INSIDE] * 5,
+        ["FREE/2 N1/2", "FREE/0 N1/2", "FREE/0 N1/2", "P2/0 N1/2", "P2/0 STO/1",
+         "P2/1 STO/1", "P2/1 STO/1", "P1/1 STO/1", "P1/1 N1/0", "P2/0 N1/0"],
     ),
-    "restart_on_p2_and_free_after_free": (
-        [ALL_ABOVE, INSIDE, INSIDE, (("P2",), ()), INSIDE, (("N1",), ()), ((), ("P2",))]
-        + [INSIDE] * 5,
-        ["FREE/2 N1/2", "FW/0 N1/2", "FW/0 FW/3", "FW/3 FW/3", "FW/3 FW/3", "P2/3 FW/3",
-         "P2/3 FREE/1", "FW/2 FREE/1", "FW/2 FW/3", "FREE/3 FW/3", "FREE/3 N1/2", "FW/0 N1/2"],
+    # negatives cleared, the positives requesting: VSTO alone not above is filled, then both by pairing
+    "fill_negative": (
+        [((), ("N1", "STO"))] + [((), ("N1",))] * 3 + [INSIDE] * 5,
+        ["FREE/2 N1/2", "P2/0 N1/2", "P2/0 STO/1", "P1/1 STO/1", "P1/1 STO/0",
+         "P2/1 STO/0", "P2/1 STO/1", "P1/1 STO/1", "P1/1 N1/0"],
+    ),
+    # a run entered on a positive half, VOUTN1 alone requesting from its second crossing: the run is held
+    # to 8 crossings, the positive half that ends it is free, and VOUTN1 charges in the next half
+    "lone_n1_during_run": (
+        [ALL_ABOVE, (("N1",), ABOVE_BUT["N1"][1])] + [ABOVE_BUT["N1"]] * 9 + [ALL_ABOVE] * 3,
+        ["FREE/2 N1/2", "FW/0 N1/2", "FW/0 FW/3"] + ["FW/3 FW/3"] * 6
+        + ["FREE/3 FW/3", "FREE/3 N1/2", "FREE/0 N1/2", "FREE/0 FW/2", "FW/3 FW/2"],
+    ),
+    # VSTO alone holds the run, VOUTP2 as the second request ends it
+    "two_requests_end_run": (
+        [ALL_ABOVE] * 3 + [(("STO",), ("P1", "P2", "N1")), ((), ("P1", "P2", "N1")),
+                           (("P2",), ("P1", "N1"))] + [((), ("P1", "N1"))] * 4,
+        ["FREE/2 N1/2", "FW/0 N1/2", "FW/0 FW/3", "FW/3 FW/3", "FW/3 FW/3", "FW/3 FW/3", "FW/3 FW/3",
+         "P2/3 FW/3", "P2/3 STO/1", "P2/1 STO/1"],
+    ),
+    # VOUTP1 alone through a run: the restart half cannot reach it, the negative spare half with both
+    # negatives above is free instead of a new run, and VOUTP1 charges next; once it clears, a run starts
+    "reentry_refused": (
+        [ALL_ABOVE, (("P1",), ABOVE_BUT["P1"][1])] + [ABOVE_BUT["P1"]] * 9 + [ALL_ABOVE] * 3,
+        ["FREE/2 N1/2", "FW/0 N1/2", "FW/0 FW/3"] + ["FW/3 FW/3"] * 6
+        + ["FREE/3 FW/3", "FREE/3 FREE/2", "P1/2 FREE/2", "P1/2 FW/0", "FW/3 FW/0"],
     ),
 }
 
@@ -345,6 +383,7 @@ def uncovered(coverage):
     wanted = ["%s:%s" % (rule, side) for rule in RULES for side in ("positive", "negative")]
     # no negative output can be charged from an empty tank
     wanted.remove("two_requests_second_choice:negative")
+    wanted.remove("fill_second_choice:negative")
     wanted += ["branch:%s:after_%s" % (side, action) for side in PRECEDING for action in PRECEDING[side]]
     return [name for name in wanted if coverage[name] == 0]
 

@@ -111,6 +111,128 @@ module sequencer_tb;
     $fclose(handle);
   endtask
 
+  // directed cases of the spare-half rules, checked as properties of the outputs, apart from the reference
+  // model's vectors (which carry the same cases worked by hand); below and above in the order P1, P2, N1, STO
+  localparam logic [3:0] P1 = 4'b0001, P2 = 4'b0010, N1 = 4'b0100, STO = 4'b1000, ALL = 4'b1111;
+  localparam integer RUN_HOLD = 8;
+  localparam integer SYNC = 2;  // crossings from a BELOW sample to its request
+
+  task automatic step_crossing(input logic [3:0] low_levels, input logic [3:0] high_levels);
+    below = low_levels;
+    above = high_levels;
+    #20 zcd = !zcd;
+    #20;
+    steps++;
+  endtask
+
+  task automatic restart;
+    rst_n = 1'b0;
+    por_n = 1'b1;
+    tm    = '0;
+    below = '0;
+    above = '0;
+    #20 zcd = 1'b0;
+    #20 rst_n = 1'b1;
+    #20;
+  endtask
+
+  task automatic expect_that(input string label, input logic holds);
+    checks++;
+    if (holds !== 1'b1) begin
+      failures++;
+      if (listed < max_listed) begin
+        listed++;
+        $display("miss directed %s", label);
+      end
+    end
+  endtask
+
+  // the enable of an output, and the ox output of the half decided at the latest crossing
+  function automatic logic enabled(input logic [3:0] wanted);
+    return |(wanted & {en_n2, en_n1, en_p2, en_p1});
+  endfunction
+
+  function automatic logic decided_run();
+    return zcd ? oxn : oxp;
+  endfunction
+
+  // a run entered on a half of the given sign with every output above; the other polarity's output then
+  // asks alone, and must be served within RUN_HOLD crossings of its request
+  task automatic lone_request_in_run(input string label, input logic negative_first, input logic [3:0] lone);
+    integer count, served;
+    logic ended;
+    restart();
+    if (negative_first) begin
+      step_crossing('0, ALL & ~P1);  // VOUTP1 keeps its reset request and takes the first positive half
+      step_crossing('0, ALL);
+    end else
+      step_crossing('0, ALL);
+    step_crossing('0, ALL);
+    expect_that({label, ": a run starts on the spare half"}, decided_run());
+    step_crossing(lone, ALL & ~lone);
+    served = -1;
+    ended = 1'b0;
+    for (count = 1; count <= SYNC + RUN_HOLD + 4 && served < 0; count++) begin
+      step_crossing('0, ALL & ~lone);
+      if (enabled(lone))
+        served = count;
+      else if (ended)
+        // once the run has ended, no run is decided while the request waits
+        expect_that({label, ": no run re-entered while the request waits"}, !decided_run());
+      ended |= !decided_run();
+    end
+    expect_that({label, ": the lone request is served within the run hold"},
+                served > 0 && served <= SYNC + RUN_HOLD);
+  endtask
+
+  task automatic directed_rules;
+    integer count;
+    logic seen;
+
+    // fill: VOUTP2 cleared and left inside its window while VOUTP1 sits above and the negatives ask
+    restart();
+    step_crossing('0, P1 | P2);
+    seen = 1'b0;
+    for (count = 0; count < 4; count++) begin
+      step_crossing('0, P1);
+      seen |= !zcd && en_p2;
+    end
+    expect_that("fill_positive: a positive spare half charges VOUTP2", seen);
+
+    // fill: VSTO cleared and left inside its window while VOUTN1 sits above and the positives ask
+    restart();
+    step_crossing('0, N1 | STO);
+    seen = 1'b0;
+    for (count = 0; count < 4; count++) begin
+      step_crossing('0, N1);
+      seen |= zcd && en_n2;
+    end
+    expect_that("fill_negative: a negative spare half charges VSTO", seen);
+
+    // a lone request of the other polarity arriving during a run
+    lone_request_in_run("n1_in_positive_run", 1'b0, N1);
+    lone_request_in_run("p2_in_negative_run", 1'b1, P2);
+    lone_request_in_run("p1_in_negative_run", 1'b1, P1);
+    // the restart half cannot reach VOUTP1, so the negative spare half after it must stay out of a run
+    lone_request_in_run("p1_in_positive_run", 1'b0, P1);
+
+    // a lone request holds the run, a second one ends it at the crossing where it is latched
+    restart();
+    step_crossing('0, ALL);
+    step_crossing('0, ALL);
+    step_crossing('0, ALL);
+    step_crossing(STO, ALL & ~STO);
+    for (count = 0; count < SYNC; count++) begin
+      step_crossing('0, ALL & ~STO);
+      expect_that("two_requests_end_run: a lone request holds the run", decided_run());
+    end
+    step_crossing(P2, ALL & ~STO & ~P2);
+    step_crossing('0, ALL & ~STO & ~P2);
+    expect_that("two_requests_end_run: the run holds until the second request", decided_run());
+    step_crossing('0, ALL & ~STO & ~P2);
+    expect_that("two_requests_end_run: the second request ends the run", !decided_run());
+  endtask
+
   initial begin
     string path;
     if (!$value$plusargs("vectors=%s", path)) begin
@@ -120,6 +242,7 @@ module sequencer_tb;
 
     power_up();
     run_vectors(path);
+    directed_rules();
     reset_in_run();
 
     $display("summary failures=%0d unknown_outputs=%0d checks=%0d", failures, unknown_outputs, checks);
