@@ -9,6 +9,7 @@ import numpy as np
 
 from model.regulation import TARGETS
 from model.stage import Parameters, simulate
+from model.tank import Rules
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
 TX_GAIN = {"tt": 1.0, "slow_cold": 0.9, "slow_hot": 1.1, "fast_cold": 1.1}
@@ -35,15 +36,15 @@ def efficiency_against_load(parameters, tx_gain, output, values=SWEEP, duration=
     return rows
 
 
-def load_step(parameters, tx_gain, output, step_at=10e-6, back_at=30e-6, duration=50e-6):
+def load_step(parameters, tx_gain, output, step_at=10e-6, back_at=30e-6, duration=50e-6, rules=Rules()):
     """Largest excursion of every other output outside its 3 % window while one load steps 1 kohm to 300 ohm
     and back."""
     light = list(DEFAULT_LOADS)
     light[output] = 1000.0
     heavy = list(light)
     heavy[output] = 300.0
-    result = simulate(parameters, tx_gain, duration=duration, settle=step_at - 5e-6, loads=tuple(light),
-                      load_changes=((step_at, tuple(heavy)), (back_at, tuple(light))))
+    result = simulate(parameters, tx_gain, rules=rules, duration=duration, settle=step_at - 5e-6,
+                      loads=tuple(light), load_changes=((step_at, tuple(heavy)), (back_at, tuple(light))))
     start = result.window[0]
     inside = result.time >= start
     found = {}

@@ -477,9 +477,9 @@ def window_efficiency(parameters, result, begin, end):
     return 100.0 * delivered / (taken + control * span), control
 
 
-def efficiency_run(parameters, tx_gain, duration=35e-6, settle=5e-6):
+def efficiency_run(parameters, tx_gain, duration=35e-6, settle=5e-6, rules=Rules()):
     """The model's figures at the default loads."""
-    result = simulate(parameters, tx_gain, duration=duration, settle=settle)
+    result = simulate(parameters, tx_gain, rules=rules, duration=duration, settle=settle)
     found = {"eff_pct": result.efficiency_pct(), "p_in_mw": result.power_mw("input"),
              "p_out_mw": result.power_mw("output"), "ctrl_mw": result.control_w * 1e3,
              "loss_coil_mw": result.power_mw("coil"), "loss_conduction_mw": result.power_mw("conduction"),

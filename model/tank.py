@@ -207,21 +207,37 @@ class Circuit:
 
 @dataclass(frozen=True)
 class Rules:
-    spare: str = "table"
+    """The spare-half rules of the sequencer.
+
+    spare="fill" is the sequencer's (rtl/sequencer.sv): a spare half charges an output of its polarity that is
+    not above its high tap; when both are above it enters a freewheel run only while no output requests, and is
+    free otherwise; a run lasts until two outputs request or run_hold crossings have passed. spare="table" is
+    the landed rule before it (a spare half freewheels, or resonates after the actions in free_after, and a run
+    ends at the first request); "freewheel", "free" and "dwell" are that table's variants.
+    """
+    spare: str = "fill"
+    # fill: crossings that a run lasts once MOX has closed, unless two outputs request
+    run_hold: int = 8
+    # fill: a spare half whose outputs are both above enters a run only while no output requests; False enters
+    # it whatever the other polarity asks, the variant that starves a lone request (design review P1)
+    idle_entry: bool = True
+    # table: a run lasts at least min_run halves
     min_run: int = 2
-    # free resonance allowed for a spare half of each polarity after the listed previous actions
+    # table: free resonance allowed for a spare half of each polarity after the listed previous actions
     free_after: tuple = ((LOW, FREEWHEEL), (LOW, FREEWHEEL))
     # outputs that the first half after a freewheel may charge
     after_freewheel: tuple = ("p2",)
-    # a run that would restart on a half that can charge none of its requests, while the other
+    # table: a run that would restart on a half that can charge none of its requests, while the other
     # polarity requests nothing, is held one half longer, so the restart half is the other one
     restart_opposite: bool = True
 
     def __post_init__(self):
-        if self.spare not in ("table", "freewheel", "free", "dwell"):
+        if self.spare not in ("fill", "table", "freewheel", "free", "dwell"):
             raise ValueError(f"unknown spare rule {self.spare!r}")
         if self.min_run < 1:
             raise ValueError("a freewheel run lasts at least one half")
+        if not isinstance(self.run_hold, int) or not 1 <= self.run_hold <= 8:
+            raise ValueError(f"run_hold must be 1 to 8 crossings (a 3-bit counter), got {self.run_hold!r}")
         if any(name not in OUTPUTS for name in self.after_freewheel):
             raise ValueError(f"unknown output in {self.after_freewheel!r}")
 
@@ -241,9 +257,12 @@ class Sequencer:
         self.alternate = 0
         self.branch = [FREE, FREE]
         self.decided = [0b1111, 0b1111]
+        # halves in the freewheel run that ends with the latest half decided, up to run_hold
+        self.run = 0
 
     def crossing(self, rising, below, above):
-        # a request sets two crossings after BELOW and clears one crossing after ABOVE
+        # a request sets two crossings after BELOW and clears one crossing after ABOVE; the fill rule reads
+        # the same ABOVE sample
         below_synced = self.sample_second[0]
         above_synced = self.sample_first[1]
         self.sample_second = self.sample_first
@@ -253,9 +272,10 @@ class Sequencer:
         polarity = NEGATIVE if rising else POSITIVE
         previous = self.action[1 - polarity]
         last = self.action[polarity]
-        action = self.decide(polarity, previous, last, self.request)
+        action = self.decide(polarity, previous, last, self.request, above_synced)
         if polarity == POSITIVE and action in (HIGH, LOW):
             self.alternate = 1 if action == LOW else 0
+        self.run = min(self.run + 1, self.rules.run_hold) if action == FREEWHEEL else 0
         self.action[polarity] = action
         self.branch[polarity] = previous
         self.decided[polarity] = self.request
@@ -271,31 +291,9 @@ class Sequencer:
         name = OUTPUTS[2 * polarity + action]
         return name in self.rules.after_freewheel
 
-    def spare(self, polarity, previous, request):
-        if self.dwells:
-            return DWELL if previous == HIGH or request == 0 else FREE
-        if request == 0:
-            return FREEWHEEL
-        if self.rules.spare == "freewheel":
-            return FREEWHEEL
-        if self.rules.spare == "free" or previous in self.rules.free_after[polarity]:
-            return FREE
-        return FREEWHEEL
-
-    def decide(self, polarity, previous, last, request):
-        high = request >> (2 * polarity) & 1
-        low = request >> (2 * polarity + 1) & 1
-
-        if previous == FREEWHEEL and not self.dwells:
-            run_short = self.rules.min_run >= 2 and last != FREEWHEEL
-            if request == 0 or run_short:
-                return FREEWHEEL
-            other = request >> (2 * (1 - polarity)) & 0b11
-            chargeable = ((high and self.reachable(polarity, HIGH, previous))
-                          or (low and self.reachable(polarity, LOW, previous)))
-            if self.rules.restart_opposite and (high or low) and not chargeable and not other:
-                return FREEWHEEL
-
+    def charge(self, polarity, previous, high, low):
+        """One of the wanted outputs of the coming half: alternating on positive halves, paired with the
+        preceding half on negative ones, and reachable from the preceding half; a free half if none is."""
         if high and low:
             if polarity == POSITIVE:
                 choice = HIGH if self.alternate else LOW
@@ -309,14 +307,62 @@ class Sequencer:
             if self.reachable(polarity, other, previous):
                 return other
             return FREE
-        if high or low:
-            choice = HIGH if high else LOW
-            if self.reachable(polarity, choice, previous):
-                return choice
+        choice = HIGH if high else LOW
+        if self.reachable(polarity, choice, previous):
+            return choice
+        return FREE
+
+    def spare(self, polarity, previous, request):
+        if self.dwells:
+            return DWELL if previous == HIGH or request == 0 else FREE
+        if request == 0:
+            return FREEWHEEL
+        if self.rules.spare == "freewheel":
+            return FREEWHEEL
+        if self.rules.spare == "free" or previous in self.rules.free_after[polarity]:
             return FREE
+        return FREEWHEEL
+
+    def decide(self, polarity, previous, last, request, above=0):
+        if self.rules.spare == "fill":
+            return self.decide_fill(polarity, previous, request, above)
+        high = request >> (2 * polarity) & 1
+        low = request >> (2 * polarity + 1) & 1
+
+        if previous == FREEWHEEL and not self.dwells:
+            run_short = self.rules.min_run >= 2 and last != FREEWHEEL
+            if request == 0 or run_short:
+                return FREEWHEEL
+            other = request >> (2 * (1 - polarity)) & 0b11
+            chargeable = ((high and self.reachable(polarity, HIGH, previous))
+                          or (low and self.reachable(polarity, LOW, previous)))
+            if self.rules.restart_opposite and (high or low) and not chargeable and not other:
+                return FREEWHEEL
+
+        if high or low:
+            return self.charge(polarity, previous, high, low)
         if previous == FREEWHEEL and not self.dwells:
             return FREE
         return self.spare(polarity, previous, request)
+
+    def decide_fill(self, polarity, previous, request, above):
+        # run hold: once MOX has closed, the run lasts until two outputs request or run_hold crossings have
+        # passed (self.run counts the run's halves decided so far, the preceding one included)
+        if previous == FREEWHEEL and self.run < self.rules.run_hold and bin(request).count("1") < 2:
+            return FREEWHEEL
+        high = request >> (2 * polarity) & 1
+        low = request >> (2 * polarity + 1) & 1
+        if high or low:
+            return self.charge(polarity, previous, high, low)
+        # fill: a spare half charges an output of its polarity that is not above its high tap
+        fill_high = not above >> (2 * polarity) & 1
+        fill_low = not above >> (2 * polarity + 1) & 1
+        if fill_high or fill_low:
+            return self.charge(polarity, previous, fill_high, fill_low)
+        # both above: a run only while nothing requests, otherwise a free half for the next half to serve
+        if request == 0 or not self.rules.idle_entry:
+            return FREEWHEEL
+        return FREE
 
 
 @dataclass
@@ -669,11 +715,13 @@ def cycle_means(result):
 
 RULE_SETS = {
     "chosen": Rules(),
-    "plan": Rules(free_after=((LOW, FREE, FREEWHEEL), (LOW, FREE, FREEWHEEL))),
+    "reentry": Rules(idle_entry=False),
+    "landed": Rules(spare="table"),
+    "plan": Rules(spare="table", free_after=((LOW, FREE, FREEWHEEL), (LOW, FREE, FREEWHEEL))),
     "freewheel": Rules(spare="freewheel"),
     "dwell": Rules(spare="dwell"),
     "free": Rules(spare="free"),
-    "restart_same": Rules(restart_opposite=False),
+    "restart_same": Rules(spare="table", restart_opposite=False),
 }
 
 
