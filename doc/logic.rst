@@ -19,12 +19,15 @@ half decided, instead of registers, and it decides each half from these historie
 * The request word at a crossing is the previous word, set by the BELOW levels sampled two
   crossings earlier and cleared by the ABOVE levels sampled one crossing earlier. A clear wins
   over a set at the same crossing.
-* The length of the freewheel run that ends the history is counted. A run of one half is always
-  extended. A longer run is held while nothing is requested, and held one half more when only
-  outputs of the coming half's polarity request and the restart half can charge none of them.
+* The length of the freewheel run that ends the history is counted. A run of fewer than 8
+  halves (MOX closed fewer than 8 crossings ago) is held unless two outputs request.
+* A half with a request of its polarity charges it, by the order below when both request. A
+  spare half, with none, fills an output of its polarity whose ABOVE was low at the previous
+  crossing, the sample that clears the requests. With both above it starts a run only while no
+  output requests, and is free otherwise.
 * After a freewheel only VOUTP2 can be charged. Positive halves alternate from the last positive
   output charged, with VOUTP2 first after reset. A negative half takes VSTO after a VOUTP2 half
-  and VOUTN1 otherwise.
+  and VOUTN1 otherwise. Fill uses the same order.
 * The armed branch of the coming half is the action of the half that starts at the deciding
   crossing (0 for VOUTP1 or VOUTN1, 1 for VOUTP2 or VSTO, 2 for a free half, 3 for a freewheel).
 * While rst_n is low and por_n is high, TM 1 to 5 force en_p1, en_p2, en_n1, en_n2, or oxp and
@@ -32,24 +35,43 @@ half decided, instead of registers, and it decides each half from these historie
   atest_drive high, and TM 16 to 23 raise tap_select bits 0 to 7. Every other case leaves the
   test outputs low.
 
-Five directed cases were worked by hand from the same rules, and the expected outputs after every
+Seven directed cases were worked by hand from the same rules, and the expected outputs after every
 crossing are typed into the model's file (``DIRECTED``). The vectors carry these hand-worked values
 rather than the model's, and the model is run through the same cases. A disagreement between the
 two is printed as a reference miss and counted as a failure, so that the model and the RTL cannot
 pass by sharing a mistake. Nineteen hand-worked test-mode cases are treated the same way.
 
-==================================  ==========================================================
-directed case                       what it shows
-==================================  ==========================================================
-every_output_requesting             the order VOUTN1, VOUTP2, VSTO, VOUTP1 and its branches
-freewheel_then_p1_alone             an idle run, then the restart held one half for VOUTP1
-branch_after_a_cleared_request      the DR9 case: VOUTN1's branch alternates under a constant
-                                    word, and follows the action taken when VOUTP1's request
-                                    clears at a crossing
-freewheel_then_n1_alone             the restart held for VOUTN1, then runs between its halves
-restart_on_p2_and_free_after_free   a run that restarts on VOUTP2, and a spare half after a
-                                    free half that becomes a run
-==================================  ==========================================================
+==============================  ==============================================================
+directed case                   what it shows
+==============================  ==============================================================
+every_output_requesting         the order VOUTN1, VOUTP2, VSTO, VOUTP1 and its branches
+branch_after_a_cleared_request  the DR9 case: VOUTN1's branch alternates under a constant
+                                word, and follows the action taken when VOUTP1's request
+                                clears at a crossing
+fill_positive                   a positive spare half with both above is free while the
+                                negatives ask, then fills VOUTP2 alone, then both in turn
+fill_negative                   a negative spare half fills VSTO alone, then both by pairing
+lone_n1_during_run              a run entered on a positive half, VOUTN1 alone latched at
+                                its second crossing: the run lasts 8 crossings, the positive
+                                half that ends it is free, and VOUTN1 is decided 7 crossings
+                                after its request; once it clears, a run starts again
+two_requests_end_run            VSTO alone holds the run, VOUTP2's request ends it where it
+                                is latched and takes the restart half
+reentry_refused                 VOUTP1 alone through a run: the restart half cannot reach it,
+                                the negative spare half with both negatives above is free,
+                                not a new run, and VOUTP1 charges next
+==============================  ==============================================================
+
+The testbench also checks the spare-half rules itself, after the vectors and apart from the model,
+as properties of its outputs (``directed_rules`` in ``sequencer_tb.sv``, each miss counted as a
+failure): a positive spare half charges VOUTP2 and a negative one VSTO when that output is cleared
+and not above; a lone request of VOUTN1 in a run entered on a positive half, of VOUTP2 or VOUTP1 in
+a run entered on a negative half, and of VOUTP1 in a run entered on a positive half is decided
+within 2 + 8 crossings of its BELOW sample (two to latch it, eight of run hold), and no run is
+decided between the run's end and that half; a lone VSTO request holds a run and a second request
+ends it at the crossing where it is latched. Four deliberately broken copies of the RTL (a hold
+that never ends, re-entry with a request pending, no fill, a run that two requests do not end)
+each failed these checks.
 
 Vectors
 -------
@@ -70,8 +92,9 @@ random bits            5,000 crossings of independent random levels
 
 The model counts the rule that decided every half, at each polarity, and every combination of
 polarity and preceding action for the armed branch. The bench stops without figures if one of them
-is never exercised. A negative half after an empty tank never reaches its second choice, because
-no negative output can be charged from an empty tank, so that case is not required.
+is never exercised. A negative half after an empty tank never reaches its second choice, of two
+requests or of two outputs to fill, because no negative output can be charged from an empty tank,
+so those cases are not required.
 
 Reset test
 ----------
@@ -115,16 +138,17 @@ Results
 -------
 
 The figures below were made by ``signoff sim signoff/rectifier.toml logic --corner tt`` on the RTL
-of this revision, by hand, in Icarus on the RTL (no transistor netlist). The CI run of this
-release gave the same failures and unknown outputs, with cpu_s 1.2 and 1.3 in the two CI runs.
+of this revision (fill and run hold), by hand, in Icarus on the RTL (no transistor netlist).
+``python3 benches/logic/run.py`` gave the same figures with cpu_s 2.6. Steps count every compared
+vector and every directed property.
 
 =================  =======  =====
 figure             limit    value
 =================  =======  =====
 failures           0        0
 unknown_outputs    0        0
-steps                       27541
-cpu_s                       2.0
+steps                       27578
+cpu_s                       3
 =================  =======  =====
 
-The run took 3.4 s of wall time. ``make logic`` runs the same bench in ``build/logic``.
+The run took 2.7 s of wall time. ``make logic`` runs the same bench in ``build/logic``.

@@ -6,7 +6,12 @@ crossing of VAC it decides the coming negative half, and at a falling crossing t
 positive half. Each half either charges one output of its polarity, resonates freely, or
 freewheels with MOX closed. The rules below were settled in the tank calculation
 ``model/tank.py`` before the RTL (``rtl/sequencer.sv``) was frozen. The calculation holds a
-behavioural twin of the sequencer, and the RTL matches it crossing for crossing.
+behavioural twin of the sequencer (``Sequencer`` with ``Rules()``), and the RTL matches it
+crossing for crossing. The spare-half rules (fill, runs only while nothing is asked, run hold)
+replaced the landed table after the design review (D3, P1). The landed table is kept in the
+calculation as the rule set ``landed`` (``Rules(spare="table")``), and the sections Tank
+calculation, Dwell rule, Results of the landed table, Nominal TX amplitude and Start-up into
+10 nF describe it.
 
 Tank calculation
 ----------------
@@ -38,16 +43,16 @@ the coil and the tank capacitor, and the output power is corrected by the change
 in the output capacitors. The freewheel loss is the energy dissipated in MOX and in the coil
 resistance while MOX is closed.
 
-The figures in this document come from the model (the tank calculation), run in
+The landed table's figures in this document come from the model (the tank calculation), run in
 ``build/runs/sequencer`` with::
 
-    python3 -m model.tank nominal
-    python3 -m model.tank accept --amplitude 2.11 --rules chosen --gains 1.0 0.9 1.1
+    python3 -m model.tank nominal --rules landed
+    python3 -m model.tank accept --amplitude 2.11 --rules landed --gains 1.0 0.9 1.1
     python3 -m model.tank accept --amplitude 2.11 --rules freewheel free plan
-    python3 -m model.tank startup --amplitude 2.11 --gains 1.0 0.9 1.1
-    python3 -m model.tank startup --unloaded --amplitude 2.11 --gains 1.0 0.9 1.1
-    python3 -m model.tank halves --amplitude 2.11 --rules chosen free --gains 1.0
-    python3 -m model.tank halves --amplitude 2.11 --rules chosen free --gains 1.1
+    python3 -m model.tank startup --amplitude 2.11 --rules landed --gains 1.0 0.9 1.1
+    python3 -m model.tank startup --unloaded --amplitude 2.11 --rules landed --gains 1.0 0.9 1.1
+    python3 -m model.tank halves --amplitude 2.11 --rules landed free --gains 1.0
+    python3 -m model.tank halves --amplitude 2.11 --rules landed free --gains 1.1
 
 Each steady run settles 5 us from outputs precharged on their targets and measures over
 whole periods of the following 20 us.
@@ -56,26 +61,144 @@ Action table
 ------------
 
 The request word is latched at the decision. The preceding half is the half that starts at
-the deciding crossing.
+the deciding crossing. A spare half is one with no request of its polarity.
 
-=========================================  ===============================================
-requests for the coming half               action
-=========================================  ===============================================
-both outputs of its polarity               positive halves alternate, VOUTP2 first after
-                                           reset. On negative halves VOUTN1 follows a
-                                           VOUTP1 or free half and VSTO follows a VOUTP2
-                                           half.
-one output of its polarity                 that output
-none of its polarity, some of the other    free resonance after a 1.1 V or 1.8 V half or
-                                           a freewheel, otherwise a freewheel run
-none at all                                a freewheel run, held until a request returns
-=========================================  ===============================================
++-------------------------------------------+-----------------------------------------------+
+| requests for the coming half              | action                                        |
++===========================================+===============================================+
+| the preceding half freewheels, its run    | freewheel (run hold)                          |
+| has lasted fewer than 8 crossings, and    |                                               |
+| fewer than two outputs request            |                                               |
++-------------------------------------------+-----------------------------------------------+
+| both outputs of its polarity              | positive halves alternate, VOUTP2 first after |
+|                                           | reset. On negative halves VOUTN1 follows a    |
+|                                           | VOUTP1 or free half and VSTO follows a VOUTP2 |
+|                                           | half.                                         |
++-------------------------------------------+-----------------------------------------------+
+| one output of its polarity                | that output                                   |
++-------------------------------------------+-----------------------------------------------+
+| none of its polarity (spare), an output   | fill: that output, or of two such outputs the |
+| of its polarity not above its high tap    | one that two requests would take              |
++-------------------------------------------+-----------------------------------------------+
+| spare, both outputs above their high      | a freewheel run                               |
+| taps, no output of either polarity        |                                               |
+| requesting                                |                                               |
++-------------------------------------------+-----------------------------------------------+
+| spare, both above, some output requesting | free resonance, so that the next half can     |
+|                                           | serve the request                             |
++-------------------------------------------+-----------------------------------------------+
+
+"Above its high tap" is the output's ABOVE comparator as sampled at the previous crossing, the
+sample from which the request latch clears a request. An output whose request has just cleared
+is therefore not filled in the same half.
 
 A half that starts from an empty tank (the first half after a freewheel) is given only to
 VOUTP2. In the model such a half peaks at 2.06 to 2.44 V at tt and at 2.37 to 2.94 V at
 tx_gain 1.1, so it passes a 2.2 V clamp by a few hundred millivolts at most, too slowly for a
 useful charge. VOUTP2 takes up to 7.3 nC there, and the comparator declines the slow cases.
 A 2.2 V or VSTO request in that half turns it into a free half.
+
+Freewheel runs
+--------------
+
+MOX closes at the zero crossing that starts a freewheel half. While it is on, VAC is the
+coil current times the MOX resistance, so the zero-crossing detector keeps toggling as the
+coil current reverses. A run ends when one of the two ox outputs is dropped, so MOX opens
+at the next current reversal and the tank restarts empty with no stored energy lost.
+
+A run is entered only by a spare half whose outputs are both above their high taps while no
+output of either polarity requests. Once MOX has closed, the run lasts until two outputs
+request or 8 crossings have passed (8 halves), however long one output requests alone. Past 8
+crossings an idle run goes on half by half, as a new entry would, and the first request ends it. A run is
+not re-entered while a request is pending, so the spare halves after it fill or stay free until
+the request is served. A lone request latched during a run is decided within 8 crossings of its
+latch. Of the polarity other than the half that entered the run, it takes the half after the
+restart half, and VOUTP2 of the entering polarity takes the restart half itself. VOUTP1, VOUTN1 or
+VSTO of the entering polarity is latched one crossing later at the earliest, because its output
+was above when the run was entered, and it waits for the restart half and a free half of the
+other polarity, since the restart half can charge only VOUTP2. Without the rule against
+re-entry the spare halves of the other polarity re-entered the run at its end and a lone request
+starved (design review P1). The calculation keeps that variant as ``Rules(idle_entry=False)``, the
+rule set ``reentry``.
+
+The sequencer counts a run's halves in a 3-bit both-edge counter (the halves less one, held at 7).
+It needs no other state, since the ABOVE sample is the request latch's first flip-flop.
+
+Spare-half rules on the model
+-----------------------------
+
+The figures below come from the model (``model/stage.py``), not from transistors. Its switches,
+comparator laws, output thresholds and delays are the model bench's characterisation of this
+revision's blocks at each corner (``benches/model.py --no-transistors`` under ``signoff sim``,
+extracted adiode_p, the rest schematic), with three changes made in the model alone: the drive
+amplitude, MOX's on-resistance divided by four for the 40 mm MOX (0.075 to 0.129 ohm from the
+10 mm MOX's 0.301 to 0.515 ohm), and 50 mohm of straps in series with every switch. Efficiency and
+ripple are taken over a 60 us record after 5 us of settling at the default loads, and the step is
+``model.longruns.load_step`` (RP1 from 1 kohm to 300 ohm at 10 us and back at 30 us), which gives
+each output's largest distance outside its 3 % window from 5 us to 50 us. The drive is tx_gain 1.0,
+0.9, 1.1 and 1.1 times tx_amp at tt, slow_cold, slow_hot and fast_cold. The tables were made
+with::
+
+    python3 -m model.rulecheck --runs RUNS --amplitude 2.2 --mox-scale 0.25 --strap 0.05
+    python3 -m model.rulecheck --runs RUNS --amplitude 2.2 --mox-scale 1 --strap 0.05
+    python3 -m model.rulecheck --runs RUNS --amplitude 2.6 --mox-scale 0.25 --strap 0.05
+    python3 -m model.rulecheck --runs RUNS --amplitude 2.6 --mox-scale 1 --strap 0.05
+    python3 -m model.rulecheck --runs RUNS --rules reentry --amplitude 2.2 --mox-scale 0.25 --strap 0.05
+
+At 2.2 V with the 40 mm MOX:
+
+====================================  ======  =========  ========  =========
+figure                                tt      slow_cold  slow_hot  fast_cold
+====================================  ======  =========  ========  =========
+efficiency (%)                        75.0    78.1       71.3      73.9
+efficiency, landed table (%)          71.2    76.1       66.7      69.5
+MOX loss (mW)                         4.1     1.3        7.3       5.2
+MOX loss, landed table (mW)           7.2     2.8        11.4      8.2
+ripple VOUTP1 (mV)                    35.4    44.7       41.5      44.5
+ripple VOUTP2 (mV)                    56.0    65.0       62.1      60.7
+ripple VOUTN1 (mV)                    32.8    44.4       36.9      41.0
+ripple VSTO (mV)                      20.9    32.2       13.0      27.7
+ripple, landed table, largest (mV)    66.0    63.5       67.1      69.1
+RP1 step, VOUTP2 outside (mV)         7.4     0.6        12.2      16.1
+same, landed table (mV)               8.5     2.4        17.5      11.9
+RP1 step, VOUTN1, reentry (mV)        311     346        262       295
+====================================  ======  =========  ========  =========
+
+Efficiency in the other cases, spare-half rules against the landed table:
+
+=========================  =================  =================  =================  =================
+drive, MOX                 tt                 slow_cold          slow_hot           fast_cold
+=========================  =================  =================  =================  =================
+2.2 V, 10 mm               73.7 / 69.6        77.1 / 75.0        68.2 / 61.5        71.7 / 65.4
+2.6 V, 40 mm               71.1 / 65.2        73.8 / 70.1        65.4 / 63.2        68.8 / 67.0
+2.6 V, 10 mm               67.3 / 63.6        72.2 / 66.2        60.7 / 60.1        65.5 / 65.6
+2.2 V, 40 mm, no straps    75.8 / 71.8        78.7 / 77.2        71.8 / 68.5        74.9 / 71.0
+=========================  =================  =================  =================  =================
+
+In every case only VOUTP2 leaves its window in the RP1 step, by at most 16.1 mV at 2.2 V and
+26.3 mV at 2.6 V. At slow_hot and fast_cold it is as far out in the 5 us before the step as after
+it, so this is VOUTP2's ripple rather than cross-regulation. VOUTP2's ABOVE is read one crossing
+late, behind the output comparator's delay of about 50 ns, and a VOUTP2 half carries 14 to 21 nC
+(up to 35 nC), so at 2.2 V with the 40 mm MOX VOUTP2 peaks 29 to 39 mV above its high tap with
+fill and 25 to 34 mV with the landed table. Fill also lifts VOUTP2's troughs at tt, slow_hot and
+fast_cold, which reach 5 to 9 mV below the low tap instead of 18 to 21 mV.
+
+Without the rule against re-entry (rule set ``reentry``) VOUTN1 starves in the step at every
+corner, as the design review found, and that variant reads within half a point of the same
+efficiency here. Allowing every output in the first half after a run (``after_freewheel`` of all
+four) gains nothing (74.7, 77.8, 71.6 and 73.5 %), and its worst conduction returns 77 to 408 % of
+its small forward charge against 4 to 87 % with the rule, so the rule is kept. The 87 % at
+slow_cold is a VOUTN1 half after a VOUTP2 half that carries 0.13 nC.
+
+Landed table
+------------
+
+Before the spare-half rules a spare half with some request of the other polarity resonated
+freely after a VOUTP2 or VSTO half or a freewheel, and freewheeled otherwise. A run was held for
+at least two halves and for as long as no output requested, and it ended at the first request.
+A run that would restart on a half that could charge none of its requests, while the other
+polarity requested nothing, was held one half longer, so that the restart half was the other
+one.
 
 A free spare half is allowed only after a VOUTP2 or VSTO half or a freewheel. A free
 negative half after VOUTP2 peaks at 2.10 to 2.52 V at tt and stays clear of the passive
@@ -86,28 +209,6 @@ half after a free half. That sequence never arose at tt, so both tables give the
 there, and it was dropped on the tx_gain 1.1 figures. Note that at tx_gain 1.1 a free half
 after VOUTP2 reaches 3.12 V and conducts up to 12.7 nC passively, so the rule is safe at tt
 only.
-
-Freewheel runs
---------------
-
-MOX closes at the zero crossing that starts a freewheel half. While it is on, VAC is the
-coil current times the MOX resistance, so the zero-crossing detector keeps toggling as the
-coil current reverses. A run is held for at least two halves (one whole period) and for as
-long as no output requests. It ends when one of the two ox outputs is dropped, so MOX opens
-at the next current reversal and the tank restarts empty with no stored energy lost. The
-first half of a run lasts from the crossing to the first reversal.
-
-A run ends on a half that can charge one of its requests, or else on the half opposite to the
-requests. Only VOUTP2 can be charged by the restart half, so when VOUTN1, VSTO or VOUTP1 alone
-requests, a run that would restart on that output's own polarity is held one half longer: the
-restart half is then free on the other polarity, and the output charges in the half after it.
-Without this rule the restart half was free on the requesting polarity, the following spare
-half found only a free half before it and went back into a freewheel, and the request waited
-for a second run. In the transistor steady run at fast_cold (signoff run, schematic) VOUTN1
-waited four periods that way after its request and its ripple reached 83.0 mV. In the tank
-calculation at 2.3 V the case did not arise in the 25 us runs at tx_gain 0.9, 1.0 and 1.1, and
-the acceptance figures are the same with and without the rule (``python3 -m model.tank accept
---rules chosen restart_same``); the tests step the sequencer model through the case.
 
 Dwell rule
 ----------
@@ -141,7 +242,7 @@ regulates every output at tx_gain 0.9 with 105 % of the load power is 2.11 V in 
 calculation (``python3 -m model.tank nominal --rules dwell``). The figures were made with::
 
     python3 -m model.tank accept --amplitude 2.11 --rules dwell --gains 0.9 1.0 1.1
-    python3 -m model.tank accept --amplitude 2.3 --rules dwell chosen --gains 0.9 1.0 1.1
+    python3 -m model.tank accept --amplitude 2.3 --rules dwell landed --gains 0.9 1.0 1.1
 
 Compensation branch
 -------------------
@@ -162,16 +263,17 @@ branch  preceding half                                  action code
 A half armed for an output whose comparator declines to turn on is resonant in fact, but it
 is still recorded as a charging half.
 
-Results
--------
+Results of the landed table
+---------------------------
 
-The rule sets compared at tt (tx_gain 1.0, amplitude 2.11 V) are the chosen table, the
-first plan's table, a freewheel in every spare half, and free resonance in every spare half.
+The rule sets compared at tt (tx_gain 1.0, amplitude 2.11 V) are the landed table (then
+chosen, now the rule set ``landed``), the first plan's table, a freewheel in every spare
+half, and free resonance in every spare half.
 The livelock case holds VOUTN1 at its high tap and VOUTP2 requesting, with VOUTP1 and VSTO
 on their comparators.
 
 ====================================  ========  =========  =========  ========= ========
-figure                                limit     chosen     plan       freewheel free
+figure                                limit     landed     plan       freewheel free
 ====================================  ========  =========  =========  ========= ========
 longest miss, livelock (halves)       2         2          2          3         1
 least charge of a conducting half     2 nC      5.48       5.48       5.91      4.94
@@ -183,7 +285,7 @@ freewheel entries (per us)                      1.05       1.05       1.41      
 efficiency, ideal switches (%)                  73.2       73.2       72.5      70.3
 ====================================  ========  =========  =========  ========= ========
 
-The chosen table over the drive range, steady case:
+The landed table over the drive range, steady case:
 
 ====================================  ==========  ==========  ==========
 figure                                gain 0.9    gain 1.0    gain 1.1
@@ -240,6 +342,8 @@ MN2 channel.
 Unmet and open
 --------------
 
+The first five items are the landed table's, in the tank calculation.
+
 * The freewheel loss is 10.5 % of the input at tt against 3 %. The entries cost about the
   energy of the trapped peak current each, and the surplus of tx_gain 1.0 over 0.9 is
   rejected almost wholly by freewheeling.
@@ -253,6 +357,9 @@ Unmet and open
   passive paths.
 * The MN2 channel path assumes the MN2 gate is held on VSTO when off. With the gate on
   VOUTN1 that path disappears.
+* With the spare-half rules VOUTP2 peaks up to 16.1 mV outside its 3 % window at 2.2 V on the
+  model (Spare-half rules on the model). The cross-regulation row allows 30 mV.
+* The spare-half rules have not been run on transistors in this revision.
 
 Sequencer RTL
 -------------
@@ -298,6 +405,9 @@ request            both edges  request latch, set by below and cleared by above
 action_negative    rising      action of the latest negative half decided
 action_positive    falling     action of the latest positive half decided
 alternate          falling     1 after a VOUTP2 half, 0 after a VOUTP1 half
+run_halves         both edges  halves of the run that ends with the latest half
+                               decided, less one, held at 7 (a don't-care outside
+                               a run)
 en_n*, oxn, brn    rising      decision for the coming negative half
 en_p*, oxp, brp    falling     decision for the coming positive half
 =================  ==========  =====================================================
@@ -308,7 +418,8 @@ k + 2 and steers the half that starts at crossing k + 3; an ABOVE present at cro
 clears it at crossing k + 1, from the first flip-flop, and the half that starts at crossing
 k + 2 no longer charges that output. The first flip-flop has a whole half period to
 resolve before the next crossing samples the decision, which is the resolution time that the
-second flip-flop would otherwise add. The outputs of a half's decision stay stable from the
+second flip-flop would otherwise add. The fill rule reads ABOVE from the same first flip-flop,
+so it adds no sample of its own. The outputs of a half's decision stay stable from the
 crossing before that half to the crossing after it.
 
 The tables above were computed with the clear taken from the second flip-flop, as the
@@ -316,9 +427,10 @@ request's set still is; the clear one crossing earlier was added on transistors,
 output at +10 % of 2.6 V took two halves past its high tap (Design failures, Phase sequencer
 and transmitter).
 
-Reset holds every enable and ox output low, sets all four requests and sets both stored
-actions to a free half (branch 2). After reset each request is released once its comparator
-reports the output above its high tap. Every output is known as soon as reset is asserted.
+Reset holds every enable and ox output low, sets all four requests, sets both stored
+actions to a free half (branch 2) and clears the run counter. After reset each request is
+released once its comparator reports the output above its high tap. Every output is known as
+soon as reset is asserted.
 
 Co-simulation wrapper
 ---------------------
