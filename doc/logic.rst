@@ -132,7 +132,7 @@ Planted fault
 own previous action instead of the negative half that precedes them. It is entered in
 ``signoff/rectifier.toml`` with ``fails = "spec:logic_bench"``. Applied by hand to a copy of the
 project (``patch -p1``, ``make cosim``, ``python3 benches/logic/run.py --work DIR``), it gave
-``failures = 13965``, with the first miss at the second crossing of every_output_requesting.
+``failures = 12155``, with the first miss at the second crossing of every_output_requesting.
 
 Results
 -------
