@@ -281,6 +281,25 @@ Overvoltage detector at the wrong level
   MOX would have closed in normal operation. Three at w = 1, l = 1 trip between 4.94 and
   5.54 V over the four corners (ovp_dc).
 
+Blanking that depended on the previous half
+  The first blanking delayed ZN through 200 kohm of poly and a MIM capacitor and opened the
+  stage while ZN and its delayed copy agreed. Two faults showed on the blanking bench at tt.
+  The mux that formed the agreement took H, which only the keeper holds while the stage is
+  shut, so the charge of the enable node pulled H through the threshold and the detector
+  toggled by itself. With ZP in its place the time still depended on the previous half: the
+  RC node had not settled within one half, so the blanking read 66 ns after one edge and 6 ns
+  after the next. The capacitor is now filled to the rail at every edge and emptied by one bias
+  unit, so each blanking starts from the same state.
+
+Blanking spread over the corners
+  With the capacitor charged through poly the blanking spread from 32 ns at fast_cold to 68 ns
+  at slow_hot (zcd_blank), more than the 35 to 60 ns that a blanked detector must hold, because
+  the poly resistance, its temperature coefficient and the sense inverter's threshold add up.
+  Emptying the capacitor with a bias unit from IBIAS, and sensing it with an inverter whose
+  threshold sits near an NMOS threshold, gives 39 to 53 ns (zcd_blank, four corners). The two
+  fill paths first lasted one and two inverter delays, so the capacitor was not full after one
+  edge of the two, and the edges differed by 10 ns; each path now waits two inverter delays.
+
 Production test
 ---------------
 
