@@ -271,9 +271,8 @@ def simulate(parameters, tx_gain=1.0, rules=Rules(), duration=35e-6, settle=5e-6
     history = deque(maxlen=max(1, int(round(parameters.sense_delay / dt)) + 1))
     in_reset = supply_good is not None
     good_time = 0.0 if not in_reset else math.nan
+    # MP2's gate is pulled up to MP1's well, so MP2 never conducts with VAC above VOUTP1
     passive_mask = (1 << MP1_PASSIVE) | (1 << BODY_N1) | (1 << MN2_PASSIVE)
-    if not in_reset:
-        passive_mask |= 1 << MP2_PASSIVE
 
     configuration = 0
     zcd = 1 if state[V_AC] > 0 else 0
@@ -388,7 +387,6 @@ def simulate(parameters, tx_gain=1.0, rules=Rules(), duration=35e-6, settle=5e-6
         if in_reset and vout[0] - vout[2] > supply_good:
             in_reset = False
             good_time = time
-            passive_mask |= 1 << MP2_PASSIVE
 
         # zero crossing: the sequencer decides the coming half
         new_zcd = 1 if vac > 0 else 0
