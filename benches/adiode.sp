@@ -59,23 +59,33 @@ RBR3 BR3S BR3 3k
 XT1 VAC1 tank
 XM1 VAC1 GATE1 SRC1 VDRVP pswitch w={mp1_w} nf={mp1_nf}
 VSW1 VDRVP SRC1 0
-XA1 VAC1 VDRVP VDRVP VDRVN NB EN BR0 BR1 BR2 BR3 GATE1 adiode_p
+XA1 VAC1 VDRVP VDRVP VDRVN NB EN BR0 BR1 BR2 BR3 GATE1 VDRVP adiode_p
 
 * mp2 on VOUTP2
 XT2 VAC2 tank
-XM2 VAC2 GATE2 SRC2 VDRVP pswitch w={mp2_w} nf={mp2_nf}
+XM2 VAC2 GATE2 SRC2 WP1 pswitch w={mp2_w} nf={mp2_nf}
 VSW2 VOUTP2 SRC2 0
-XA2 VAC2 VOUTP2 VDRVP VDRVN NB EN BR0 BR1 BR2 BR3 GATE2 adiode_p
+RWG2 WP1 VGH2 0.95
+XA2 VAC2 VOUTP2 VDRVP VDRVN NB EN BR0 BR1 BR2 BR3 GATE2 VGH2 adiode_p
+
+* MP1's well as in the power stage, with MP2's holder
+* MP1 is left out, because the tank capacitor stands for every drain on VAC and MP1's junctions would
+* only add to the well's capacitance.
+XMW1A VAC2 VDRVP WP1 WP1 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=38.4 as=51.2 pd=124 ps=165
+XMW1B VDRVP VAC2 WP1 WP1 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=38.4 as=51.2 pd=124 ps=165
+XCW1 WP1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=165
+XJW1 0 WP1 sky130_fd_pr__diode_pw2nd_05v5 area=60000 perim=1300
+XHP2 GATE2 0 WP1 WP1 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
 
 .control
-save v(vdrvp) v(vdrvn) v(voutp2) v(vac1) v(gate1) i(vsw1) v(vac2) v(gate2) i(vsw2)
+save v(vdrvp) v(vdrvn) v(voutp2) v(vac1) v(gate1) i(vsw1) v(vac2) v(gate2) i(vsw2) v(wp1)
 set wr_singlescale
 set wr_vecnames
 foreach run 0 1 2 3
   alterparam branch = $run
   reset
   tran 0.1n $&tstop 0 0.5n
-  wrdata adiode_br$run v(vdrvp) v(vdrvn) v(voutp2) v(vac1) v(gate1) i(vsw1) v(vac2) v(gate2) i(vsw2)
+  wrdata adiode_br$run v(vdrvp) v(vdrvn) v(voutp2) v(vac1) v(gate1) i(vsw1) v(vac2) v(gate2) i(vsw2) v(wp1)
   destroy all
 end
 rusage all

@@ -80,6 +80,11 @@ def switch_figures(time, vac, gate, forward, vout, high, low):
     return worst | {"turn_ons": len(ons)}
 
 
+def well_figures(vac, vout, well, high):
+    """How far MP1's well falls below VOUTP1 (high), and its least reverse bias over MP2's drain and source."""
+    return {"well_droop_v": high - float(np.min(well)), "well_margin_v": float(np.min(well - np.maximum(vac, vout)))}
+
+
 def figures(runs):
     """runs: the columns of each branch's run, in branch order."""
     if len(runs) != BRANCHES:
@@ -97,8 +102,13 @@ def figures(runs):
                                  need(columns, output), high, low)
             for name, value in one.items():
                 found[f"{switch}_{name}_br{branch}"] = value
+        well = well_figures(need(columns, "v(vac2)"), need(columns, "v(voutp2)"), need(columns, "v(wp1)"), high)
+        for name, value in well.items():
+            found[f"mp2_{name}_br{branch}"] = value
     found["revq_pct"] = max(value for name, value in found.items() if "_revq_pct_" in name)
     found["turn_on_ns"] = max(value for name, value in found.items() if "_turn_on_ns_" in name)
+    found["well_droop_v"] = max(value for name, value in found.items() if "_well_droop_v_" in name)
+    found["well_margin_v"] = min(value for name, value in found.items() if "_well_margin_v_" in name)
     return found
 
 

@@ -151,7 +151,7 @@ Vbr2 br2 0 -2.2
 Vbr3 br3 0 -2.2
 Vinp inp 0 dc 2.2 ac 1
 Vinn inn 0 dc -2.2 ac 1
-Xp inp vdrvp vdrvp vdrvn nb en br0 br1 br2 br3 gp adiode_p
+Xp inp vdrvp vdrvp vdrvn nb en br0 br1 br2 br3 gp vdrvp adiode_p
 Xn inn vdrvn vdrvp vdrvn nb en br0 br1 br2 br3 gn adiode_n
 * each gate bus loaded as its switch, with no switch in the noise path
 Cgp gp 0 20p
@@ -311,7 +311,7 @@ def switch_deck(header, netlist):
                       f"Vg{name} g_{name}_src g_{name} 0\n"
                       f"Vd{name} d_{name} 0 {drain:.4f}\n"
                       f"Xs{name} d_{name} 0 0 vdrvp voutp2 vdrvn vsto vdrvn "
-                      f"{gates['gp1']} {gates['gp2']} {gates['gn1']} {gates['gn2']} {gates['gox']} pstage")
+                      f"{gates['gp1']} {gates['gp2']} {gates['gn1']} {gates['gn2']} {gates['gox']} w_{name} pstage")
         saves += [f"i(vd{name})", f"i(vg{name})"]
     return SWITCH_DECK.format(header=header, netlist=netlist, stages="\n".join(stages), saves=" ".join(saves),
                               drive_from=DRIVE_FROM, drive_to=DRIVE_TO, ramp=f"{DRIVE_RAMP:g}")
@@ -349,16 +349,19 @@ def comparator_deck(header, netlist, vdd, branch):
     stages = []
     saves = []
     buses = {"mp1": 0.6, "mp2": 0.95, "mn1": 0.5, "mn2": 0.45}
+    # MP2's driver pulls up from its stage's well, through the feed that the rectifier gives it
+    pull_ups = {"mp1": " dp_mp1", "mp2": " h_mp2"}
     for name, (rail, kind) in COMPARATORS.items():
         gates = {"gp1": "vdrvp", "gp2": "vdrvp", "gn1": "vdrvn", "gn2": "vdrvn", "gox": "vdrvn"}
         gates["g" + name[1:]] = f"g_{name}"
         stages.append(
             f"Vac{name} vac_{name} 0 {vac_wave(rail, kind, ON_TO[name])}\n"
             f"Vdp{name} dp_{name} 0 2.2\nVdn{name} dn_{name} 0 -2.2\n"
-            f"Xc{name} vac_{name} {rail} dp_{name} dn_{name} nb en br0 br1 br2 br3 d_{name} adiode_{kind}\n"
+            + (f"Rw{name} w_{name} h_{name} 0.95\n" if name == "mp2" else "")
+            + f"Xc{name} vac_{name} {rail} dp_{name} dn_{name} nb en br0 br1 br2 br3 d_{name}{pull_ups.get(name, '')} adiode_{kind}\n"
             f"Rg{name} d_{name} g_{name} {buses[name]}\n"
             f"Xs{name} vac_{name} 0 0 vdrvp voutp2 vdrvn vsto vdrvn "
-            f"{gates['gp1']} {gates['gp2']} {gates['gn1']} {gates['gn2']} {gates['gox']} pstage")
+            f"{gates['gp1']} {gates['gp2']} {gates['gn1']} {gates['gn2']} {gates['gox']} w_{name} pstage")
         saves += [f"v(g_{name})", f"i(vdp{name})", f"i(vdn{name})"]
     on = " : ".join(f"run == {j} ? {slope:g}" for j, slope in enumerate(ON_SLOPES))
     off = " : ".join(f"run == {j} ? {slope:g}" for j, slope in enumerate(OFF_SLOPES))

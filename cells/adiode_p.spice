@@ -1,5 +1,5 @@
 * active-diode comparator and gate driver for a pmos switch
-.subckt adiode_p VAC VOUT VDRVP VDRVN NB EN BR0 BR1 BR2 BR3 GATE
+.subckt adiode_p VAC VOUT VDRVP VDRVN NB EN BR0 BR1 BR2 BR3 GATE VGH
 
 * enable
 XENP ENB EN VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
@@ -85,13 +85,14 @@ XA2P ONB EN VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1
 XA3P ONB ARM VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
 
 * gate driver
+* last pull-up in its own n-well on VGH, which is MP1's well in MP2's driver
 XG1P DR1 ONB VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=1.92 as=3.84 pd=7.28 ps=14.56
 XG1N DR1 ONB VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=1.92 as=1.92 pd=7.28 ps=7.28
 XG2P DR2 DR1 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=7.68 as=11.52 pd=26.56 ps=39.84
 XG2N DR2 DR1 VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=3.84 as=7.68 pd=13.28 ps=26.56
 XG3P DR3 DR2 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=38.4 as=44.8 pd=127.7 ps=149
 XG3N DR3 DR2 VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=19.2 as=25.6 pd=63.84 ps=85.12
-XG4P GATE DR3 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=60 ad=192 as=198.4 pd=638.4 ps=659.7 ; 20 pf switch gate in about 1 ns
+XG4P GATE DR3 VGH VGH sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=60 ad=192 as=198.4 pd=638.4 ps=659.7 ; 20 pf switch gate in about 1 ns
 XG4N GATE DR3 VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=128 as=134.4 pd=425.6 ps=446.9 ; turn-on edge, 0.2 a
 
 .ends adiode_p

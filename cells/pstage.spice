@@ -1,4 +1,4 @@
-.subckt pstage VAC GND SOX VOUTP1 VOUTP2 VOUTN1 VSTO PW GP1 GP2 GN1 GN2 GOX
+.subckt pstage VAC GND SOX VOUTP1 VOUTP2 VOUTN1 VSTO PW GP1 GP2 GN1 GN2 GOX WP1
 
 * positive switches
 XMP1 VAC GP1 VOUTP1 WP1 sky130_fd_pr__pfet_g5v0d10v5 w=12000 l=0.5 nf=600 ad=3840 as=3852.8 pd=12384 ps=12425.3 ; 0.5 ohm at 4.4 V, conduction and gate charge near equal
@@ -9,6 +9,11 @@ XMP2 VAC GP2 VOUTP2 WP1 sky130_fd_pr__pfet_g5v0d10v5 w=24000 l=0.5 nf=1200 ad=76
 * MP2 turn-on and stalled the simulator, and the shared well never forward-biases MP2's junctions.
 XMW1A VAC VOUTP1 WP1 WP1 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=38.4 as=51.2 pd=124 ps=165 ; well follows VAC above VOUTP1
 XMW1B VOUTP1 VAC WP1 WP1 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=38.4 as=51.2 pd=124 ps=165
+
+* well reservoir for MP2's turn-off
+* MP2's driver charges its gate from this well (about 130 pC) while VAC sits near VOUTP2, where
+* XMW1B has about 1.1 V of drive and is no help at any width. The MIM holds the droop near 0.25 V.
+XCW1 WP1 GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=165 ; 300 pF
 
 * well junctions to the substrate
 * The kit's ps2dn model stalled the simulator on this node, so the pw2nd junction stands for the n-well.

@@ -4,7 +4,7 @@
 + TSEL0 TSEL1 TSEL2 TSEL3 TSEL4 TSEL5 TSEL6 TSEL7 ATDRIVE ATLEVEL
 
 * power stage
-Xpower VACI GND SOX SP1 SP2 SN1 SN2 PW GP1 GP2 GN1 GN2 GOX pstage
+Xpower VACI GND SOX SP1 SP2 SN1 SN2 PW GP1 GP2 GN1 GN2 GOX WP1 pstage
 
 * power straps, met4 and met5 (floorplan sketch)
 RVAC VAC VACI 0.025
@@ -17,8 +17,9 @@ RPW PW VOUTN1 0.05 ; p-well taps around the NMOS
 CVAC VACI GND 231f
 
 * active diodes, each sensing across its own switch
-Xdp1 KAP1 KOP1 VDRVP VDRVN NB DEN_P1 DBRP0 DBRP1 DBRP2 DBRP3 GDP1 adiode_p
-Xdp2 KAP2 KOP2 VDRVP VDRVN NB DEN_P2 DBRP0 DBRP1 DBRP2 DBRP3 GDP2 adiode_p
+* MP2's driver pulls its gate up to MP1's well, so that MP2 stays off with VAC above VOUTP1
+Xdp1 KAP1 KOP1 VDRVP VDRVN NB DEN_P1 DBRP0 DBRP1 DBRP2 DBRP3 GDP1 VDRVP adiode_p
+Xdp2 KAP2 KOP2 VDRVP VDRVN NB DEN_P2 DBRP0 DBRP1 DBRP2 DBRP3 GDP2 WGP2 adiode_p
 Xdn1 KAN1 KON1 VDRVP VDRVN NB DEN_N1 DBRN0 DBRN1 DBRN2 DBRN3 GDN1 adiode_n
 Xdn2 KAN2 KON2 VDRVP VDRVN NB DEN_N2 DBRN0 DBRN1 DBRN2 DBRN3 GDN2 adiode_n
 
@@ -52,6 +53,10 @@ CGP2 GP2 GND 82f
 CGN1 GN1 GND 41f
 CGN2 GN2 GND 37f
 CGOX GOX GND 51f
+
+* feed of MP2's driver from MP1's well, met3 10 um wide beside MP2's gate bus
+RWGP2 WP1 WGP2 0.95
+CWGP2 WGP2 GND 82f
 
 * freewheel path
 Xzcd VACI GND VDRVP VDRVN VDD NB ZP ZN ZS zcd

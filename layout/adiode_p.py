@@ -29,8 +29,9 @@ SPINE_PITCH = 0.8
 DEVICE_GAP = 0.8
 TAP_HEIGHT = 0.41
 WELL_MARGIN = 1.0
+DNWELL_TO_NWELL = 4.5
 
-PORTS = ["VAC", "VOUT", "VDRVP", "VDRVN", "NB", "EN", "BR0", "BR1", "BR2", "BR3", "GATE"]
+PORTS = ["VAC", "VOUT", "VDRVP", "VDRVN", "NB", "EN", "BR0", "BR1", "BR2", "BR3", "GATE", "VGH"]
 
 # rows from the bottom: (kind, gate bar below the devices, devices), a device being
 # (name, drain, gate, source, w, l, nf)
@@ -122,9 +123,11 @@ ROWS = [
     ("p", False, [
         ("XG2P", "DR2", "DR1", "VDRVP", 24, 0.5, 4),
         ("XG3P", "DR3", "DR2", "VDRVP", 120, 0.5, 12),
-        ("XG4P", "GATE", "DR3", "VDRVP", 600, 0.5, 60),
     ]),
 ]
+
+# the last pull-up sits above the deep n-well in an n-well of its own on VGH, which can rise above VDRVP
+OWN_WELL_ROW = ("p", False, [("XG4P", "GATE", "DR3", "VGH", 600, 0.5, 60)])
 
 # an nmos of the middle rows starts no further left than the pmos that it works with
 UNDER = {
@@ -215,8 +218,8 @@ def transistor(cell, x, y, device, flip=False):
     return width, ends[0], ends[1], stubs
 
 
-def tap_strip(cell, kind, left, right, y):
-    """A well tap along y, returned as (net, centre y)."""
+def tap_strip(cell, kind, left, right, y, net=None):
+    """A well tap along y, returned as (net, centre y, left, right)."""
     box(cell, TAP, left, y, right, y + TAP_HEIGHT)
     box(cell, NSDM if kind == "n" else PSDM, left - 0.125, y - 0.125, right + 0.125, y + TAP_HEIGHT + 0.125)
     middle = y + TAP_HEIGHT / 2
@@ -225,7 +228,7 @@ def tap_strip(cell, kind, left, right, y):
     box(cell, LI, left + 0.04, middle - CUT / 2, right - 0.04, middle + CUT / 2)
     for centre in column(left + 0.12, right - 0.12, CUT, MCON_PITCH):
         square(cell, MCON, centre, middle, CUT)
-    return "VDRVP" if kind == "n" else "VDRVN", middle
+    return net or ("VDRVP" if kind == "n" else "VDRVN"), middle, left, right
 
 
 def pack(spans, straps):
@@ -263,7 +266,7 @@ def draw():
     lefts = {}
     for anchored in (False, True):
         rows = []
-        for kind, flip, devices in ROWS:
+        for kind, flip, devices in ROWS + [OWN_WELL_ROW]:
             x, stubs, lows, highs, places = 0.0, [], [], [], []
             for device in devices:
                 if anchored and device[0] in UNDER:
@@ -276,6 +279,7 @@ def draw():
                 highs.append(high)
                 x += width + DEVICE_GAP
             rows.append({"kind": kind, "flip": flip, "devices": devices, "places": places, "stubs": stubs,
+                         "own": devices is OWN_WELL_ROW[2],
                          "width": x - DEVICE_GAP, "finger": max(d[4] / d[6] for d in devices), "low": min(lows), "high": max(highs)})
     right = max(row["width"] for row in rows)
 
@@ -306,6 +310,10 @@ def draw():
         if number == 0:
             taps.append(tap_strip(cell, tap_kind, 0, right, y))
             y += TAP_HEIGHT + 0.6
+        elif row["own"]:
+            shared_top = y
+            y += 1.0 + DNWELL_TO_NWELL + 0.1
+            own_bottom = y
         elif rows[number - 1]["kind"] != row["kind"]:
             y += 2 * WELL_MARGIN
             hole_top = y - WELL_MARGIN
@@ -328,7 +336,10 @@ def draw():
                     square(cell, VIA2, spine_x[net], track, VIA2_CUT)
                     row.setdefault("levels", []).append((net, track))
         y = row_y + row["high"] + 0.6 + (max(top_tracks.values()) + 1) * TRACK_PITCH + 0.3
-        if number + 1 == len(rows) or rows[number + 1]["kind"] == row["kind"]:
+        if row["own"]:
+            taps.append(tap_strip(cell, tap_kind, 0, row["width"], y, "VGH"))
+            y += TAP_HEIGHT + 0.6
+        elif number + 1 == len(rows) or rows[number + 1]["kind"] == row["kind"]:
             taps.append(tap_strip(cell, tap_kind, 0, right, y))
             y += TAP_HEIGHT + 0.6
 
@@ -342,9 +353,9 @@ def draw():
     for row in rows:
         for net, track in row.get("levels", []):
             levels.setdefault(net, []).append(track)
-    for net, middle in taps:
+    for net, middle, left, stop in taps:
         x = spine_x[net]
-        box(cell, MET1, 0.0, middle - WIRE / 2, right, middle + WIRE / 2)
+        box(cell, MET1, left, middle - WIRE / 2, stop, middle + WIRE / 2)
         square(cell, VIA1, x, middle, VIA1_CUT)
         box(cell, MET2, x - 0.2, middle - 0.2, x + 0.2, middle + 0.2)
         square(cell, VIA2, x, middle, VIA2_CUT)
@@ -364,7 +375,7 @@ def draw():
 
     # wells: one deep n-well; its n-well, on VDRVP, holds the pmos and rings the p-well of the nmos
     hole = (-WELL_MARGIN, -WELL_MARGIN, right + WELL_MARGIN, hole_top)
-    deep = (hole[0] - 2.0, hole[1] - 2.0, max(hole[2], max(spine_x.values()) + 1.0) + 2.0, y + 1.0)
+    deep = (hole[0] - 2.0, hole[1] - 2.0, max(hole[2], max(spine_x.values()) + 1.0) + 2.0, shared_top + 1.0)
     box(cell, DNWELL, *deep)
     outer = (deep[0] - 0.4, deep[1] - 0.4, deep[2] + 0.4, deep[3] + 0.4)
     box(cell, NWELL, outer[0], outer[1], hole[0], outer[3])
@@ -372,6 +383,11 @@ def draw():
     box(cell, NWELL, outer[0], outer[1], outer[2], hole[1])
     box(cell, NWELL, outer[0], hole[3], outer[2], outer[3])
     box(cell, HVI, outer[0] - 0.6, outer[1] - 0.6, outer[2] + 0.6, outer[3] + 0.6)
+
+    # the pull-up's own n-well, DNWELL_TO_NWELL clear of the deep n-well
+    own = (-WELL_MARGIN, own_bottom, rows[-1]["width"] + WELL_MARGIN, y)
+    box(cell, NWELL, *own)
+    box(cell, HVI, own[0] - 0.6, own[1] - 0.6, own[2] + 0.6, own[3] + 0.6)
     return cell
 
 

@@ -49,7 +49,7 @@ def runs(lateness):
     found = []
     for branch in range(4):
         run = {"time": TIME, "v(vdrvp)": np.full_like(TIME, RAIL), "v(vdrvn)": np.full_like(TIME, -RAIL),
-               "v(voutp2)": np.full_like(TIME, RAIL)}
+               "v(voutp2)": np.full_like(TIME, RAIL), "v(wp1)": np.full_like(TIME, RAIL + 0.5)}
         for digit in "12":
             run[f"v(vac{digit})"], run[f"v(gate{digit})"], run[f"i(vsw{digit})"] = rig(lateness.get((digit, branch), 0.0))
         found.append(run)
@@ -128,6 +128,26 @@ def write(folder, data):
         names = list(run)
         lines = [" ".join(names)] + [" ".join(f"{run[name][n]:.9e}" for name in names) for n in range(0, len(TIME), 10)]
         (folder / f"adiode_br{branch}").write_text("\n".join(lines) + "\n")
+
+
+def test_well_droop_and_margin():
+    data = runs({})
+    dip = 0.3 * ramp(TIME, 60e-9, 61e-9, 0, 1) * (1 - ramp(TIME, 70e-9, 71e-9, 0, 1))
+    data[1]["v(wp1)"] = RAIL - dip
+    found = adiode_post.figures(data)
+    assert found["mp2_well_droop_v_br1"] == pytest.approx(0.3, abs=1e-3)
+    assert found["well_droop_v"] == pytest.approx(0.3, abs=1e-3)
+    # VAC stands 0.2 V above the well's rail while the switch conducts, and the well sits 0.3 V below it
+    assert found["mp2_well_margin_v_br1"] == pytest.approx(-0.5, abs=1e-3)
+    assert found["well_margin_v"] == pytest.approx(-0.5, abs=1e-3)
+    assert found["mp2_well_margin_v_br0"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_missing_well_fails():
+    data = runs({})
+    del data[0]["v(wp1)"]
+    with pytest.raises(BadInput, match="v\\(wp1\\)"):
+        adiode_post.figures(data)
 
 
 def test_main_prints_figures(tmp_path, capsys):

@@ -80,6 +80,8 @@ def test_comparator_deck_selects_one_branch(bench):
     assert "Vbr2 br2s 0 2.2" in deck
     assert "Vbr0 br0s 0 -2.2" in deck and "Vbr3 br3s 0 -2.2" in deck
     assert deck.count("adiode_p") == 2 and deck.count("adiode_n") == 2
+    assert "d_mp2 h_mp2 adiode_p" in deck and "Rwmp2 w_mp2 h_mp2 0.95" in deck
+    assert "d_mp1 dp_mp1 adiode_p" in deck
     assert "num_threads=1" in deck
 
 

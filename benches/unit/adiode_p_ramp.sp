@@ -32,7 +32,7 @@ VSW1 VDRVP SRC1 0
 XMP1 VAC1 GATE1 SRC1 VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=12000 l=0.5 nf=600 ad=4262 as=4288 pd=14290 ps=14314
 VQP1 VDRVP QP1 0
 VQN1 QN1 VDRVN 0
-XADP1 VAC1 QP1 QP1 QN1 NB EN BR0 BR1 BR2 BR3 GATE1 adiode_p
+XADP1 VAC1 QP1 QP1 QN1 NB EN BR0 BR1 BR2 BR3 GATE1 QP1 adiode_p
 
 * mp1 reference with its gate held on
 ICOILR1 0 VACR1 pwl(0 0 20n 0 21n 0.465 45n 0.465 73.25n -0.1)
@@ -48,7 +48,7 @@ VSW2 VOUTP2 SRC2 0
 XMP2 VAC2 GATE2 SRC2 VOUTP2 sky130_fd_pr__pfet_g5v0d10v5 w=8000 l=0.5 nf=400 ad=2847 as=2858 pd=9587 ps=9599
 VQP2 VDRVP QP2 0
 VQN2 QN2 VDRVN 0
-XADP2 VAC2 VOUTP2 QP2 QN2 NB EN BR0 BR1 BR2 BR3 GATE2 adiode_p
+XADP2 VAC2 VOUTP2 QP2 QN2 NB EN BR0 BR1 BR2 BR3 GATE2 QP2 adiode_p
 
 * mp2 reference
 ICOILR2 0 VACR2 pwl(0 0 20n 0 21n 0.465 45n 0.465 73.25n -0.1)
