@@ -73,7 +73,8 @@ XA2 VAC2 VOUTP2 VDRVP VDRVN NB EN BR0 BR1 BR2 BR3 GATE2 VGH2 adiode_p
 * only add to the well's capacitance.
 XMW1A VAC2 VDRVP WP1 WP1 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=38.4 as=51.2 pd=124 ps=165
 XMW1B VDRVP VAC2 WP1 WP1 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=38.4 as=51.2 pd=124 ps=165
-XCW1 WP1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=165
+XCW1 WP1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=83
+XCW2 WP1 0 sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=82
 XJW1 0 WP1 sky130_fd_pr__diode_pw2nd_05v5 area=60000 perim=1300
 XHP2 GATE2 0 WP1 WP1 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
 

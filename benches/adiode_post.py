@@ -11,7 +11,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from post import BadInput, integral, need, read  # noqa: E402
 
-SWITCHES = {"mp1": ("1", "v(vdrvp)"), "mp2": ("2", "v(voutp2)")}
+# each switch's run column, its output, and the rail that its gate is pulled up to when that is not VDRVP:
+# MP2's driver pulls up to MP1's well, which falls while it charges MP2's gate
+SWITCHES = {"mp1": ("1", "v(vdrvp)", None), "mp2": ("2", "v(voutp2)", "v(wp1)")}
 BRANCHES = 4
 # the switch counts as off once its gate has risen through this fraction of the driver swing
 OFF_FRACTION = 0.9
@@ -44,7 +46,7 @@ def conduction(time, vac, gate, forward, vout, start, stop, since, middle):
     peak = time[inside[np.argmax(forward[inside])]] if len(inside) else start
     reversals = [t for t in crossings(time, forward, 0.0, rising=False) if peak < t < stop]
     q_reverse = integral(time, np.clip(-forward, 0, None), reversals[0], stop) if reversals else 0.0
-    rise = [t for t in crossings(time, gate, middle, rising=True) if t > start][0]
+    rise = [t for t in crossings(time, gate - middle, 0.0, rising=True) if t > start][0]
     if not reversals:
         reversals = [t for t in crossings(time, vac - vout, 0.0, rising=False) if t > stop]
         if not reversals:
@@ -62,12 +64,13 @@ def switch_figures(time, vac, gate, forward, vout, high, low):
     """The worst conduction of one switch's run by reverse charge, and the number of turn-ons.
 
     The gate is on below the middle of the driver swing, and off once it has risen through OFF_FRACTION of it.
+    high is the driver's upper rail, a constant or its waveform.
     """
     middle = (high + low) / 2
-    ons = crossings(time, gate, middle, rising=False)
+    ons = crossings(time, gate - middle, 0.0, rising=False)
     if not ons:
         raise BadInput("the gate never turned on")
-    offs = crossings(time, gate, low + OFF_FRACTION * (high - low), rising=True)
+    offs = crossings(time, gate - (low + OFF_FRACTION * (high - low)), 0.0, rising=True)
     worst, since = None, float(time[0])
     for start in ons:
         later = [t for t in offs if t > start]
@@ -96,10 +99,10 @@ def figures(runs):
         low = float(np.median(need(columns, "v(vdrvn)")))
         if high - low < 1.0:
             raise BadInput(f"the driver rails span only {high - low:.3f} V in the run of branch {branch}")
-        for switch, (digit, output) in SWITCHES.items():
+        for switch, (digit, output, rail) in SWITCHES.items():
             forward = -need(columns, f"i(vsw{digit})")
             one = switch_figures(time, need(columns, f"v(vac{digit})"), need(columns, f"v(gate{digit})"), forward,
-                                 need(columns, output), high, low)
+                                 need(columns, output), need(columns, rail) if rail else high, low)
             for name, value in one.items():
                 found[f"{switch}_{name}_br{branch}"] = value
         well = well_figures(need(columns, "v(vac2)"), need(columns, "v(voutp2)"), need(columns, "v(wp1)"), high)

@@ -11,9 +11,11 @@ XMW1A VAC VOUTP1 WP1 WP1 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=38.4 a
 XMW1B VOUTP1 VAC WP1 WP1 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=38.4 as=51.2 pd=124 ps=165
 
 * well reservoir for MP2's turn-off
-* MP2's driver charges its gate from this well (about 130 pC) while VAC sits near VOUTP2, where
-* XMW1B has about 1.1 V of drive and is no help at any width. The MIM holds the droop near 0.25 V.
-XCW1 WP1 GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=165 ; 300 pF
+* MP2's driver charges its gate from this well (about 130 pC) while VAC sits near VOUTP2, where XMW1B
+* has about 1.1 V of drive and is no help at any width. 300 pF holds the droop to 0.2 to 0.35 V. The
+* two MIM layers are stacked over one footprint of about 75,000 um2.
+XCW1 WP1 GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=83
+XCW2 WP1 GND sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=82
 
 * well junctions to the substrate
 * The kit's ps2dn model stalled the simulator on this node, so the pw2nd junction stands for the n-well.

@@ -49,7 +49,7 @@ def runs(lateness):
     found = []
     for branch in range(4):
         run = {"time": TIME, "v(vdrvp)": np.full_like(TIME, RAIL), "v(vdrvn)": np.full_like(TIME, -RAIL),
-               "v(voutp2)": np.full_like(TIME, RAIL), "v(wp1)": np.full_like(TIME, RAIL + 0.5)}
+               "v(voutp2)": np.full_like(TIME, RAIL), "v(wp1)": np.full_like(TIME, RAIL)}
         for digit in "12":
             run[f"v(vac{digit})"], run[f"v(gate{digit})"], run[f"i(vsw{digit})"] = rig(lateness.get((digit, branch), 0.0))
         found.append(run)
@@ -132,15 +132,29 @@ def write(folder, data):
 
 def test_well_droop_and_margin():
     data = runs({})
-    dip = 0.3 * ramp(TIME, 60e-9, 61e-9, 0, 1) * (1 - ramp(TIME, 70e-9, 71e-9, 0, 1))
+    dip = 0.3 * ramp(TIME, 60e-9, 61e-9, 0, 1) * (1 - ramp(TIME, 80e-9, 81e-9, 0, 1))
     data[1]["v(wp1)"] = RAIL - dip
     found = adiode_post.figures(data)
     assert found["mp2_well_droop_v_br1"] == pytest.approx(0.3, abs=1e-3)
     assert found["well_droop_v"] == pytest.approx(0.3, abs=1e-3)
-    # VAC stands 0.2 V above the well's rail while the switch conducts, and the well sits 0.3 V below it
+    # VAC stands 0.2 V above the rail while the switch conducts, and the well has fallen 0.3 V below it
     assert found["mp2_well_margin_v_br1"] == pytest.approx(-0.5, abs=1e-3)
     assert found["well_margin_v"] == pytest.approx(-0.5, abs=1e-3)
-    assert found["mp2_well_margin_v_br0"] == pytest.approx(0.3, abs=1e-3)
+    assert found["mp2_well_margin_v_br0"] == pytest.approx(-0.2, abs=1e-3)
+
+
+def test_mp2_is_off_against_its_well():
+    """A gate that settles at a well 0.5 V under VDRVP never passes 90 % of the VDRVP swing, but is off."""
+    data = runs({})
+    vac, gate, current = rig(0.0)
+    well = RAIL - 0.5 * ramp(TIME, REVERSAL - 1e-9, REVERSAL, 0, 1)
+    data[2]["v(gate2)"] = np.minimum(gate, well)
+    data[2]["v(wp1)"] = well
+    found = adiode_post.figures(data)
+    # the middle of the swing to the falling well is -0.236 V, which the gate passes 54 ps before the reversal
+    assert found["mp2_turn_off_ns_br2"] == pytest.approx(-0.054, abs=0.01)
+    assert found["mp2_turn_ons_br2"] == 1
+    assert found["mp1_turn_off_ns_br2"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_missing_well_fails():
