@@ -311,6 +311,7 @@ def draw():
             taps.append(tap_strip(cell, tap_kind, 0, right, y))
             y += TAP_HEIGHT + 0.6
         elif row["own"]:
+            # the deep n-well ends 1.0 above the last tap, and the own n-well starts its spacing beyond
             shared_top = y
             y += 1.0 + DNWELL_TO_NWELL + 0.1
             own_bottom = y
