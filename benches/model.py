@@ -275,8 +275,8 @@ Rdis vn dis 1k
 Rov vn ov 1k
 Xpos zp zn arm dis ov vp vn goxp qpp qnp oxdrv
 Xneg zp zn dis arm ov vp vn goxn qpn qnn oxdrv
-Cmoxp goxp vn 25p
-Cmoxn goxn vn 25p
+Cmoxp goxp vn 50p
+Cmoxn goxn vn 50p
 
 .control
 set wr_singlescale

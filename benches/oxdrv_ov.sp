@@ -34,8 +34,8 @@ Cqp1 qp1 vn 40f
 Cqn1 qn1 vn 40f
 Cqp2 qp2 vn 40f
 Cqn2 qn2 vn 40f
-Cmox1 gox1 vn 25p
-Cmox2 gox2 vn 25p
+Cmox1 gox1 vn 50p
+Cmox2 gox2 vn 50p
 Cs1 zs1 0 10f
 Cs2 zs2 0 10f
 

@@ -2,7 +2,7 @@
 .include ../cells/zcd.spice
 .include ../cells/bias.spice
 .include ../cells/oxdrv.spice
-.options klu
+.options klu num_threads=1
 
 Vdd vdd 0 {vdd}
 Vp vp 0 2.2
@@ -21,8 +21,8 @@ Rdis vn dis 1k
 Rov vn ov 1k
 Xpos zp zn arm dis ov vp vn goxp qpp qnp oxdrv
 Xneg zp zn dis arm ov vp vn goxn qpn qnn oxdrv
-Cmoxp goxp vn 25p
-Cmoxn goxn vn 25p
+Cmoxp goxp vn 50p
+Cmoxn goxn vn 50p
 
 .control
 tran 20p 400n

@@ -55,15 +55,15 @@ XNA2 S1 ZP VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.
 XNA3 N1 ON S2 VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
 XNA4 S2 ZN VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
 
-* taper into 25 pF, ratio near 5
+* taper into the 40 mm gate of MOX, about 50 pF
 XPG G N1 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.56 as=5.12 pd=9.28 ps=18.56
 XNG G N1 VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
 XP1 B1 G VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=5.12 as=10.24 pd=17.28 ps=34.56
 XN1 B1 G VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.56 as=5.12 pd=8.64 ps=17.28
 XP2 B2 B1 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=4 ad=25.6 as=38.4 pd=82.56 ps=123.84
 XN2 B2 B1 VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=12.8 as=25.6 pd=41.28 ps=82.56
-XP3 B3 B2 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=128 as=140.8 pd=266 ps=292.6
-XN3 B3 B2 VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=64 as=76.8 pd=138 ps=165.6
-XP4 GOX B3 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=0.5 nf=100 ad=640 as=652.8 pd=1330 ps=1356.6 ; 0.6 ns into MOX
-XN4 GOX B3 VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=320 as=332.8 pd=690 ps=716.6
+XP3 B3 B2 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=1600 l=0.5 nf=80 ad=512 as=524.8 pd=1651.2 ps=1692.5
+XN3 B3 B2 VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=40 ad=256 as=268.8 pd=825.6 ps=866.9
+XP4 GOX B3 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=8000 l=0.5 nf=400 ad=2560 as=2572.8 pd=8256 ps=8297.3
+XN4 GOX B3 VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4000 l=0.5 nf=200 ad=1280 as=1292.8 pd=4128 ps=4169.3
 .ends oxdrv

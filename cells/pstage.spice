@@ -20,7 +20,7 @@ XJW1 GND WP1 sky130_fd_pr__diode_pw2nd_05v5 area=60000 perim=1300 ; n-well under
 * while the NMOS bodies charged VOUTN1 at start-up.
 XMN1 VAC GN1 VOUTN1 PW sky130_fd_pr__nfet_g5v0d10v5 w=5000 l=0.5 nf=250 ad=1600 as=1612.8 pd=5160 ps=5201.3 ; 0.4 ohm at 4.4 V
 XMN2 VAC GN2 VSTO PW sky130_fd_pr__nfet_g5v0d10v5 w=4000 l=0.5 nf=200 ad=1280 as=1292.8 pd=4128 ps=4169.3 ; rare halves, same peak current as MN1
-XMOX VAC GOX SOX PW sky130_fd_pr__nfet_g5v0d10v5 w=10000 l=0.5 nf=500 ad=3200 as=3212.8 pd=10320 ps=10361.3 ; 2.2 V drive with 2.2 V of body bias
+XMOX VAC GOX SOX PW sky130_fd_pr__nfet_g5v0d10v5 w=40000 l=0.5 nf=2000 ad=12800 as=12812.8 pd=41280 ps=41321.3 ; about 0.1 ohm, well under the coil's 0.236 ohm
 
 * off-level holders
 * Each gate is pulled to its off level by a long device that is on as soon as the rails part, so every switch
