@@ -54,7 +54,7 @@ Vtm3 tm3 0 {vdd*(floor(tm_code/8)-2*floor(tm_code/16))}
 Vtm4 tm4 0 {vdd*(floor(tm_code/16)-2*floor(tm_code/32))}
 .include sequencer.inc
 
-* parasitic NPN of the VAC n+ diffusions (MN1, MN2 and MOX drains, 6080 um2), p-well base, deep n-well on GND
+* parasitic NPN of the VAC n+ diffusions (MN1, MN2 and MOX drains, 15680 um2), p-well base, deep n-well on GND
 Vnpnc 0 npnc 0
 Vnpnb voutn1 npnb 0
-Xnpn npnc npnb vac 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=6080
+Xnpn npnc npnb vac 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=15680

@@ -12,9 +12,9 @@ RSP1 SP1 VOUTP1 0.025
 RSP2 SP2 VOUTP2 0.025
 RSN1 SN1 VOUTN1 0.025
 RSN2 SN2 VSTO 0.025
-RSOX SOX GND 0.025
+RSOX SOX GND 0.00625
 RPW PW VOUTN1 0.05 ; p-well taps around the NMOS
-CVAC VACI GND 231f
+CVAC VACI GND 430f
 
 * active diodes, each sensing across its own switch
 Xdp1 KAP1 KOP1 VDRVP VDRVN NB DEN_P1 DBRP0 DBRP1 DBRP2 DBRP3 GDP1 adiode_p
@@ -46,12 +46,12 @@ RGP1 GDP1 GP1 0.6
 RGP2 GDP2 GP2 0.95
 RGN1 GDN1 GN1 0.5
 RGN2 GDN2 GN2 0.45
-RGOX GDOX GOX 0.6
+RGOX GDOX GOX 0.47
 CGP1 GP1 GND 51f
 CGP2 GP2 GND 82f
 CGN1 GN1 GND 41f
 CGN2 GN2 GND 37f
-CGOX GOX GND 51f
+CGOX GOX GND 461f
 
 * freewheel path
 Xzcd VACI GND VDRVP VDRVN VDD NB ZP ZN ZS zcd

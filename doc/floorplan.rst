@@ -9,25 +9,26 @@ extraction.
 Placement
 ---------
 
-The core is about 1200 um wide and 800 um tall. Coordinates are the lower left corner of each
-block, in um.
+The core is about 1800 um wide and 800 um tall. Coordinates are the lower left corner of each
+block, in um. MOX (40 mm) takes the left 800 um of the power stage, and the blocks above the power
+stage start at x = 600, so the area above the left part of MOX is free.
 
 =================================  ==========  ===========  =====================================
 block                              x           y            size (um)
 =================================  ==========  ===========  =====================================
-MOX                                0           0            200 x 250
-MN2, MN1                           200, 330    0            130 x 250, 150 x 250
-VAC pad                            480         0            120 x 120
-MP1, MP2                           600, 800    0            200 x 250, 350 x 250
-oxdrv                              0           260          200 x 80
-adiode_n (MN2, MN1)                200, 330    260          130 x 80 each
-zcd                                480         260          100 x 60
-adiode_p (MP1, MP2)                600, 800    260          200 x 90 each
-buffers and level shifters         100         360          900 x 60
-sequencer                          400         430          300 x 200
-ocmp and odiv, positive outputs    750         430          400 x 300
-ocmp and odiv, negative outputs    0           430          380 x 300
-bias, ovp, por, atest              400         650          300 x 120
+MOX                                0           0            800 x 250
+MN2, MN1                           800, 930    0            130 x 250, 150 x 250
+VAC pad                            1080        0            120 x 120
+MP1, MP2                           1200, 1400  0            200 x 250, 350 x 250
+oxdrv                              600         260          200 x 80
+adiode_n (MN2, MN1)                800, 930    260          130 x 80 each
+zcd                                1080        260          100 x 60
+adiode_p (MP1, MP2)                1200, 1400  260          200 x 90 each
+buffers and level shifters         700         360          900 x 60
+sequencer                          1000        430          300 x 200
+ocmp and odiv, positive outputs    1350        430          400 x 300
+ocmp and odiv, negative outputs    600         430          380 x 300
+bias, ovp, por, atest              1000        650          300 x 120
 =================================  ==========  ===========  =====================================
 
 Metal
@@ -52,19 +53,20 @@ Nets
 Each power path crosses a strap of met4 and met5 in parallel, about 150 um long and 60 um wide,
 which gives 45 mohm. The straps are drawn as 25 mohm on the VAC side of the power stage and 25 mohm
 on each switch's output side, so that a conducting path carries 50 mohm in series with its switch.
-A gate bus feeds its fingers along its length, so half its resistance stands in series with the
-gate.
+MOX's source strap is 240 um wide, four times the others, so it is drawn as a quarter of their
+resistance. A gate bus feeds its fingers along its length, so half its resistance stands in series
+with the gate. MOX's bus is fed from oxdrv at its right end.
 
 .. csv-table::
    :header: "net", "from, to", "layer", "length x width (um)", "C (fF)", "R (ohm)"
 
-   "VAC bus (VACI)", "pad, five drains", "met5", "700 x 40", "231", "0.025"
+   "VAC bus (VACI)", "pad, five drains", "met5", "1300 x 40", "430", "0.025"
    "output straps (SP1, SP2, SN1, SN2)", "switch, output pin", "met4 and met5", "150 x 60", "", "0.025 each"
-   "MOX source (SOX)", "MOX, GND", "met4 and met5", "150 x 60", "", "0.025"
+   "MOX source (SOX)", "MOX, GND", "met4 and met5", "150 x 240", "", "0.00625"
    "p-well tie (PW)", "taps, VOUTN1", "met1", "ring", "", "0.05"
    "GP1, GP2", "adiode_p, MP1 and MP2", "met3", "250 and 400 x 10", "51, 82", "0.6, 0.95"
    "GN1, GN2", "adiode_n, MN1 and MN2", "met3", "200 and 180 x 10", "41, 37", "0.5, 0.45"
-   "GOX", "oxdrv, MOX", "met3", "250 x 10", "51", "0.6"
+   "GOX", "oxdrv, MOX", "met3", "800 x 40", "461", "0.47"
    "comparator sense lines (KAP*, KOP*, KAN*, KON*)", "switch, comparator", "met1", "150 x 4", "28 each", "4.7 each"
    "divider feeds (DVP1, DVP2, DVN1, DVST)", "output, odiv", "met1", "300 x 1", "", "37.5 each"
    "NB", "bias, every block", "met1", "2000 x 1", "214", ""
