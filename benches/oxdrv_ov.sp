@@ -2,6 +2,7 @@
 .include ../cells/zcd.spice
 .include ../cells/bias.spice
 .include ../cells/oxdrv.spice
+.options num_threads=1
 
 * driver rails and logic rail
 Vp vp 0 2.2

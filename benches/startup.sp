@@ -1,6 +1,6 @@
 * startup: outputs from 0 V into 10 nF through passive conduction
 .include rectifier_bench.inc
-.options klu reltol=2e-3 vntol=1e-5 abstol=1e-10
+.options klu reltol=2e-3 vntol=1e-5 abstol=1e-10 num_threads=1
 .param vdd=1.8
 
 Rp1 voutp1 0 100

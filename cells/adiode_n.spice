@@ -100,6 +100,13 @@ XG1N DR1 ONB VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=
 XG2P DR2 DR1 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=19.2 as=25.6 pd=63.84 ps=85.12
 XG2N DR2 DR1 VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=12.8 as=12.8 pd=42.56 ps=42.56
 XG3P GATE DR2 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=360 l=0.5 nf=36 ad=115.2 as=121.6 pd=383 ps=404.3 ; turn-on edge, 10 pf switch gate in about 0.5 ns
-XG3N GATE DR2 VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=180 l=0.5 nf=18 ad=57.6 as=64 pd=191.5 ps=212.8
+XG3N GATE DR2 VDRVN WG sky130_fd_pr__nfet_g5v0d10v5 w=180 l=0.5 nf=18 ad=57.6 as=64 pd=191.5 ps=212.8
+
+* pull-down well
+* MN2's passive keeper takes its gate below VDRVN with VAC. XG3N sits in its own p-well, which follows
+* min(GATE, VDRVN), so that its drain junction does not clamp the gate a diode below VDRVN.
+XMWA GATE VDRVN WG WG sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=6.4 as=6.4 pd=21.28 ps=21.28
+XMWB VDRVN GATE WG WG sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=6.4 as=6.4 pd=21.28 ps=21.28
+XJWG WG VDRVP sky130_fd_pr__diode_pw2nd_05v5 area=400 perim=80 ; on the drivers' deep n-well
 
 .ends adiode_n

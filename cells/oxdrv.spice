@@ -65,5 +65,12 @@ XN2 B2 B1 VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=12.8 as=25
 XP3 B3 B2 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=1600 l=0.5 nf=80 ad=512 as=524.8 pd=1651.2 ps=1692.5
 XN3 B3 B2 VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=40 ad=256 as=268.8 pd=825.6 ps=866.9
 XP4 GOX B3 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=8000 l=0.5 nf=400 ad=2560 as=2572.8 pd=8256 ps=8297.3
-XN4 GOX B3 VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4000 l=0.5 nf=200 ad=1280 as=1292.8 pd=4128 ps=4169.3
+XN4 GOX B3 VDRVN WOX sky130_fd_pr__nfet_g5v0d10v5 w=4000 l=0.5 nf=200 ad=1280 as=1292.8 pd=4128 ps=4169.3
+
+* pull-down well
+* In the passive phase the keeper in pstage takes GOX below VDRVN with VAC. XN4 sits in its own p-well,
+* which follows min(GOX, VDRVN), so that its drain junction does not clamp GOX a diode below VDRVN.
+XMWA GOX VDRVN WOX WOX sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=38.4 as=51.2 pd=124 ps=165
+XMWB VDRVN GOX WOX WOX sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=38.4 as=51.2 pd=124 ps=165
+XJWOX WOX VDRVP sky130_fd_pr__diode_pw2nd_05v5 area=6000 perim=400 ; on the drivers' deep n-well
 .ends oxdrv
