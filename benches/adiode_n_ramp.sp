@@ -33,7 +33,7 @@ VSW1 VDRVN SRC1 0
 XMN1 VAC1 GATE1 SRC1 VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=5000 l=0.5 nf=250 ad=1773 as=1786 pd=5954 ps=5978
 VQP1 VDRVP QP1 0
 VQN1 QN1 VDRVN 0
-XADN1 VAC1 QN1 QP1 QN1 NB EN BR0 BR1 BR2 BR3 GATE1 adiode_n
+XADN1 VAC1 QN1 QP1 QN1 NB EN BR0 BR1 BR2 BR3 GATE1 QN1 adiode_n
 
 * mn1 reference with its gate held on
 ICOILR1 VACR1 0 pwl(0 0 20n 0 21n 0.465 45n 0.465 73.25n -0.1)
@@ -49,7 +49,7 @@ VSW2 VSTO SRC2 0
 XMN2 VAC2 GATE2 SRC2 VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4000 l=0.5 nf=200 ad=1421 as=1428 pd=4810 ps=4829
 VQP2 VDRVP QP2 0
 VQN2 QN2 VDRVN 0
-XADN2 VAC2 VSTO QP2 QN2 NB EN BR0 BR1 BR2 BR3 GATE2 adiode_n
+XADN2 VAC2 VSTO QP2 QN2 NB EN BR0 BR1 BR2 BR3 GATE2 QN2 adiode_n
 
 * mn2 reference
 ICOILR2 VACR2 0 pwl(0 0 20n 0 21n 0.465 45n 0.465 73.25n -0.1)

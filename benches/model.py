@@ -152,7 +152,7 @@ Vbr3 br3 0 -2.2
 Vinp inp 0 dc 2.2 ac 1
 Vinn inn 0 dc -2.2 ac 1
 Xp inp vdrvp vdrvp vdrvn nb en br0 br1 br2 br3 gp adiode_p
-Xn inn vdrvn vdrvp vdrvn nb en br0 br1 br2 br3 gn adiode_n
+Xn inn vdrvn vdrvp vdrvn nb en br0 br1 br2 br3 gn vdrvn adiode_n
 * each gate bus loaded as its switch, with no switch in the noise path
 Cgp gp 0 20p
 Cgn gn 0 10p
@@ -273,8 +273,8 @@ Xzcd vac 0 vp vn vdd nb zp zn zs zcd
 Rarm vp arm 1k
 Rdis vn dis 1k
 Rov vn ov 1k
-Xpos zp zn arm dis ov vp vn goxp qpp qnp oxdrv
-Xneg zp zn dis arm ov vp vn goxn qpn qnn oxdrv
+Xpos zp zn arm dis ov vp vn goxp qpp qnp vn oxdrv
+Xneg zp zn dis arm ov vp vn goxn qpn qnn vn oxdrv
 Cmoxp goxp vn 50p
 Cmoxn goxn vn 50p
 
@@ -352,10 +352,12 @@ def comparator_deck(header, netlist, vdd, branch):
     for name, (rail, kind) in COMPARATORS.items():
         gates = {"gp1": "vdrvp", "gp2": "vdrvp", "gn1": "vdrvn", "gn2": "vdrvn", "gox": "vdrvn"}
         gates["g" + name[1:]] = f"g_{name}"
+        # adiode_n's pull-down is released only while the power-on reset holds
+        hold = f" dn_{name}" if kind == "n" else ""
         stages.append(
             f"Vac{name} vac_{name} 0 {vac_wave(rail, kind, ON_TO[name])}\n"
             f"Vdp{name} dp_{name} 0 2.2\nVdn{name} dn_{name} 0 -2.2\n"
-            f"Xc{name} vac_{name} {rail} dp_{name} dn_{name} nb en br0 br1 br2 br3 d_{name} adiode_{kind}\n"
+            f"Xc{name} vac_{name} {rail} dp_{name} dn_{name} nb en br0 br1 br2 br3 d_{name}{hold} adiode_{kind}\n"
             f"Rg{name} d_{name} g_{name} {buses[name]}\n"
             f"Xs{name} vac_{name} 0 0 vdrvp voutp2 vdrvn vsto vdrvn "
             f"{gates['gp1']} {gates['gp2']} {gates['gn1']} {gates['gn2']} {gates['gox']} pstage")

@@ -21,14 +21,14 @@ Rov ovsrc ov 2k
 Ib1 0 ib1 10u
 Xbias1 ib1 vn nb1 bias
 Xzcd1 vac 0 vp vn vdd nb1 zp1 zn1 zs1 zcd
-Xox1 zp1 zn1 vn vn ov vp vn gox1 qp1 qn1 oxdrv
+Xox1 zp1 zn1 vn vn ov vp vn gox1 qp1 qn1 vn oxdrv
 
 * IBIAS and VDD absent
 Rb2 ib2 vn 100meg
 Rdd2 vdd2 0 100meg
 Xbias2 ib2 vn nb2 bias
 Xzcd2 vac 0 vp vn vdd2 nb2 zp2 zn2 zs2 zcd
-Xox2 zp2 zn2 vn vn ov vp vn gox2 qp2 qn2 oxdrv
+Xox2 zp2 zn2 vn vn ov vp vn gox2 qp2 qn2 vn oxdrv
 
 * loads: the level shifters' OFF inputs, the MOX gate and the sequencer's input
 Cqp1 qp1 vn 40f

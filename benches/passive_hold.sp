@@ -1,4 +1,4 @@
-* passive_hold: MOX and MN2 held off in the passive phase, drivers unpowered
+* passive_hold: MOX and MN2 held off in the passive phase, drivers on the partial rails under HOLD
 .options num_threads=1
 
 * outputs at partial levels of the passive phase, through ammeters
@@ -15,13 +15,22 @@ Vmox sox 0 0
 Vtank src 0 sin(0 3 6.78meg)
 Rtank src vac 5
 
-* power stage alone: the gates see only their holders, keepers and buses
+* power stage with the drivers of MN1, MN2 and MOX on the outputs, the power-on reset holding
 Xdut vac 0 sox vp1 vp2 n1pin stopin pw gp1 gp2 gn1 gn2 gox pstage
+Rhold vp1 hold 1k
+Xdn1 vac n1 vp1 n1 n1 n1 n1 n1 n1 n1 dn1 n1 adiode_n
+Xdn2 vac sto vp1 n1 n1 n1 n1 n1 n1 n1 dn2 hold adiode_n
+Xox n1 n1 n1 n1 n1 vp1 n1 dox qp qn hold oxdrv
+Rgn1 dn1 gn1 0.5
+Rgn2 dn2 gn2 0.45
+Rgox dox gox 0.47
 Cgp1 gp1 0 51f
 Cgp2 gp2 0 82f
 Cgn1 gn1 0 41f
 Cgn2 gn2 0 37f
 Cgox gox 0 461f
+Cqp qp n1 40f
+Cqn qn n1 40f
 
 .control
 save v(vac) v(gox) v(gn2) i(vmn1) i(vbody) i(vmn2) i(vmox)

@@ -19,8 +19,8 @@ Xzcd vac 0 vp vn vdd nb zp zn zs zcd
 Rarm vp arm 1k
 Rdis vn dis 1k
 Rov vn ov 1k
-Xpos zp zn arm dis ov vp vn goxp qpp qnp oxdrv
-Xneg zp zn dis arm ov vp vn goxn qpn qnn oxdrv
+Xpos zp zn arm dis ov vp vn goxp qpp qnp vn oxdrv
+Xneg zp zn dis arm ov vp vn goxn qpn qnn vn oxdrv
 Cmoxp goxp vn 50p
 Cmoxn goxn vn 50p
 

@@ -1,5 +1,5 @@
 * active-diode comparator and gate driver for an nmos switch
-.subckt adiode_n VAC VOUT VDRVP VDRVN NB EN BR0 BR1 BR2 BR3 GATE
+.subckt adiode_n VAC VOUT VDRVP VDRVN NB EN BR0 BR1 BR2 BR3 GATE HOLD
 
 * enable
 XENP ENB EN VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
@@ -100,13 +100,15 @@ XG1N DR1 ONB VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=
 XG2P DR2 DR1 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=19.2 as=25.6 pd=63.84 ps=85.12
 XG2N DR2 DR1 VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=12.8 as=12.8 pd=42.56 ps=42.56
 XG3P GATE DR2 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=360 l=0.5 nf=36 ad=115.2 as=121.6 pd=383 ps=404.3 ; turn-on edge, 10 pf switch gate in about 0.5 ns
-XG3N GATE DR2 VDRVN WG sky130_fd_pr__nfet_g5v0d10v5 w=180 l=0.5 nf=18 ad=57.6 as=64 pd=191.5 ps=212.8
+XG3N GATE DR2 SG3 SG3 sky130_fd_pr__nfet_g5v0d10v5 w=280 l=0.5 nf=28 ad=89.6 as=96 pd=297.9 ps=319.2 ; with xg3s as strong as 180 um alone
 
-* pull-down well
-* MN2's passive keeper takes its gate below VDRVN with VAC. XG3N sits in its own p-well, which follows
-* min(GATE, VDRVN), so that its drain junction does not clamp the gate a diode below VDRVN.
-XMWA GATE VDRVN WG WG sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=6.4 as=6.4 pd=21.28 ps=21.28
-XMWB VDRVN GATE WG WG sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=6.4 as=6.4 pd=21.28 ps=21.28
-XJWG WG VDRVP sky130_fd_pr__diode_pw2nd_05v5 area=400 perim=80 ; on the drivers' deep n-well
+* pull-down opened while the power-on reset holds
+* MN2's driver has HOLD here, MN1's has VDRVN. At the passive plateau the rails already power this stage,
+* and XG3N would hold the gate at VDRVN against the passive keeper in pstage, which takes MN2's gate down
+* with VAC. While HOLD is high, XG3S's gate sits on SG3, so XG3S is off whenever the gate is below VDRVN.
+* XG3N, XG3S and XGHN share a p-well tied to SG3, so that no junction clamps the gate below VDRVN.
+XG3S SG3 HOLDB VDRVN SG3 sky130_fd_pr__nfet_g5v0d10v5 w=560 l=0.5 nf=56 ad=179.2 as=185.6 pd=595.8 ps=617.1
+XGHP HOLDB HOLD VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
+XGHN HOLDB HOLD SG3 SG3 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
 
 .ends adiode_n

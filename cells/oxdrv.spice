@@ -1,4 +1,4 @@
-.subckt oxdrv ZP ZN OXP OXN OV VDRVP VDRVN GOX QP QN
+.subckt oxdrv ZP ZN OXP OXN OV VDRVP VDRVN GOX QP QN HOLD
 
 * overvoltage taken at a crossing
 * Closing MOX at once would short the tank capacitor from up to 2.8 V. Each latch passes OV during the
@@ -65,12 +65,14 @@ XN2 B2 B1 VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=12.8 as=25
 XP3 B3 B2 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=1600 l=0.5 nf=80 ad=512 as=524.8 pd=1651.2 ps=1692.5
 XN3 B3 B2 VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=40 ad=256 as=268.8 pd=825.6 ps=866.9
 XP4 GOX B3 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=8000 l=0.5 nf=400 ad=2560 as=2572.8 pd=8256 ps=8297.3
-XN4 GOX B3 VDRVN WOX sky130_fd_pr__nfet_g5v0d10v5 w=4000 l=0.5 nf=200 ad=1280 as=1292.8 pd=4128 ps=4169.3
+XN4 GOX B3 SN4 SN4 sky130_fd_pr__nfet_g5v0d10v5 w=4000 l=0.5 nf=200 ad=1280 as=1292.8 pd=4128 ps=4169.3
 
-* pull-down well
-* In the passive phase the keeper in pstage takes GOX below VDRVN with VAC. XN4 sits in its own p-well,
-* which follows min(GOX, VDRVN), so that its drain junction does not clamp GOX a diode below VDRVN.
-XMWA GOX VDRVN WOX WOX sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=38.4 as=51.2 pd=124 ps=165
-XMWB VDRVN GOX WOX WOX sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=38.4 as=51.2 pd=124 ps=165
-XJWOX WOX VDRVP sky130_fd_pr__diode_pw2nd_05v5 area=6000 perim=400 ; on the drivers' deep n-well
+* pull-down opened while the power-on reset holds
+* At the passive plateau the rails already power this stage, and XN4 would hold GOX at VDRVN against
+* the passive keeper in pstage, which takes GOX down with VAC. While HOLD is high, XNS's gate sits on
+* SN4, so XNS is off whenever GOX is below VDRVN and clamps it a threshold above. XN4, XNS and XNH share a
+* p-well tied to SN4, so that no junction clamps GOX below VDRVN.
+XNS SN4 HOLDB VDRVN SN4 sky130_fd_pr__nfet_g5v0d10v5 w=8000 l=0.5 nf=400 ad=2560 as=2572.8 pd=8256 ps=8297.3 ; twice XN4, in series
+XPH HOLDB HOLD VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=12.8 as=19.2 pd=42.56 ps=63.84
+XNH HOLDB HOLD SN4 SN4 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
 .ends oxdrv

@@ -19,8 +19,8 @@ CVAC VACI GND 430f
 * active diodes, each sensing across its own switch
 Xdp1 KAP1 KOP1 VDRVP VDRVN NB DEN_P1 DBRP0 DBRP1 DBRP2 DBRP3 GDP1 adiode_p
 Xdp2 KAP2 KOP2 VDRVP VDRVN NB DEN_P2 DBRP0 DBRP1 DBRP2 DBRP3 GDP2 adiode_p
-Xdn1 KAN1 KON1 VDRVP VDRVN NB DEN_N1 DBRN0 DBRN1 DBRN2 DBRN3 GDN1 adiode_n
-Xdn2 KAN2 KON2 VDRVP VDRVN NB DEN_N2 DBRN0 DBRN1 DBRN2 DBRN3 GDN2 adiode_n
+Xdn1 KAN1 KON1 VDRVP VDRVN NB DEN_N1 DBRN0 DBRN1 DBRN2 DBRN3 GDN1 VDRVN adiode_n
+Xdn2 KAN2 KON2 VDRVP VDRVN NB DEN_N2 DBRN0 DBRN1 DBRN2 DBRN3 GDN2 HOLD adiode_n
 
 * sense lines, met1 4 um wide, 150 um
 RKAP1 VACI KAP1 4.7
@@ -56,7 +56,7 @@ CGOX GOX GND 461f
 * freewheel path
 Xzcd VACI GND VDRVP VDRVN VDD NB ZP ZN ZS zcd
 Xovp VDRVP VDRVN OV ovp
-Xox ZP ZN DOXP DOXN OV VDRVP VDRVN GDOX OVLP OVLN oxdrv
+Xox ZP ZN DOXP DOXN OV VDRVP VDRVN GDOX OVLP OVLN HOLD oxdrv
 
 * sequencer outputs, buffered and shifted
 * An overvoltage closes MOX at the next crossing; the same latched signal (OVLP for a positive half,
