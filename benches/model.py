@@ -352,7 +352,7 @@ def comparator_deck(header, netlist, vdd, branch):
     for name, (rail, kind) in COMPARATORS.items():
         gates = {"gp1": "vdrvp", "gp2": "vdrvp", "gn1": "vdrvn", "gn2": "vdrvn", "gox": "vdrvn"}
         gates["g" + name[1:]] = f"g_{name}"
-        # adiode_n's pull-down is released only while the power-on reset holds
+        # adiode_n's HOLD on VDRVN, as in normal operation
         hold = f" dn_{name}" if kind == "n" else ""
         stages.append(
             f"Vac{name} vac_{name} 0 {vac_wave(rail, kind, ON_TO[name])}\n"

@@ -430,6 +430,19 @@ def release(columns):
     return {"released": 1, "release_us": found[0] * 1e6, "release_span_v": span}
 
 
+def passive_mox(columns):
+    """MOX's mean current from GND into VAC, and its charge, until the power-on reset releases (or over the
+    whole record if it never does). Any such current is taken from the negative outputs' passive charge."""
+    time = need(columns, "time")
+    into_vac = -need(columns, STRAPS["ox"])
+    found = release(columns)
+    stop = found["release_us"] * 1e-6 if found["released"] else time[-1]
+    if stop <= time[0]:
+        raise BadInput("the power-on reset releases at the start of the record, so there is no passive phase")
+    charge = integral(time, into_vac, time[0], stop)
+    return {"passive_mox_ma": charge / (stop - time[0]) * 1e3, "passive_mox_nc": charge * 1e9}
+
+
 def ignored_test_mode(columns, start, stop):
     """Negative halves in which the sequencer left MN1 unarmed, with TM=3 on its pins while running.
 
@@ -502,7 +515,7 @@ def main(argv=None):
             figures = excursion(columns, args.start, args.stop) | cpu(folder / args.log)
         else:
             time = need(columns, "time")
-            figures = (cycle_means(columns, args.start, args.stop) | release(columns)
+            figures = (cycle_means(columns, args.start, args.stop) | release(columns) | passive_mox(columns)
                        | stress(columns, time[0], time[-1]) | cpu(folder / args.log))
     except BadInput as error:
         print(f"error: {error}", file=sys.stderr)

@@ -18,13 +18,13 @@ Csto vsto 0 10n
 .control
 save v(voutp1) v(voutp2) v(voutn1) v(vsto) v(vdd) v(por_n) v(below_p1) v(below_p2) v(below_n1) v(below_sto)
 + v(xdut.gp1) v(xdut.gp2) v(xdut.gn1) v(xdut.gn2) v(xdut.gox)
-+ v(xdut.sp1) v(xdut.sp2) v(xdut.sn1) v(xdut.sn2) v(xdut.sox) v(xdut.vaci)
++ v(xdut.sp1) v(xdut.sp2) v(xdut.sn1) v(xdut.sn2) v(xdut.sox) v(xdut.vaci) @r.xdut.rsox[i]
 tran 0.2n 30u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata startup_late.dat v(voutp1) v(voutp2) v(voutn1) v(vsto) v(vdd) v(por_n) v(below_p1) v(below_p2) v(below_n1) v(below_sto)
 + v(xdut.gp1) v(xdut.gp2) v(xdut.gn1) v(xdut.gn2) v(xdut.gox)
-+ v(xdut.sp1) v(xdut.sp2) v(xdut.sn1) v(xdut.sn2) v(xdut.sox) v(xdut.vaci)
++ v(xdut.sp1) v(xdut.sp2) v(xdut.sn1) v(xdut.sn2) v(xdut.sox) v(xdut.vaci) @r.xdut.rsox[i]
 rusage all
 .endc
 .end

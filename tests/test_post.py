@@ -452,6 +452,32 @@ def test_release_time_span_and_absence():
     assert post.release(columns) == {"released": 0}
 
 
+def test_passive_mox_counts_until_release():
+    columns = base(periods=100.0)
+    time = columns["time"]
+    # 50 mA from GND into VAC until the release at 3 us, then 200 mA the other way in a run
+    columns[post.STRAPS["ox"]] = np.where(time < 3e-6, -0.05, 0.2)
+    columns["v(voutp1)"] = np.full_like(time, 1.2)
+    columns["v(voutn1)"] = np.full_like(time, -1.2)
+    columns["v(por_n)"] = np.where(time > 3e-6, 1.8, 0.0)
+    found = post.passive_mox(columns)
+    assert found["passive_mox_ma"] == pytest.approx(50.0, rel=0.02)
+    assert found["passive_mox_nc"] == pytest.approx(150.0, rel=0.02)
+    # never released: the whole record, where the run's current outweighs the passive one
+    columns["v(por_n)"] = np.zeros_like(time)
+    whole = post.passive_mox(columns)
+    assert whole["passive_mox_ma"] == pytest.approx((0.05 * 3e-6 - 0.2 * (time[-1] - 3e-6)) / time[-1] * 1e3,
+                                                    rel=0.02)
+    assert whole["passive_mox_ma"] < 0
+
+
+def test_passive_mox_needs_the_strap_current():
+    columns = base(periods=20.0)
+    del columns[post.STRAPS["ox"]]
+    with pytest.raises(post.BadInput):
+        post.passive_mox(columns)
+
+
 def test_turn_off_after_a_dwell_is_named_so():
     columns = base(periods=40.0, points_per_period=2000)
     time = columns["time"]
