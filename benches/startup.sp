@@ -1,6 +1,6 @@
 * startup: outputs from 0 V into 10 nF through passive conduction
 .include rectifier_bench.inc
-.options klu reltol=2e-3 vntol=1e-5 abstol=1e-10
+.options klu reltol=2e-3 vntol=1e-5 abstol=1e-10 num_threads=1
 .param vdd=1.8
 
 Rp1 voutp1 0 100
@@ -16,13 +16,13 @@ Csto vsto 0 10n
 .control
 save v(voutp1) v(voutp2) v(voutn1) v(vsto) v(vdd) v(por_n) v(below_p1) v(below_p2) v(below_n1) v(below_sto)
 + v(xdut.gp1) v(xdut.gp2) v(xdut.gn1) v(xdut.gn2) v(xdut.gox)
-+ v(xdut.sp1) v(xdut.sp2) v(xdut.sn1) v(xdut.sn2) v(xdut.sox) v(xdut.vaci)
++ v(xdut.sp1) v(xdut.sp2) v(xdut.sn1) v(xdut.sn2) v(xdut.sox) v(xdut.vaci) @r.xdut.rsox[i]
 tran 0.2n 10u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(voutp1) v(voutp2) v(voutn1) v(vsto) v(vdd) v(por_n) v(below_p1) v(below_p2) v(below_n1) v(below_sto)
 + v(xdut.gp1) v(xdut.gp2) v(xdut.gn1) v(xdut.gn2) v(xdut.gox)
-+ v(xdut.sp1) v(xdut.sp2) v(xdut.sn1) v(xdut.sn2) v(xdut.sox) v(xdut.vaci)
++ v(xdut.sp1) v(xdut.sp2) v(xdut.sn1) v(xdut.sn2) v(xdut.sox) v(xdut.vaci) @r.xdut.rsox[i]
 * ngspice's own analysis times are wall time here, so the process's CPU time is read from /proc
 shell python3 $ROOT/benches/cpu_time.py
 .endc

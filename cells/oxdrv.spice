@@ -1,4 +1,4 @@
-.subckt oxdrv ZP ZN OXP OXN OV VDRVP VDRVN GOX QP QN
+.subckt oxdrv ZP ZN OXP OXN OV VDRVP VDRVN GOX QP QN HOLD
 
 * overvoltage taken at a crossing
 * Closing MOX at once would short the tank capacitor from up to 2.8 V. Each latch passes OV during the
@@ -55,15 +55,24 @@ XNA2 S1 ZP VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.
 XNA3 N1 ON S2 VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
 XNA4 S2 ZN VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
 
-* taper into 25 pF, ratio near 5
+* taper into the 40 mm gate of MOX, about 50 pF
 XPG G N1 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.56 as=5.12 pd=9.28 ps=18.56
 XNG G N1 VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
 XP1 B1 G VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=5.12 as=10.24 pd=17.28 ps=34.56
 XN1 B1 G VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.56 as=5.12 pd=8.64 ps=17.28
 XP2 B2 B1 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=4 ad=25.6 as=38.4 pd=82.56 ps=123.84
 XN2 B2 B1 VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=12.8 as=25.6 pd=41.28 ps=82.56
-XP3 B3 B2 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=128 as=140.8 pd=266 ps=292.6
-XN3 B3 B2 VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=64 as=76.8 pd=138 ps=165.6
-XP4 GOX B3 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=0.5 nf=100 ad=640 as=652.8 pd=1330 ps=1356.6 ; 0.6 ns into MOX
-XN4 GOX B3 VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=320 as=332.8 pd=690 ps=716.6
+XP3 B3 B2 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=1600 l=0.5 nf=80 ad=512 as=524.8 pd=1651.2 ps=1692.5
+XN3 B3 B2 VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=40 ad=256 as=268.8 pd=825.6 ps=866.9
+XP4 GOX B3 VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=8000 l=0.5 nf=400 ad=2560 as=2572.8 pd=8256 ps=8297.3
+XN4 GOX B3 SN4 SN4 sky130_fd_pr__nfet_g5v0d10v5 w=4000 l=0.5 nf=200 ad=1280 as=1292.8 pd=4128 ps=4169.3
+
+* pull-down opened while the power-on reset holds
+* At the passive plateau the rails already power this stage, and XN4 would hold GOX at VDRVN against
+* the passive keeper in pstage, which takes GOX down with VAC. While HOLD is high, XNS's gate sits on
+* SN4, so XNS is off whenever GOX is below VDRVN and clamps it a threshold above. XN4, XNS and XNH share a
+* p-well tied to SN4, so that no junction clamps GOX below VDRVN.
+XNS SN4 HOLDB VDRVN SN4 sky130_fd_pr__nfet_g5v0d10v5 w=8000 l=0.5 nf=400 ad=2560 as=2572.8 pd=8256 ps=8297.3 ; twice XN4, in series
+XPH HOLDB HOLD VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=12.8 as=19.2 pd=42.56 ps=63.84
+XNH HOLDB HOLD SN4 SN4 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
 .ends oxdrv

@@ -12,16 +12,16 @@ RSP1 SP1 VOUTP1 0.025
 RSP2 SP2 VOUTP2 0.025
 RSN1 SN1 VOUTN1 0.025
 RSN2 SN2 VSTO 0.025
-RSOX SOX GND 0.025
+RSOX SOX GND 0.00625
 RPW PW VOUTN1 0.05 ; p-well taps around the NMOS
-CVAC VACI GND 231f
+CVAC VACI GND 430f
 
 * active diodes, each sensing across its own switch
 * MP2's driver pulls its gate up to MP1's well, so that MP2 stays off with VAC above VOUTP1
 Xdp1 KAP1 KOP1 VDRVP VDRVN NB DEN_P1 DBRP0 DBRP1 DBRP2 DBRP3 GDP1 VDRVP adiode_p
 Xdp2 KAP2 KOP2 VDRVP VDRVN NB DEN_P2 DBRP0 DBRP1 DBRP2 DBRP3 GDP2 WGP2 adiode_p
-Xdn1 KAN1 KON1 VDRVP VDRVN NB DEN_N1 DBRN0 DBRN1 DBRN2 DBRN3 GDN1 adiode_n
-Xdn2 KAN2 KON2 VDRVP VDRVN NB DEN_N2 DBRN0 DBRN1 DBRN2 DBRN3 GDN2 adiode_n
+Xdn1 KAN1 KON1 VDRVP VDRVN NB DEN_N1 DBRN0 DBRN1 DBRN2 DBRN3 GDN1 VDRVN adiode_n
+Xdn2 KAN2 KON2 VDRVP VDRVN NB DEN_N2 DBRN0 DBRN1 DBRN2 DBRN3 GDN2 HOLD adiode_n
 
 * sense lines, met1 4 um wide, 150 um
 RKAP1 VACI KAP1 4.7
@@ -47,12 +47,12 @@ RGP1 GDP1 GP1 0.6
 RGP2 GDP2 GP2 0.95
 RGN1 GDN1 GN1 0.5
 RGN2 GDN2 GN2 0.45
-RGOX GDOX GOX 0.6
+RGOX GDOX GOX 0.47
 CGP1 GP1 GND 51f
 CGP2 GP2 GND 82f
 CGN1 GN1 GND 41f
 CGN2 GN2 GND 37f
-CGOX GOX GND 51f
+CGOX GOX GND 461f
 
 * feed of MP2's driver from MP1's well, met3 10 um wide beside MP2's gate bus
 RWGP2 WP1 WGP2 0.95
@@ -61,7 +61,7 @@ CWGP2 WGP2 GND 82f
 * freewheel path
 Xzcd VACI GND VDRVP VDRVN VDD NB ZP ZN ZS zcd
 Xovp VDRVP VDRVN OV ovp
-Xox ZP ZN DOXP DOXN OV VDRVP VDRVN GDOX OVLP OVLN oxdrv
+Xox ZP ZN DOXP DOXN OV VDRVP VDRVN GDOX OVLP OVLN HOLD oxdrv
 
 * sequencer outputs, buffered and shifted
 * An overvoltage closes MOX at the next crossing; the same latched signal (OVLP for a positive half,
