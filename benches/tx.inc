@@ -1,7 +1,7 @@
 * transmitter, link and receive tank
 * The receive coil and its tank capacitor are off-chip, between VAC and GND. COLD is the coil's cold end, brought
 * out so that the bench can read the coil current through an ammeter to GND.
-.param tx_amp=2.6 tx_gain=1.0 f0=6.78e6
+.param tx_amp=2.2 tx_gain=1.0 f0=6.78e6
 .param w0={2*3.14159265358979*f0}
 .param ltx=1.137e-6 lrx=166e-9
 * the switches add about 62 pF at VAC, taken off the tank capacitor
