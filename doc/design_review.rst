@@ -259,6 +259,121 @@ The first circuit was reviewed from its netlists, decks and CI waveforms. Its ei
        (xreg 602 to 722 s, at 12 minutes), the model bench 1097 to 1317 s, and the run
        took 57 minutes (``cpu_budget`` is open).
 
+Findings on the second circuit
+------------------------------
+
+The release with every part of the specification built was reviewed from its netlists, decks
+and CI waveforms, with the efficiency levers worked out on the behavioural model. Its nine
+findings (D1 to D9), and what covers each in this release:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - failing case
+     - fix in the design
+     - test or run that covers it
+   * - D1
+     - MOX at 10 mm measured 0.30 to 0.51 ohm and lost 32 mW at slow_hot in freewheel runs.
+     - MOX is 40 mm, oxdrv's last two stages are four times wider, and the tank capacitor is
+       retuned for the added drain capacitance.
+     - ``mox_on`` at the four corners (project row ``mox_on_resistance``, 0.15 ohm),
+       ``zcdmox`` (``crossing_to_mox``, 5 ns), and ``steady``'s loss split (``loss_mox_mw``)
+       at the four corners.
+   * - D2
+     - The amplitude rule was judged on runs too short for every request to set and clear.
+     - The rule is judged on the model over 60 us at slow_cold with 105 % of the load
+       (``python3 -m model.amplitude``), then on one transistor run at slow_cold.
+     - The amplitude run in Design failures, Efficiency.
+   * - D3
+     - A spare half freewheeled while an output of its polarity sat between its taps, and a run
+       ended at the first request.
+     - Fill, runs only while nothing is requested, and an 8-crossing run hold in the sequencer,
+       its reference model and the behavioural model.
+     - The logic bench's directed cases (a fill half of each polarity, a lone request during a
+       run, two requests that end a run, re-entry refused), ``tests/test_tank.py``,
+       ``python3 -m model.rulecheck``; ``steady`` and ``xreg`` at the four corners.
+   * - D4
+     - The crossing detector fired twice inside freewheel runs, giving halves of 12 to 29 ns.
+     - zcd's first stage is shut for 39 to 53 ns after every edge.
+     - ``zcd_blank`` at the four corners (rows ``zcd_blanking``, ``zcd_blanking_short`` and
+       ``zcd_blanking_edges``); ``steady`` prints ``shortest_half_ns`` (row ``shortest_half``,
+       35 ns), with tests of the measurement in ``tests/test_post.py``.
+   * - D5
+     - MP2's driver held its gate at VOUTP1, so MP2 conducted whenever VAC rose a threshold
+       above VOUTP1.
+     - adiode_p's last pull-up sits on its own rail (VGH), tied to MP1's well in MP2's driver,
+       with a MIM reservoir on the well.
+     - ``mp2_off`` at the four corners (row ``mp2_off_above_p1``, 5 uA; 313 to 500 mA before);
+       adiode_p's ``mp2_well_droop`` and ``mp2_well_margin`` rows. Not covered yet: VOUTP2's
+       peak in ``startup_late``.
+   * - D6
+     - Start-up forward-biased the junctions of MP2's source in MP1's well and MN2's source in
+       the p-well.
+     - Not fixed in this release. MN2 is now held off in the passive phase, which keeps VSTO
+       from being pulled below VOUTN1 there.
+     - ``passive_hold`` (row ``passive_mn2_current``). Not covered: the parasitic bipolars and
+       the printed differences in ``startup``.
+   * - D7
+     - atest's 1.8 V tap switches exceed their rating with VREF absent or with the negative taps
+       below GND, and the start-up's drop was recorded against them without support.
+     - Not fixed in this release. The start-up record in Design failures is corrected.
+     - Not covered yet.
+   * - D8
+     - A mean within 3 % into 10 nF cannot be held by whole-half charges.
+     - The start-up row is recorded out of reach with its attempts; the start-up must still
+       release, switch actively and keep every rating.
+     - ``startup`` at the four corners prints the release, the rail span and the gate stress.
+   * - D9
+     - A whole-circuit run took 600 to 1150 s of CPU, and the decks printed wall time as CPU.
+     - The extracted adiode_p's identical parallel fingers are merged with m for the
+       whole-circuit benches (``layout/merge_fingers.py``, ``make merged``), and every deck
+       prints its ngspice process's CPU time (``benches/cpu_time.py``).
+     - ``tests/test_merge_fingers.py`` and ``tests/test_cpu_time.py``; one steady run at tt
+       merged and unmerged (Simulation time in the README); CI's whole CPU and wall time in the
+       README.
+
+Findings on the changed plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - failing case
+     - fix in the design
+     - test or run that covers it
+   * - P1
+     - With run hold alone a lone request starved while spare halves of the other polarity
+       re-entered the run.
+     - A run is entered, or re-entered, only while no output of either polarity requests.
+     - The logic bench's ``lone_n1_during_run`` and ``reentry_refused`` cases;
+       ``python3 -m model.rulecheck`` (the RP1 step on the model); ``xreg`` at the four
+       corners.
+   * - P2
+     - The passive plateau falls with the drive, and at 2.2 V it stopped under the power-on
+       release at every corner.
+     - MOX and MN2 are held off in the passive phase (P5), and the drive is set with the start-up.
+     - ``startup`` at the four corners (row ``startup_release``), ``por`` bench.
+   * - P3
+     - The bench allowances summed over the CPU budget of a 2-core machine.
+     - The merge (D9) and the CPU figure of every deck.
+     - CI's whole CPU and wall time in the README.
+   * - P4
+     - A VOUTP2 half into 10 nF can take VOUTP2 to VOUTP1 within the half.
+     - Not built in this release.
+     - Not covered yet.
+   * - P5
+     - MOX's channel conducted from GND in every negative half of the passive phase, 55 mA on
+       average at 40 mm.
+     - Keepers in their own p-well take MOX's and MN2's gates down with VAC below VOUTN1, and
+       the pull-downs of oxdrv and MN2's driver are opened while the power-on reset holds.
+     - ``passive_hold`` at the four corners (rows ``passive_mox_current``, 1 mA, and
+       ``passive_mn2_current``); ``startup`` prints MOX's passive current and charge
+       (``passive_mox_ma``, ``passive_mox_nc``).
+
 Changes after the review
 ------------------------
 

@@ -596,15 +596,14 @@ VOUTP2 watch, and fewer halves into an output in the first microseconds.
 
 Test-mode tap switches in the start-up
   Once atest's tap switches became 1.8 V transmission gates with their wells on VDD and GND,
-  no output held its window by 10 us at any corner (startup, CI run of this release; before,
-  2 of 4 at slow_hot and fast_cold), the late-supply span rose from 6.30 to 6.95 V, and
-  xreg at slow_hot from 13.1 to 19.7 mV, while steady read the same to six digits. A hand run
-  of startup at fast_cold with the tap switches deleted from a copy of atest held 2 of 4
-  outputs again (VOUTN1 2.4 % and VSTO 2.2 % off, against 6.2 and 11.5 % with them), with a
-  5.82 V span and 6.29 V gate stress. The likely cause is the switches' junctions to VDD and
-  GND conducting while a tap swings past the logic rails in the overshoot, which loads the
-  high-impedance divider. Not fixed in this release: the next step is thick-oxide switches
-  with their wells on the driver rails and level-shifted gates (open as ``atest_taps``).
+  no output held its window by 10 us at any corner (startup, CI run of that release; before,
+  2 of 4 at slow_hot and fast_cold), and a hand run at fast_cold with the switches deleted from
+  a copy of atest held 2 of 4 again. That drop was first put down to the switches' junctions
+  loading the taps. The record does not support it: DC sweeps of the switches move a tap by at
+  most 11 mV, and with 10 nF outputs the start-up's regulation figures flip on numerical noise
+  alone (a change of print step moved ``outputs_ok`` from 0 to 1 at tt). The drop is read as
+  marginal, not as caused by the switches. The switches still exceed their rating with VREF
+  absent or with the negative taps below GND, which stays open (``atest_taps``).
 
 With VDD and IBIAS 20 us after the field (startup_late, fast_cold, extracted adiode_p, signoff
 sim), the reset
