@@ -1,6 +1,10 @@
 * passive_hold: MOX and MN2 held off in the passive phase, drivers on the partial rails under HOLD
 .options num_threads=1
 
+* no logic rail in the passive phase; a source for the record
+Vdd vdd 0 {vdd}
+Rdd vdd 0 1meg
+
 * outputs at partial levels of the passive phase, through ammeters
 Vp1 vp1 0 1
 Vp2 vp2 0 0.5

@@ -35,18 +35,17 @@ XMOX VAC GOX SOX PW sky130_fd_pr__nfet_g5v0d10v5 w=40000 l=0.5 nf=2000 ad=12800 
 XHP1 GP1 GND VOUTP1 VOUTP1 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28 ; about 1 uA against the driver
 XHP2 GP2 GND WP1 WP1 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
 XHN1 GN1 GND VOUTN1 PW sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
-XHN2 GN2 GND VOUTN1 WN sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
-XHOX GOX GND VOUTN1 WN sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
+XHN2 GN2 GND VOUTN1 PW sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
+XHOX GOX GND VOUTN1 PW sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
 
 * passive keepers of MN2 and MOX
 * A gate held at VOUTN1 lets its switch conduct whenever VAC falls a threshold below VOUTN1, so in the
 * passive phase MOX would short the negative halves to GND and MN2 would pull VSTO below VOUTN1. Each
 * keeper pulls its gate down to VAC while VAC is below VOUTN1, and is off whenever VAC is above it, so it
-* never meets a driver that turns its switch on. The keepers sit in their own p-well (WN), which follows
-* min(VAC, VOUTN1), so that a gate below VOUTN1 forward-biases no junction.
-XMWNA VAC VOUTN1 WN WN sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=38.4 as=51.2 pd=124 ps=165 ; well follows VAC below VOUTN1
-XMWNB VOUTN1 VAC WN WN sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=38.4 as=51.2 pd=124 ps=165
-XJWN WN GND sky130_fd_pr__diode_pw2nd_05v5 area=2400 perim=200 ; keepers' p-well on the deep n-well
-XKOX GOX VOUTN1 VAC WN sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=128 as=140.8 pd=412.8 ps=454.1 ; 40 mm gate within 0.1 V of VAC at 0.13 V/ns
-XKN2 GN2 VOUTN1 VAC WN sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=38.4 as=51.2 pd=124 ps=165
+* never meets a driver that turns its switch on. The keepers share the switches' p-well: their gate-side
+* junctions clamp a gate about as far below VOUTN1 as the drains clamp VAC, which keeps MOX and MN2 off.
+* A p-well of their own, switched to min(VAC, VOUTN1), floated at every crossing and more than doubled
+* the simulator's time points.
+XKOX GOX VOUTN1 VAC PW sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=128 as=140.8 pd=412.8 ps=454.1 ; 40 mm gate within 0.1 V of VAC at 0.13 V/ns
+XKN2 GN2 VOUTN1 VAC PW sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=38.4 as=51.2 pd=124 ps=165
 .ends pstage
