@@ -74,8 +74,8 @@ condition                              value
 =====================================  ===============================================
 frequency                              6.78 MHz
 receive coil                           166 nH, Q 30, tuned by 3.32 nF to GND
-TX model                               1.137 uH, Q 100, k 0.15, 2 ohm source, 2.6 V peak
-TX drive                               2.6 V nominal, -10 % to +10 %
+TX model                               1.137 uH, Q 100, k 0.15, 2 ohm source, 2.2 V peak
+TX drive                               2.2 V nominal, -10 % to +10 %
 logic rail VDD                         1.62 to 1.98 V
 temperature                            -20 to 85 C
 reference VREF, bias IBIAS             1.2 V, 10 uA
@@ -86,7 +86,8 @@ default loads                          RP1 100 ohm, RP2 50 ohm, RN1 100 ohm, RST
 The corners of every result are tt (tt, 1.8 V, 27 C, nominal drive), slow_cold (ss, 1.62 V,
 -20 C, drive -10 %), slow_hot (ss, 1.62 V, 85 C, drive +10 %) and fast_cold (ff, 1.98 V, -20 C,
 drive +10 %). The nominal TX amplitude is the lowest at which slow_cold regulates every output
-with 105 % of the load power.
+with 105 % of the load power over 60 us on the behavioural model (2.10 V), with margin, and at
+which the start-up into the default loads releases at every corner.
 
 Functional description
 ----------------------
@@ -122,7 +123,9 @@ for the drivers, and holds the sequencer in reset until VDD is valid too.
 Results
 -------
 
-Every figure in this section is from the release's CI run (``.ci/run`` in a clean clone, which
+The figures in this section are from the previous release's CI run, at 2.6 V of drive with a
+10 mm MOX and the former spare-half rules, and were not rerun for this release; this release's
+figures are in the README's results table. Every figure in this section is from that CI run (``.ci/run`` in a clean clone, which
 runs ``signoff run`` on ``signoff/rectifier.toml`` and ``signoff/adiode_p.toml``), unless a
 figure names another run. The whole-circuit benches simulate the extracted adiode_p (both
 positive active-diode comparators from the drawn layout) with every other block from its

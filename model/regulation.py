@@ -12,8 +12,10 @@ def _number(name, value):
 def regulation(below, above, target):
     """Mean of a hysteretic output and its error in % of the target, positive when the magnitude is high.
 
-    below and above are the output voltages at which the BELOW and ABOVE comparators switch. The
-    request is set under the first and cleared over the second, so the output rides between them.
+    below and above are the output voltages at which the BELOW and ABOVE comparators switch. A spare
+    half charges an output of its polarity that is not above its high tap, so every output is topped up
+    to its ABOVE threshold and rides there; BELOW only sets a request once the output has fallen through
+    the window, which the fill halves keep from happening at the default loads.
     """
     below = _number("below", below)
     above = _number("above", above)
@@ -23,9 +25,6 @@ def regulation(below, above, target):
     if below / target <= 0 or above / target <= 0:
         raise ValueError(f"thresholds {below:g} and {above:g} V do not share the sign of the {target:g} V target")
 
-    # The sequencer clears a request while ABOVE is asserted, even with BELOW, so an inverted
-    # window regulates at the ABOVE threshold with no hysteresis.
-    low = below if abs(below) < abs(above) else above
-    mean = (low + above) / 2
+    mean = above
     error_pct = 100 * (mean - target) / target
     return mean, error_pct
