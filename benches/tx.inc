@@ -5,7 +5,8 @@
 .param w0={2*3.14159265358979*f0}
 .param ltx=1.137e-6 lrx=166e-9
 * the switches add about 62 pF at VAC, taken off the tank capacitor
-* The 40 mm MOX and the passive keepers add 15 pF to the 10 mm MOX (pstage alone, every switch off, VAC at 0 V, 14 to 16 pF over corners).
+* The 40 mm MOX and the passive keepers add 15 pF to the 10 mm MOX's figure (pstage alone, every switch
+* off, VAC at 0 V, 14 to 16 pF over corners).
 .param ctx={1/(w0*w0*ltx)} crx={1/(w0*w0*lrx)-62e-12}
 
 .subckt txlink VAC GND COLD

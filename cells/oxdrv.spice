@@ -70,8 +70,8 @@ XN4 GOX B3 SN4 SN4 sky130_fd_pr__nfet_g5v0d10v5 w=4000 l=0.5 nf=200 ad=1280 as=1
 * pull-down opened while the power-on reset holds
 * At the passive plateau the rails already power this stage, and XN4 would hold GOX at VDRVN against
 * the passive keeper in pstage, which takes GOX down with VAC. While HOLD is high, XNS's gate sits on
-* SN4, so XNS is off whenever GOX is below VDRVN and clamps it a threshold above. XN4, XNS and XNH share a
-* p-well tied to SN4, so that no junction clamps GOX below VDRVN.
+* SN4, so XNS is off while GOX is below VDRVN and only keeps GOX within a threshold above it. XN4, XNS
+* and XNH share a p-well tied to SN4, so that no junction clamps GOX below VDRVN.
 XNS SN4 HOLDB VDRVN SN4 sky130_fd_pr__nfet_g5v0d10v5 w=8000 l=0.5 nf=400 ad=2560 as=2572.8 pd=8256 ps=8297.3 ; twice XN4, in series
 XPH HOLDB HOLD VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=12.8 as=19.2 pd=42.56 ps=63.84
 XNH HOLDB HOLD SN4 SN4 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
