@@ -299,8 +299,9 @@ def steady(columns, start, stop, loads, tank_cap, events_from=None, shortest=Non
         average = mean(time, volts, start, stop)
         figures[f"ripple_{name}_mv"] = float(np.ptp(volts[inside])) * 1e3
         figures[f"reg_{name}_pct"] = abs(average - target) / abs(target) * 100
-        # a request must be set by the low tap, the output charged by its switch and the request cleared by the
-        # high tap, all after events_from; an output that starts below its low tap counts as set
+        # the output must be charged by its switch and reach its high tap (ABOVE), both after events_from; under
+        # the fill rule a spare half tops an output up to its high tap, so a request set by the low tap is
+        # counted but not needed
         level = 0.5 * need(columns, "v(vdd)").mean()
         below = need(columns, f"v(below_{name})")
         requested = crossings(time, below, level, events_from, stop) + [events_from] * int(at(time, below, events_from) > level)
@@ -309,7 +310,7 @@ def steady(columns, start, stop, loads, tank_cap, events_from=None, shortest=Non
         figures[f"turn_offs_{name}"] = sum(event["output"] == name for event in events)
         figures[f"requests_{name}"] = len(requested)
         figures[f"clears_{name}"] = len(satisfied)
-        if figures[f"reg_{name}_pct"] <= WINDOW_PCT and requested and satisfied and charged:
+        if figures[f"reg_{name}_pct"] <= WINDOW_PCT and satisfied and charged:
             ok += 1
     figures["outputs_ok"] = ok
     worst = {}

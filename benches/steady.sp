@@ -15,9 +15,9 @@ Cp2 voutp2 0 1u
 Cn1 voutn1 0 1u
 Csto vsto 0 1u
 
-* VOUTP1, VOUTP2 and VOUTN1 start inside their windows and cycle within 2 us. VSTO's cycle at 1 kohm is about
-* 14 us, longer than the run, so it starts just under its low tap to set and clear its request once.
-.ic v(voutp1)=2.1934 v(voutp2)=1.0967 v(voutn1)=-2.1934 v(vsto)=-1.7856
+* Each output starts where the fill rule holds it on the behavioural model at tt (0.4 to 0.8 % over its
+* target, near its high tap), so that the window measures the steady state and not a recovery.
+.ic v(voutp1)=2.2088 v(voutp2)=1.1076 v(voutn1)=-2.2110 v(vsto)=-1.8139
 
 .control
 save v(tank) i(vsense) i(vcoil) v(voutp1) v(voutp2) v(voutn1) v(vsto)

@@ -383,6 +383,22 @@ def test_outputs_ok_needs_a_cleared_request(order):
     assert figures[f"turn_offs_{order[0]}"] == figures[f"turn_offs_{order[1]}"] > 150
 
 
+@pytest.mark.parametrize("order", [("p1", "n1"), ("n1", "p1")])
+def test_a_filled_output_counts_without_a_request(order):
+    columns = base(periods=220.0)
+    time = columns["time"]
+    # both charged every period and held at their high taps, only the first ever requested
+    for name in order:
+        drive(columns, name, [(period / F0, 40e-9, 3e-9, 0.0) for period in range(20, 200)])
+        columns[f"v(above_{name})"] = np.where((time > 8e-6) & (time < 9e-6), 1.8, 0.0)
+    columns[f"v(below_{order[0]})"] = np.where((time > 4e-6) & (time < 5e-6), 1.8, 0.0)
+    start, stop = post.whole_periods(3e-6, 30e-6)
+    figures = post.steady(columns, start, stop, LOADS, 1e-9)
+    assert figures["outputs_ok"] == 2
+    assert figures[f"requests_{order[0]}"] == 1
+    assert figures[f"requests_{order[1]}"] == 0
+
+
 def test_outputs_ok_needs_the_mean_in_its_window():
     columns = base(periods=220.0)
     regulated_output(columns, "p2")
