@@ -176,9 +176,20 @@ at tt holds fewer freewheel runs than a long record does, and the model puts 24.
 over 60 us against the 14.1 mW that the transistors' window shows. The steady bench's
 efficiency at tt therefore overstates what a long record would give, by about that much on the
 model's evidence; the efficiency row is open either way. The model's reverse charge (4.0 % at
-tt, 2.5 to 8.2 % at the other corners) is far above the transistors' 0.07 to 0.22 % (steady, previous CI run). This was not traced;
-one suspect is that the turn-off laws are fitted on linear ramps and not on the tank's own
-current shape.
+tt, 2.5 to 8.2 % at the other corners) is far above the transistors' 0.07 to 0.22 % (steady, previous CI run). A trace of
+every modelled conduction (the model on parameters characterised from that circuit by the model bench
+without its transistor run, 25 us at each corner, hand run) shows where it comes from. None of it flows at turn-on: every conduction's reverse charge comes after
+its forward charge, at turn-off. Every modelled turn-off lands after the current's zero, by 1.7
+to 4.2 ns (median share 0.3 to 0.4 %), where the transistors' compensated turn-offs open at or
+before it. The worst shares are halves with little forward charge (MN1 after a VSTO half,
+0.8 to 2.2 nC, 1.9 % at tt and 4.3 % at slow_cold), and at slow_hot MP2 after a freewheel run
+(2.5 % of 6.4 nC). The turn-off laws are fitted on VAC ramps of 5 to 40 mV/ns through the
+output, while near turn-off the model's overdrive is the switch current times its
+on-resistance, which falls at about 4 to 11 mV/ns, at or under the slowest fitted ramp: the
+law's square-root term is extrapolated there and grows. The model therefore overstates the
+reverse charge, but not its loss, which the same runs put at 0.01 mW at tt and 0.02 mW at
+slow_hot against 12 to 16 mW of conduction: the loss split that steers the efficiency attempts
+is not moved by it. Fitting the turn-off laws on the tank's own current shape is the next step.
 
 The bench took 867 to 1116 s of CPU a corner in that run (620 to 824 s of it the steady deck),
 against the plan's 14 CPU-minutes; the steady deck alone is over the whole-circuit budget
