@@ -300,6 +300,45 @@ Blanking spread over the corners
   fill paths first lasted one and two inverter delays, so the capacitor was not full after one
   edge of the two, and the edges differed by 10 ns; each path now waits two inverter delays.
 
+Passive keepers overpowered by the drivers
+  Keepers that take MOX's and MN2's gates down with VAC below VOUTN1 did not release the
+  start-up on their own (slow_cold, 2.6 V: the span stopped at 1.95 V and MOX still took
+  about 115 mA from GND). At that span the rails already power oxdrv and MN2's driver, whose
+  pull-downs held the gates at VDRVN against the keepers. Their pull-downs now reach VDRVN
+  through a series device that the power-on reset's HOLD turns off, and the start-up releases
+  at 2.6 and 2.2 V (signoff sim at slow_cold; MOX's mean current before release 0.04 to
+  0.51 mA).
+
+Keepers in a switched p-well doubled the simulation
+  The keepers first sat in a p-well of their own, switched to min(VAC, VOUTN1) by a
+  cross-coupled pair, so that a gate below VOUTN1 would forward-bias no junction. That well
+  floated at every crossing: the steady deck's first 2.5 us took 28,062 time points and 918 s
+  of CPU, against 18,945 without keepers and 12,039 with the keepers in the switches' own
+  p-well (signoff sim at tt, cut to 2.5 us), and the 10 nF start-up took 2,368 to 2,500 s at
+  slow_cold. In the shared p-well the keepers' gate-side junctions clamp a gate about as far
+  below VOUTN1 as the drains clamp VAC, which keeps MOX and MN2 off: 0.07 to 0.99 mA of MOX
+  current and 0.01 to 0.21 mA of MN2 current in the passive-phase deck (passive_hold, four
+  corners), against 52 to 53 and 4.5 to 4.6 mA with the gates held at VOUTN1. The start-up at
+  slow_cold then took 1,219 s.
+
+MP2's well drooped at its turn-off
+  With MP2's last pull-up on MP1's well, the charge that turns MP2 off (about 130 pC) comes
+  from the well at a moment when VAC sits near VOUTP2, so the well switch from VOUTP1 has only
+  about 1.1 V of gate drive. A tenfold well switch (1000 um) did no better in a schematic
+  study, and WP1 fell to VOUTP2; a 4 mm PMOS gated by MP2's gate left 0.38 V of droop. A
+  300 pF MIM reservoir on the well holds the droop to 0.23 to 0.34 V (adiode, four corners,
+  extracted).
+
+Steady window under the fill rule
+  With the fill rule the outputs ride near their high taps, 0.2 to 0.9 % over their targets on
+  the model, while the steady deck still precharged them 0.3 to 0.8 % under. The window then
+  measured the outputs charging up: the output capacitors' energy term was 11.6 % of the load
+  power at tt (limit 2 %), with 77.7 % of efficiency. The deck now precharges each output where
+  the model holds it at tt. An output that fill keeps topped up may never fall to its low tap
+  within the run, so the post script counts an output as regulated once its switch charges it
+  and it reaches its high tap, with its mean in its window; a request set by the low tap is
+  still counted and printed but no longer needed.
+
 Production test
 ---------------
 
@@ -544,6 +583,19 @@ takes it in, for example by steering fewer halves into the 2.2 V outputs at high
 Attempt 10 took fewer halves past the high taps and cut MP2's loss to 2.8 to 3.8 mW, but the
 surplus then went to MOX, 14.1 mW at tt and 27.0 to 32.2 mW at slow_hot and fast_cold, and
 efficiency moved by less than 2 points either way.
+
+Amplitude rule on long records
+  The rule is now judged on the behavioural model over 60 us (``python3 -m model.amplitude``,
+  slow_cold, loads taking 105 % of their power, the fill and run-hold rules, MOX's resistance
+  divided by four and 50 mohm straps, on parameters characterised from the former circuit).
+  VOUTP1 ends 3.19 % low at 2.05 V, and every output regulates from 2.10 V up (2.10, 2.15,
+  2.20, 2.25 and 2.30 V, worst errors -1.77, -0.15, +0.87, +0.84 and +0.96 %). The nominal is
+  2.2 V, which leaves 0.1 V for the model's error. At 2.2 V the start-up into the default
+  loads releases at slow_cold at 2.19 us with a span of 2.49 V, and at fast_cold at 1.40 us
+  with 2.29 V (signoff sim of startup); the span was still rising at release, so no plateau
+  stands under the release level. Not run: the transistor run of steady at slow_cold with
+  load_scale 1.05 long enough to cover each output's cycle, which the rule asks for as its
+  confirmation.
 
 Start-up into 10 nF
 -------------------
