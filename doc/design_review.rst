@@ -443,3 +443,24 @@ of its own yet.
      - ``tester`` at tt: ATEST within 3 mV of each tap. It costs the 10 nF start-up: no
        output holds its window with the switches, and 2 of 4 without them at fast_cold
        (Design failures, Start-up into 10 nF; open as ``atest_taps``).
+   * - The nominal TX amplitude is 2.2 V, from the amplitude rule on the model over 60 us.
+     - On the model every output regulates at slow_cold with 105 % of the load from 2.10 V up,
+       and the start-up releases at 2.2 V.
+     - ``python3 -m model.amplitude``; ``startup`` at slow_cold and fast_cold (Design failures,
+       Amplitude rule on long records). Not run: the transistor confirmation at slow_cold.
+   * - MOX's and MN2's passive keepers sit in the switches' own p-well, and the pull-downs of
+       oxdrv and MN2's driver are opened while the power-on reset holds.
+     - The drivers, powered at the passive plateau, overpowered the keepers; a switched p-well
+       for the keepers more than doubled the simulator's time points.
+     - ``passive_hold`` at the four corners; ``startup`` at slow_cold (Design failures, Passive
+       keepers overpowered by the drivers; Keepers in a switched p-well doubled the simulation).
+   * - MP1's well carries a 300 pF MIM reservoir.
+     - MP2's turn-off charge now comes from the well while the well switch has little drive.
+     - adiode_p's ``mp2_well_droop`` and ``mp2_well_margin`` rows (Design failures, MP2's well
+       drooped at its turn-off).
+   * - The steady deck counts an output as regulated once its switch charges it and it reaches
+       its high tap, and precharges the outputs where the fill rule holds them.
+     - Under fill an output may never fall to its low tap within the run, and a precharge under
+       the targets measured a recovery.
+     - ``tests/test_post.py``; ``steady`` at tt (Design failures, Steady window under the fill
+       rule).
