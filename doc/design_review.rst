@@ -440,9 +440,9 @@ of its own yet.
        driver for the comparator levels, selected by the sequencer without level shifters.
      - The taps lie within 0 to 1.3 V and the selects come from the sequencer on VDD, so eight
        level shifters for g5v0d10v5 pass devices were not needed.
-     - ``tester`` at tt: ATEST within 3 mV of each tap. It costs the 10 nF start-up: no
-       output holds its window with the switches, and 2 of 4 without them at fast_cold
-       (Design failures, Start-up into 10 nF; open as ``atest_taps``).
+     - ``tester`` at tt: ATEST within 3 mV of each tap. The 10 nF start-up's drop once put
+       down to them is not supported by the record (Design failures, Test-mode tap switches in
+       the start-up); they exceed their rating with VREF absent (open as ``atest_taps``).
    * - The nominal TX amplitude is 2.2 V, from the amplitude rule on the model over 60 us.
      - On the model every output regulates at slow_cold with 105 % of the load from 2.10 V up,
        and the start-up releases at 2.2 V.
