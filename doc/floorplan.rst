@@ -11,12 +11,15 @@ Placement
 
 The core is about 1800 um wide and 800 um tall. Coordinates are the lower left corner of each
 block, in um. MOX (40 mm) takes the left 800 um of the power stage, and the blocks above the power
-stage start at x = 600, so the area above the left part of MOX is free.
+stage start at x = 600, and the area above the left part of MOX holds the 300 pF reservoir of
+MP1's well (both MIM layers stacked on one footprint). Its met4 strap to the well, about 1200 um,
+is not yet among the wire loads.
 
 =================================  ==========  ===========  =====================================
 block                              x           y            size (um)
 =================================  ==========  ===========  =====================================
 MOX                                0           0            800 x 250
+MP1's well reservoir (MIM)         0           260          275 x 275
 MN2, MN1                           800, 930    0            130 x 250, 150 x 250
 VAC pad                            1080        0            120 x 120
 MP1, MP2                           1200, 1400  0            200 x 250, 350 x 250
