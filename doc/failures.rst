@@ -562,6 +562,14 @@ script.
      - 66.7 %
      - 60.0 %
      - 61.6 %
+   * - 11
+     - 40 mm MOX, fill and run hold, blanked crossing detector, MP2's pull-up on MP1's well,
+       passive keepers, 2.2 V, outputs precharged where fill holds them (CI run in a clean
+       clone)
+     - 74.4 %
+     - 78.1 %
+     - 71.5 %
+     - 71.7 %
 
 Attempt 1 met 75 % at tt only because VOUTP1 took every half it was offered and the surplus was
 small. From attempt 2 on, the surplus at tt and at the +10 % drive corners is rejected by
@@ -596,6 +604,19 @@ Amplitude rule on long records
   stands under the release level. Not run: the transistor run of steady at slow_cold with
   load_scale 1.05 long enough to cover each output's cycle, which the rule asks for as its
   confirmation.
+
+Attempt 11 cut MOX's loss from 14 to 32 mW to 2.9 to 5.6 mW and the coil's from 22 to 29 mW
+to 20 to 26 mW, and met the row at slow_cold. Against the 75 % line the input (tank and
+controller) must stay under 4/3 of the output power. At tt it is 1.3 mW over (output 125.3 mW,
+input 168.4 mW), at slow_hot 8.1 mW over (125.6 and 175.6 mW: coil 24.0, switches 15.5, MOX 5.6,
+drivers 4.3 and comparators 0.4 mW) and at fast_cold 7.7 mW over (126.0 and 175.8 mW: coil 25.7,
+switches 11.9, MOX 4.5, drivers 4.8 mW, 2.3 mW unexplained). At slow_hot the switches' conduction
+is three and a half times their drive, so wider MP1 and MN1 should lower the sum, and MOX is
+0.135 ohm there against the 0.1 ohm aimed at. On the review's model work ideal switches give
+83.5 % at slow_hot with these rules, so what is left is the switches and the drive, not the
+rules. Attempt 12 (MP1 at 18 mm and MN1 at 7.5 mm, steady at slow_hot) was started and stopped
+unfinished when the session's CI run needed the machine, and attempt 13 was not run; both stay
+open with the efficiency row.
 
 Start-up into 10 nF
 -------------------
