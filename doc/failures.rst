@@ -655,10 +655,16 @@ slow_hot, fast_cold).
      - 5.72, 5.40, 5.67, 5.85
      - 6.23, 5.45, 5.89, 5.89
    * - 5
-     - as 4 with atest's 1.8 V tap switches, not an attempt at the row (CI run of this release)
+     - as 4 with atest's 1.8 V tap switches, not an attempt at the row (CI run of that release)
      - 0, 0, 0, 0
      - 5.55, 5.40, 5.53, 5.73
      - 6.23, 5.45, 5.58, 6.29
+   * - 6
+     - 40 mm MOX with passive keepers, fill and run hold, 2.2 V; not an attempt at the row
+       (CI run of this release; the reset releases at 1.68, 2.19, 1.67 and 1.37 us)
+     - 0, 0, 0, 0
+     - 5.17, 5.06, 5.22, 5.54
+     - 5.20, 5.10, 5.93, 6.25
 
 A half carries 0.3 to 2 V on 10 nF and the request sets two crossings late and clears one
 late, so the outputs swing far past their taps (VOUTP2 reaches 2.34 to 2.76 V in attempt 3 and
