@@ -21,7 +21,31 @@ daedal-rectifier is a 6.78 MHz single-stage bipolar quad-output regulating recti
 
 Figures from the last CI run (`.ci/run` in a clean clone, which runs `signoff run` on both configurations), at tt, slow_cold, slow_hot and fast_cold, with the TX drive at 2.2 V. Whole-circuit figures (steady, xreg, startup) simulate the extracted adiode_p, with its identical fingers merged, and every other block from its schematic with the floorplan's wire loads; block figures are schematic unless marked; model figures come from the behavioural model on parameters that the model bench characterises at the same corner. A figure outside its limit is marked with an asterisk.
 
-@@TABLE@@
+| figure | tt | slow_cold | slow_hot | fast_cold | limit | run and netlist |
+|---|---|---|---|---|---|---|
+| efficiency, % | 74.35* | 78.15 | 71.51* | 71.65* | at least 75 | steady, extracted adiode_p |
+| outputs regulated by active switching | 4 | 3* | 4 | 4 | 4 | steady, extracted adiode_p |
+| largest ripple, mV | 58.8 | 32.5 | 55.2 | 55.8 | at most 80 | steady (VOUTP2 at tt, slow_hot, fast_cold), extracted adiode_p |
+| largest regulation error, % | 1.07 | 0.56 | 1.01 | 1.27 | at most 3 | steady, extracted adiode_p |
+| reverse charge, % of forward | 0.24 | 0.46 | 0.17 | 0.22 | at most 5 | steady, extracted adiode_p |
+| controller and gate-drive power, mW | 5.24 | | | | at most 12 | steady, extracted adiode_p |
+| output capacitors' energy term, % of load | 0.01 | 5.01* | 0.17 | 0.07 | at most 2 | steady, extracted adiode_p |
+| MOX's loss, mW | 2.87 | 0.00 | 5.60 | 4.46 | | steady, extracted adiode_p |
+| shortest half, ns | 44.8 | 65.4 | 51.5 | 39.4 | at least 35 | steady, extracted adiode_p |
+| cross-regulation, mV outside the window | 0 | 0 | no data* | 8.36 | at most 30 | xreg, extracted adiode_p |
+| model agreement, points | 1.94 | 1.40 | 0.86 | 3.81* | at most 3 | model bench: model against its own steady run |
+| start-up: power-on release, us | 1.68 | 2.19 | 1.67 | 1.37 | releases | startup into 10 nF, extracted adiode_p |
+| start-up: largest rail span, V | 5.17 | 5.06 | 5.22 | 5.54* | at most 5.5 | startup into 10 nF, extracted adiode_p |
+| start-up: largest gate stress, V | 5.20 | 5.10 | 5.93* | 6.25* | at most 5.5 | startup into 10 nF, extracted adiode_p |
+| start-up: outputs in their windows at 10 us | 0* | 0* | 0* | 0* | 4 (out of reach) | startup into 10 nF, extracted adiode_p |
+| regulation under mismatch, 3 sigma, % | -1.44 to 2.69 | | | | -3 to 3 | mismatch, 30 seeds, schematic DC benches and the regulation model |
+| tester threshold error, mV | 1.81 | 1.91 | 1.89 | 1.71 | at most 10 | tester, schematic |
+| adiode_p turn-on, ns | 3.32* | 3.24* | 3.86* | 2.89 | at most 3 | adiode, extracted |
+| adiode_p reverse charge, % | 0.32 | 0.26 | 0.82 | 0.34 | at most 5 | adiode, extracted |
+| crossing detector blanking, ns | 44.8 to 46.7 | 47.0 to 49.3 | 51.5 to 53.0 | 39.0 to 41.1 | 35 to 60 | zcd_blank, schematic |
+| MOX on-resistance, ohm | 0.102 | 0.093 | 0.135 | 0.078 | at most 0.15 | mox_on, schematic |
+| MP2's current with VAC 1.5 V above VOUTP1 | 19 pA | 2.6 pA | 1.2 nA | 2.8 pA | at most 5 uA | mp2_off, extracted adiode_p |
+| sequencer bench failures, unknown outputs | 0, 0 | | | | 0, 0 | logic, Icarus |
 
 Rows still missed stand in `signoff/pending` with their best figures: efficiency at tt, slow_hot and fast_cold, VOUTP1's regulation loop and the stored-energy term at slow_cold, the start-up into 10 nF (out of reach as written), its gate stress and rail span at the hot and fast corners, the late-supply start-up, the overvoltage level and adiode_p's turn-on. Long records on the model are in doc/longruns.rst; doc/datasheet.rst still holds the previous release's figures.
 
@@ -53,7 +77,18 @@ Rows still missed stand in `signoff/pending` with their best figures: efficiency
 
 Every deck prints `cpu_s`, the CPU time of its ngspice process read from /proc by `benches/cpu_time.py` (ngspice's own analysis times are wall time in this build), and every command bench prints the CPU time of the simulations it ran. The whole-circuit benches simulate adiode_p's extraction with its identical parallel fingers merged into one instance each with m (`make merged`, 230 devices into 79); `signoff/adiode_p.toml` keeps Magic's own netlist for its DRC, LVS and faults. One steady run at tt of the former circuit, merged and unmerged side by side on a loaded machine, gave the same figures within the noise (efficiency 69.657 and 69.655 %, ripples within 0.01 mV, means within 0.03 mV) in 903 and 1164 s of CPU. The decks keep ngspice's trtol at 1 and their tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA); looser settings changed the circuit's behaviour (Design failures, Simulation). `patience = 2` doubles signoff's 30-minute watchdog of a run.
 
-@@CPU@@
+The last CI run (`.ci/run` in a clean clone, 8 cores) took the CPU times below, in seconds, as each deck and command bench printed them. They sum to about 7.7 CPU-hours with the late-supply start-up and the planted faults, against the 3 hours that a 2-core machine allows (aiming at 2.5), so the run is about 4.7 hours over. The model bench (its own steady run of 970 to 1350 s included), xreg and the start-up hold most of it: each whole-circuit run takes 970 to 1460 s, against the plan's 7 to 10 CPU-minutes, and xreg at slow_hot ran 2105 s before it stopped without converging. That run's wall time on 8 cores is in the closing line that `.ci/run` prints (`CI run: N s of CPU, M s of wall time`).
+
+| deck | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| steady | 1200 | 1374 | 968 | 1080 |
+| xreg | 1000 | 1185 | 2105 (no convergence) | 982 |
+| startup | 1161 | 1208 | 1182 | 1235 |
+| model (its own steady run) | 1459 (1180) | 1646 (1347) | 1233 (969) | 1373 (1078) |
+| tester | 472 | 466 | 444 | 484 |
+| testmode_driven | 338 | | | |
+
+The mismatch bench took 328 s for its 30 seeds at tt and the logic bench 2.5 s.
 
 ## Running
 
