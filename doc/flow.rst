@@ -5,7 +5,7 @@ The sequencer (``rtl/sequencer.sv``) is taken through the kit's stock OpenROAD f
 sky130hd platform by ``flow/run.sh WORK``, which runs the flow's own Makefile on
 ``flow/config.mk`` with ``flow/constraint.sdc``. Every result is written in WORK, which must lie
 outside the source tree or under the ignored ``build/`` folder. Synthesis reads the SystemVerilog
-through Yosys's built-in read_slang. The RTL gives 175 cells (2211 um2) after synthesis.
+through Yosys's built-in read_slang. With the fill and run-hold rules and their run counter the RTL gives 271 cells (2913 um2) after synthesis, against 175 before.
 
 ==================  ==========================  ===============================================
 setting             value                       reason
@@ -52,7 +52,7 @@ derate                 0.95 early, 1.05 late          the specification's 5 % de
 The data ports are taken as every input but zcd and the two resets, and every output, so that
 they follow the RTL's ports. The first half of a freewheel run can be shorter than half a period.
 The timing below still holds for any half longer than about 33 ns, since the worst setup slack
-is 40.9 ns on a 73.7 ns half. The resets are released without a synchroniser, so a release close
+is 40.0 ns on a 73.7 ns half. The resets are released without a synchroniser, so a release close
 to a crossing is not covered by the bound and is not timed.
 
 Figures
@@ -70,23 +70,17 @@ simulated in Icarus with the kit's functional cell models and a unit delay of 0.
 vectors and the reset test of the sequencer testbench (Sequencer testbench). A missing report, an unreadable line or a
 slack that shows no constrained path stops the bench without figures.
 
-The figures below were made by ``signoff sim signoff/rectifier.toml flow --corner tt`` on the RTL
-of this revision, by hand; the slacks are OpenROAD's on the routed netlist with its extracted
-SPEF, and the netlist checks simulate the routed gate netlist. The CI run of this release gave
-the same slacks and route count, with cpu_s 188.2 and 177.0 in the two CI runs.
+The figures below are from this release's CI run (``signoff run signoff/rectifier.toml`` in a
+clean clone); the slacks are OpenROAD's on the routed netlist with its extracted SPEF, and the
+netlist checks simulate the routed gate netlist.
 
 =======================  ========  ========
 figure                   limit     value
 =======================  ========  ========
-setup slack, slow        0 ns      40.870
-setup slack, fast        0 ns      42.772
-hold slack, slow         0 ns      0.729
-hold slack, fast         0 ns      0.115
+setup slack, slow        0 ns      40.030
+setup slack, fast        0 ns      42.493
+hold slack, slow         0 ns      0.684
+hold slack, fast         0 ns      0.119
 route violations         0         0
-netlist failures                   0
-netlist unknown outputs            0
-cpu_s                              266.7
+cpu_s                              338.3
 =======================  ========  ========
-
-The run took 3 min 15 s of wall time with two threads while other jobs shared the machine. An
-earlier run on the same RTL and flow settings gave the same slacks.

@@ -46,6 +46,7 @@ Figures from the last CI run (`.ci/run` in a clean clone, which runs `signoff ru
 | MOX on-resistance, ohm | 0.102 | 0.093 | 0.135 | 0.078 | at most 0.15 | mox_on, schematic |
 | MP2's current with VAC 1.5 V above VOUTP1 | 19 pA | 2.6 pA | 1.2 nA | 2.8 pA | at most 5 uA | mp2_off, extracted adiode_p |
 | sequencer bench failures, unknown outputs | 0, 0 | | | | 0, 0 | logic, Icarus |
+| sequencer flow: setup and hold slack, ns; route violations | 40.03, 0.119; 0 | | | | at least 0; 0 | flow, stock OpenROAD flow at its slow and fast corners |
 
 Rows still missed stand in `signoff/pending` with their best figures: efficiency at tt, slow_hot and fast_cold, VOUTP1's regulation loop and the stored-energy term at slow_cold, the model's agreement at fast_cold, cross-regulation at slow_hot (the run did not converge), the start-up into 10 nF (out of reach as written), its gate stress and rail span at the hot and fast corners, the late-supply start-up, the overvoltage level and adiode_p's turn-on. Three of them (the regulation loop at slow_cold, the stored-energy term and the model's agreement at fast_cold) were met by the previous release and are missed by this one. Long records on the model are in doc/longruns.rst; doc/datasheet.rst still holds the previous release's figures.
 
@@ -86,9 +87,9 @@ The last CI run (`.ci/run` in a clean clone, 8 cores) took the CPU times below, 
 | startup | 1161 | 1208 | 1182 | 1235 |
 | model (its own steady run) | 1459 (1180) | 1646 (1347) | 1233 (969) | 1373 (1078) |
 | tester | 472 | 466 | 444 | 484 |
-| testmode_driven | 338 | | | |
+| testmode_driven | 355 | | | |
 
-The mismatch bench took 328 s for its 30 seeds at tt and the logic bench 2.5 s.
+The mismatch bench took 328 s for its 30 seeds at tt, the logic bench 2.5 s and the flow 338 s.
 
 ## Running
 
