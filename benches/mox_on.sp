@@ -1,4 +1,8 @@
 * mox_on: on-resistance of MOX with its gate at VOUTP1 and its p-well on VOUTN1
+
+* no logic rail in this deck; a source for the record
+Vdd vdd 0 {vdd}
+Rdd vdd 0 1meg
 .options num_threads=1
 
 Vp1 vp1 0 2.2

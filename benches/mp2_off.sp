@@ -1,4 +1,8 @@
 * mp2_off: MP2 held off with VAC above VOUTP1, both positive diodes disarmed, DC
+
+* no logic rail in this deck; a source for the record
+Vdd vdd 0 {vdd}
+Rdd vdd 0 1meg
 .include ../cells/pstage.spice
 .include ../cells/adiode_p.spice
 * KLU failed to converge on this sweep, so the deck keeps the default solver
