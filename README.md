@@ -43,8 +43,8 @@ Figures from the last CI run (`.ci/run` in a clean clone, which runs `signoff ru
 | adiode_p turn-on, ns | 3.32* | 3.24* | 3.86* | 2.89 | at most 3 | adiode, extracted |
 | adiode_p reverse charge, % | 0.32 | 0.26 | 0.82 | 0.34 | at most 5 | adiode, extracted |
 | crossing detector blanking, ns | 44.8 to 46.7 | 47.0 to 49.3 | 51.5 to 53.0 | 39.0 to 41.1 | 35 to 60 | zcd_blank, schematic |
-| MOX on-resistance, ohm | 0.102 | 0.093 | 0.135 | 0.078 | at most 0.15 | mox_on, schematic (signoff sim at each corner; not yet run in the CI run when read) |
-| MP2's current with VAC 1.5 V above VOUTP1 | 19 pA | 2.6 pA | 1.2 nA | 2.8 pA | at most 5 uA | mp2_off, extracted adiode_p (signoff sim at each corner; not yet run in the CI run when read) |
+| MOX on-resistance, ohm | 0.102 | 0.093 | 0.135 | 0.078 | at most 0.15 | mox_on, schematic (signoff sim at each corner) |
+| MP2's current with VAC 1.5 V above VOUTP1 | 19 pA | 2.6 pA | 1.2 nA | 2.8 pA | at most 5 uA | mp2_off, extracted adiode_p (signoff sim at each corner) |
 | sequencer bench failures, unknown outputs | 0, 0 | | | | 0, 0 | logic, Icarus |
 | sequencer flow: setup and hold slack, ns; route violations | 40.03, 0.119; 0 | | | | at least 0; 0 | flow, stock OpenROAD flow at its slow and fast corners |
 
