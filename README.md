@@ -48,7 +48,7 @@ Figures from the last CI run (`.ci/run` in a clean clone, which runs `signoff ru
 | sequencer bench failures, unknown outputs | 0, 0 | | | | 0, 0 | logic, Icarus |
 | sequencer flow: setup and hold slack, ns; route violations | 40.03, 0.119; 0 | | | | at least 0; 0 | flow, stock OpenROAD flow at its slow and fast corners |
 
-Rows still missed stand in `signoff/pending` with their best figures: efficiency at tt, slow_hot and fast_cold, VOUTP1's regulation loop and the stored-energy term at slow_cold, the model's agreement at fast_cold, cross-regulation at slow_hot (the run did not converge), the start-up into 10 nF (out of reach as written), its gate stress and rail span at the hot and fast corners, the late-supply start-up, the overvoltage level and adiode_p's turn-on. Three of them (the regulation loop at slow_cold, the stored-energy term and the model's agreement at fast_cold) were met by the previous release and are missed by this one. Long records on the model are in doc/longruns.rst; doc/datasheet.rst still holds the previous release's figures.
+Rows still missed stand in `signoff/pending` with their best figures: efficiency at tt, slow_hot and fast_cold, VOUTP1's regulation loop and the stored-energy term at slow_cold, the model's agreement at fast_cold, cross-regulation at slow_hot (the run did not converge), the start-up into 10 nF (out of reach as written), its gate stress and rail span at the hot and fast corners, the late-supply start-up, the overvoltage level and adiode_p's turn-on. Four of them (the regulation loop and the stored-energy term at slow_cold, the model's agreement at fast_cold and cross-regulation at slow_hot) were met by the previous release and are missed by this one. Long records on the model are in doc/longruns.rst; doc/datasheet.rst still holds the previous release's figures.
 
 ## Sign-off
 
