@@ -337,7 +337,31 @@ Steady window under the fill rule
   the model holds it at tt. An output that fill keeps topped up may never fall to its low tap
   within the run, so the post script counts an output as regulated once its switch charges it
   and it reaches its high tap, with its mean in its window; a request set by the low tap is
-  still counted and printed but no longer needed.
+  still counted and printed but no longer needed. The precharge is tt's, and at slow_cold the term still
+  read 5.01 % in the CI run, because VSTO went 7 us without a charge and took it inside the window.
+
+Unit decks refused for a missing logic rail
+  The passive-phase, MOX on-resistance and MP2 decks never used ``{vdd}``, which signoff refuses
+  for a bench whose rows run at corners that set it, so their rows gave no figure (the CI run of
+  this release reached none of the three before the fix). Each deck now carries the corner's
+  logic rail through 1 Mohm, for the record only.
+
+Cross-regulation at slow_hot did not converge
+  In this release's CI run xreg at slow_hot stopped with too many iterations without
+  convergence after 2105 s of CPU and wrote no data, while steady at slow_hot converged on the
+  same circuit. The cause is not traced and there is no fix yet; the row stands open.
+
+Model agreement at fast_cold
+  In the same CI run the model read 75.46 % on the steady window at fast_cold against the
+  transistors' 71.65 %, 3.81 points apart, where the previous release agreed within 3 points.
+  The transistors' loss split leaves 2.3 mW unexplained there, and the model has no passive
+  keepers, blanking or well reservoir. Not traced; the row stands open.
+
+Late-supply start-up too long for CI
+  With the 40 mm MOX the late-supply start-up needs about an hour of CPU for its 30 us and starts
+  after the locked rows' benches, which put the CI run at about 116 of its 120 minutes. Its
+  watchdog now cuts it at 30 minutes, so its two rows fail by time-out and stay open. This is a
+  stopgap at the configuration; the fix is a shorter deck.
 
 Production test
 ---------------
