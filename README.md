@@ -78,7 +78,7 @@ Rows still missed stand in `signoff/pending` with their best figures: efficiency
 
 Every deck prints `cpu_s`, the CPU time of its ngspice process read from /proc by `benches/cpu_time.py` (ngspice's own analysis times are wall time in this build), and every command bench prints the CPU time of the simulations it ran. The whole-circuit benches simulate adiode_p's extraction with its identical parallel fingers merged into one instance each with m (`make merged`, 230 devices into 79); `signoff/adiode_p.toml` keeps Magic's own netlist for its DRC, LVS and faults. One steady run at tt of the former circuit, merged and unmerged side by side on a loaded machine, gave the same figures within the noise (efficiency 69.657 and 69.655 %, ripples within 0.01 mV, means within 0.03 mV) in 903 and 1164 s of CPU. The decks keep ngspice's trtol at 1 and their tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA); looser settings changed the circuit's behaviour (Design failures, Simulation). `patience = 2` doubles signoff's 30-minute watchdog of a run.
 
-The last CI run (`.ci/run` in a clean clone, 8 cores) took the CPU times below, in seconds, as each deck and command bench printed them. They sum to about 7.7 CPU-hours with the late-supply start-up (about an hour, now cut by its 30-minute watchdog so that CI ends within two hours on this machine) and the planted faults, against the 3 hours that a 2-core machine allows (aiming at 2.5), so the run is about 4.7 hours over. The model bench (its own steady run of 970 to 1350 s included), xreg and the start-up hold most of it: each whole-circuit run takes 970 to 1460 s, against the plan's 7 to 10 CPU-minutes, and xreg at slow_hot ran 2105 s before it stopped without converging. That run's wall time on 8 cores is in the closing line that `.ci/run` prints (`CI run: N s of CPU, M s of wall time`).
+The last CI run (`.ci/run` in a clean clone, 8 cores) took the CPU times below, in seconds, as each deck and command bench printed them. They sum to about 7.7 CPU-hours with the late-supply start-up (about an hour, now cut by its 30-minute watchdog so that CI ends within two hours on this machine) and the planted faults, against the 3 hours that a 2-core machine allows (aiming at 2.5), so the run is about 4.7 hours over. The model bench (its own steady run of 970 to 1350 s included), xreg and the start-up hold most of it: each whole-circuit run takes 970 to 1460 s, against the plan's 7 to 10 CPU-minutes, and xreg at slow_hot ran 2105 s before it stopped without converging. That run had not finished when this was written, so its own closing line (`CI run: N s of CPU, M s of wall time`, printed by `.ci/run`) and its wall time are not recorded here; the sum above is added from the runs' own figures. Its signoff part had run for about 65 minutes on 8 cores with the late-supply start-up still going. The budget of 3 CPU-hours is not met, so this CI would not fit 120 minutes on a 2-core machine (open as `cpu_budget`).
 
 | deck | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
