@@ -89,7 +89,7 @@ foreach run 0 1 2 3
   wrdata adiode_br$run v(vdrvp) v(vdrvn) v(voutp2) v(vac1) v(gate1) i(vsw1) v(vac2) v(gate2) i(vsw2) v(wp1)
   destroy all
 end
-* ngspice's own analysis times are wall time here, so the process's CPU time is read from /proc
+* process cpu time
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -181,7 +181,7 @@ while step < 3
   let step = step + 1
 end
 echo "turn_on_ns = $&worst_on"
-* ngspice's own analysis times are wall time here, so the process's CPU time is read from /proc
+* process cpu time
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

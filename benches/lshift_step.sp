@@ -30,7 +30,7 @@ echo "shift_rise_ns = $&shift_rise_ns"
 echo "shift_fall_ns = $&shift_fall_ns"
 echo "shift_delay_ns = $&shift_delay_ns"
 echo "shift_idle_ua = $&shift_idle_ua"
-* ngspice's own analysis times are wall time here, so the process's CPU time is read from /proc
+* process cpu time
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -24,7 +24,7 @@ let mox_on_ohm = ohm_pos*(ohm_pos ge ohm_neg) + ohm_neg*(ohm_pos lt ohm_neg)
 echo "mox_on_ohm_pos = $&ohm_pos"
 echo "mox_on_ohm_neg = $&ohm_neg"
 echo "mox_on_ohm = $&mox_on_ohm"
-* ngspice's own analysis times are wall time here, so the process's CPU time is read from /proc
+* process cpu time
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -36,7 +36,7 @@ meas dc mp2_current_1v1_ua find mp2_ua when above=1.1
 meas dc mp2_current_1v3_ua find mp2_ua when above=1.3
 meas dc mp2_off_current_ua find mp2_ua when above=1.5
 meas dc xg4p_gate_stress_v find stress when above=1.5
-* ngspice's own analysis times are wall time here, so the process's CPU time is read from /proc
+* process cpu time
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

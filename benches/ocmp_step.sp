@@ -47,7 +47,7 @@ echo "ocmp_gnd_rise_ns = $&ocmp_gnd_rise_ns"
 echo "ocmp_gnd_fall_ns = $&ocmp_gnd_fall_ns"
 echo "ocmp_delay_ns = $&ocmp_delay_ns"
 echo "ocmp_vdd_ua = $&ocmp_vdd_ua"
-* ngspice's own analysis times are wall time here, so the process's CPU time is read from /proc
+* process cpu time
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -21,7 +21,7 @@ meas tran idle avg i(vp) from=5u to=10u
 let ovp_idle_ua = abs(idle)*1e6
 echo "span_trip_v = $&span_trip_v"
 echo "ovp_idle_ua = $&ovp_idle_ua"
-* ngspice's own analysis times are wall time here, so the process's CPU time is read from /proc
+* process cpu time
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

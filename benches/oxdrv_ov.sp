@@ -65,7 +65,7 @@ echo "open_after_overvoltage_ns = $&open_after_overvoltage_ns"
 echo "open_after_overvoltage_no_ibias_ns = $&open_after_overvoltage_no_ibias_ns"
 echo "gate_before_crossing_v = $&gate_before_crossing_v"
 echo "gate_before_crossing_no_ibias_v = $&gate_before_crossing_no_ibias_v"
-* ngspice's own analysis times are wall time here, so the process's CPU time is read from /proc
+* process cpu time
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -67,7 +67,7 @@ echo "body_passive_ma = $&body_passive_ma"
 echo "vac_below_voutn1_v = $&vac_below_voutn1_v"
 echo "mox_gate_lag_v = $&mox_gate_lag_v"
 echo "mn2_gate_lag_v = $&mn2_gate_lag_v"
-* ngspice's own analysis times are wall time here, so the process's CPU time is read from /proc
+* process cpu time
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

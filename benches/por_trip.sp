@@ -30,7 +30,7 @@ echo "hold_span_v = $&hold_span_v"
 echo "release_vdd_v = $&release_vdd_v"
 echo "hold_vdd_v = $&hold_vdd_v"
 echo "por_rail_ua = $&por_rail_ua"
-* ngspice's own analysis times are wall time here, so the process's CPU time is read from /proc
+* process cpu time
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -25,7 +25,7 @@ set wr_vecnames
 wrdata startup_late.dat v(voutp1) v(voutp2) v(voutn1) v(vsto) v(vdd) v(por_n) v(below_p1) v(below_p2) v(below_n1) v(below_sto)
 + v(xdut.gp1) v(xdut.gp2) v(xdut.gn1) v(xdut.gn2) v(xdut.gox)
 + v(xdut.sp1) v(xdut.sp2) v(xdut.sn1) v(xdut.sn2) v(xdut.sox) v(xdut.vaci) @r.xdut.rsox[i]
-* ngspice's own analysis times are wall time here, so the process's CPU time is read from /proc
+* process cpu time
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -26,7 +26,7 @@ tran 0.2n 3u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata testmode_driven.dat v(zs) v(en_n1) v(voutp1) v(voutn1) v(above_n1) v(vdd)
-* ngspice's own analysis times are wall time here, so the process's CPU time is read from /proc
+* process cpu time
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -24,7 +24,7 @@ meas tran p1_min min v(voutp1) from=3u to=8u
 set wr_singlescale
 set wr_vecnames
 wrdata xreg.dat v(voutp1) v(voutp2) v(voutn1) v(vsto)
-* ngspice's own analysis times are wall time here, so the process's CPU time is read from /proc
+* process cpu time
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

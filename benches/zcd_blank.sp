@@ -43,7 +43,7 @@ echo "blank_ns = $&blank_ns"
 echo "blank_max_ns = $&blank_max_ns"
 echo "zcd_delay_ns = $&delay_up_ns"
 echo "blank_errors = $&extra_edges"
-* ngspice's own analysis times are wall time here, so the process's CPU time is read from /proc
+* process cpu time
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

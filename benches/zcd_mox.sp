@@ -40,7 +40,7 @@ let mox_delay_ns = mox_after_rise_ns*(mox_after_rise_ns ge mox_after_fall_ns) + 
 echo "mox_after_rise_ns = $&mox_after_rise_ns"
 echo "mox_after_fall_ns = $&mox_after_fall_ns"
 echo "mox_delay_ns = $&mox_delay_ns"
-* ngspice's own analysis times are wall time here, so the process's CPU time is read from /proc
+* process cpu time
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end
