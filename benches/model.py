@@ -576,6 +576,7 @@ def steady_deck(header, netlist, stdcells, tx_gain):
     title, _, rest = deck.partition("\n")
     rest = rest.replace(".include rectifier_bench.inc",
                         f".include {header}\n.include {netlist}\n.include {stdcells}\n{bench}")
+    rest = rest.replace(".include steady.inc", (ROOT / "benches/steady.inc").read_text())
     rest = rest.replace("$ROOT/benches/cpu_time.py", str(ROOT / "benches/cpu_time.py"))
     return title + "\n" + rest.replace(".options klu", ".options num_threads=1 klu")
 

@@ -160,10 +160,12 @@ def gate_on(columns, name):
 def turn_offs(time, on, current, start, stop, reverse_s=REVERSE_S):
     """Every turn-off of a driven switch whose gate's off edge lies inside the window.
 
-    current is the switch current, signed forward. The forward charge is what flows forward while the gate is on.
-    The reverse charge runs from the last instant at which the current was still forward before the off edge, until
-    reverse_s after that edge or the next turn-on. Conduction with the gate off (a body or passive path) is no
-    turn-off and is not counted.
+    current is the switch current, signed forward. The forward charge flows from the on edge until the current
+    first reverses after its peak, or until the off edge if it does not. The reverse charge runs from that
+    reversal until reverse_s after the off edge or the next turn-on. The falling gate discharges through the
+    source strap and can drive the strap current forward again just before the off edge, so the reversal is
+    the first one after the peak and not the last before the edge. Conduction with the gate off (a body or
+    passive path) is no turn-off and is not counted.
     """
     edges = np.flatnonzero(np.diff(on.astype(int)))
     rises = [index + 1 for index in edges if on[index + 1]]
@@ -177,9 +179,15 @@ def turn_offs(time, on, current, start, stop, reverse_s=REVERSE_S):
             continue
         rise = earlier[-1]
         t_on, t_off = time[rise], time[fall]
-        forward = integral(time, np.clip(current, 0, None), t_on, t_off)
-        still = np.flatnonzero(current[rise:fall + 1] >= 0)
-        t_reverse = time[rise + still[-1]] if still.size else t_on
+        peak = rise + int(np.argmax(current[rise:fall + 1]))
+        reversed_after = np.flatnonzero(current[peak:fall + 1] < 0)
+        if current[peak] <= 0:
+            t_reverse = t_on
+        elif reversed_after.size:
+            t_reverse = time[peak + reversed_after[0] - 1]
+        else:
+            t_reverse = t_off
+        forward = integral(time, np.clip(current, 0, None), t_on, t_reverse) if t_reverse > t_on else 0.0
         later = [index for index in rises if index > fall]
         end = min(t_off + reverse_s, time[later[0]] if later else time[-1])
         reverse = integral(time, np.clip(-current, 0, None), t_reverse, end) if end > t_reverse else 0.0

@@ -73,6 +73,7 @@ def test_steady_deck_takes_the_netlist_and_the_corner_drive(bench):
     assert ".subckt rectifier" in deck and ".subckt txlink" in deck
     assert "num_threads=1" in deck
     assert "sequencer.inc" not in deck and "Vtm4 tm4" in deck and "$ROOT" not in deck
+    assert "steady.inc" not in deck and "wrdata $data" in deck and "set data = steady.dat" in deck
 
 
 def test_comparator_deck_selects_one_branch(bench):

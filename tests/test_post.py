@@ -170,7 +170,7 @@ def test_small_driven_pulse_counts():
     assert post.share_pct(events[0]["forward"], events[0]["reverse"]) == pytest.approx(10.0, rel=0.1)
 
 
-def test_reverse_window_runs_from_the_last_forward_instant_to_20_ns_after_the_off_edge():
+def test_reverse_window_runs_from_the_reversal_to_20_ns_after_the_off_edge():
     columns = base(periods=40.0, points_per_period=4000)
     time = columns["time"]
     drive(columns, "p1", [(10 / F0, 40e-9, 6e-9, 0.12e-9)])
@@ -179,6 +179,25 @@ def test_reverse_window_runs_from_the_last_forward_instant_to_20_ns_after_the_of
     events = post.switching(columns, 0.0, time[-1])
     assert len(events) == 1
     assert post.share_pct(events[0]["forward"], events[0]["reverse"]) == pytest.approx(2.0, rel=5e-2)
+
+
+def test_reversal_before_a_displacement_bump_counts():
+    columns = base(periods=40.0, points_per_period=8000)
+    time = columns["time"]
+    begin, width = 10 / F0, 15e-9
+    reversal = begin + width
+    # a 1.5 ns reversal, then the falling gate's displacement through the strap drives the current forward
+    # for 0.5 ns, then the rest of the reversal through the off edge at 3 ns
+    current = (triangle(time, begin, width, 0.216e-9) - triangle(time, reversal, 1.5e-9, 0.030e-9)
+               + triangle(time, reversal + 1.5e-9, 0.5e-9, 0.0025e-9) - triangle(time, reversal + 2e-9, 5e-9, 0.012e-9))
+    columns[post.STRAPS["n1"]] = -current
+    gate = columns[post.GATES["n1"]]
+    gate[(time >= begin - 1e-9) & (time < reversal + 3e-9)] = 2.2
+    events = post.switching(columns, 0.0, time[-1])
+    assert len(events) == 1
+    assert events[0]["forward"] == pytest.approx(0.216e-9, rel=2e-2)
+    assert events[0]["reverse"] == pytest.approx(0.042e-9, rel=3e-2)
+    assert post.share_pct(events[0]["forward"], events[0]["reverse"]) == pytest.approx(19.4, rel=5e-2)
 
 
 def test_share_of_a_reverse_without_forward_is_infinite():
