@@ -109,8 +109,7 @@ Phase sequencer
 The sequencer samples the eight comparator levels at every zero crossing and keeps a request
 for each output: set once BELOW has been seen at two crossings in a row, cleared one crossing
 after ABOVE. One half ahead it decides what the coming half does: charge the high or the low
-output of its polarity, stay free, or freewheel with MOX closed. VOUTN1 is never charged in the
-half after a VOUTP2 half, which barely reaches its clamp. Its rules are written in Phase
+output of its polarity, stay free, or freewheel with MOX closed. Its rules are written in Phase
 sequencer and tank rules.
 
 Protection and reset

@@ -174,29 +174,6 @@ Request lost to an unknown level in the co-simulation
   to 0 or 1, so the bench's wrapper now keeps each input bit's last defined value; the RTL is
   unchanged.
 
-VOUTN1 charged from a half that barely reached it
-  After a VOUTP2 half the negative half starts from about 1.1 V with the coil nearly empty. With
-  the outputs precharged on their targets such a half passed VOUTN1 by about 70 mV at tt, MN1
-  turned on near the half's peak, and the current, mostly the tank capacitor's discharge,
-  reversed 1.5 ns before the gate fell: 0.20 nC forward and 39 pC back, 19.2 %
-  (``steady_targets``, tt, 12 us, signoff sim). Over 30 us at tt the worst such half read
-  24.4 % (hand run). The bad halves crossed VOUTN1 at 38 to 40 mV/ns and turned on 4.5 to
-  5.4 ns after the crossing; halves after VOUTP2 that crossed at 59 mV/ns or faster returned
-  2.3 % at most. VOUTN1 is now never charged in the half after a VOUTP2 half. With that rule the
-  worst turn-off reads 2.58 % on the targets at tt and 0.88 to 3.18 % in the steady deck at the
-  four corners, MP1 after a VSTO half (signoff sim, extracted adiode_p).
-
-  The rule costs efficiency. A free negative half after VOUTP2 can swing 0.75 V past VOUTN1,
-  where MOX, its gate held at VOUTN1 by oxdrv, conducts up to 0.33 A from GND. Over 25 us of
-  30 us runs the efficiency fell from 73.89 to 71.90 % at tt and from 69.70 to 68.08 % at
-  slow_hot, and MOX's loss outside its runs rose from 0.70 to 4.68 mW at tt (hand runs,
-  extracted adiode_p). A comparator that declined only the slow halves would keep the strong
-  ones. A slope sensor in adiode_n (a MIM capacitor from VAC into a diode, mirrored against a
-  threshold current) was tried on tank-shaped ramps in a unit deck at tt, first holding the
-  decision node while the slope was low and then raising the threshold with it. The first
-  responded only after the half's peak and held nothing, and the second only delayed the
-  turn-on of slow halves, which then returned 10 to 27 %. Neither was taken further.
-
 Dwell lost to the freewheel runs
   A dwell (MOX closed for 30 ns at the crossing that starts a spare half, which then resonates
   freely) replaced the freewheel runs in the sequencer, its model and oxdrv. In the tank
@@ -410,16 +387,6 @@ Junction current read as reverse charge
   reverse current for half a period after it. Junction displacement currents of a few pC then
   gave reverse charge of 1330 % (steady, tt, 2.11 V). A pulse now needs 0.1 nC of forward
   charge, and the reverse charge is taken over the 20 ns after the turn-off.
-
-Reverse charge taken after the reversal
-  The reverse charge of a turn-off was integrated from the last instant at which the strap
-  current was still forward before the gate's off edge. As MN1's gate falls, its gate-source
-  capacitance discharges through the source strap and drives the strap current forward for a
-  fraction of a nanosecond, so the integral started after the reversal and read only its
-  tail. One weak half read 1.44 % where 24.37 % flowed back (30 us at tt, hand run), and the
-  steady deck read 0.24 % at tt where its worst turn-off returns 2.46 % (signoff sim). The
-  reverse charge now runs from the current's first reversal after its peak, and a test holds
-  a pulse whose reversal is followed by such a bump.
 
 Regulation judged on too short a window
   With the outputs precharged on their targets and a 10 us run, VOUTP1 at tt never fell back

@@ -25,9 +25,9 @@ half decided, instead of registers, and it decides each half from these historie
   spare half, with none, fills an output of its polarity whose ABOVE was low at the previous
   crossing, the sample that clears the requests. With both above it starts a run only while no
   output requests, and is free otherwise.
-* After a freewheel only VOUTP2 can be charged, and after a VOUTP2 half VOUTN1 cannot be.
-  Positive halves alternate from the last positive output charged, with VOUTP2 first after reset.
-  A negative half takes VSTO after a VOUTP2 half and VOUTN1 otherwise. Fill uses the same order.
+* After a freewheel only VOUTP2 can be charged. Positive halves alternate from the last positive
+  output charged, with VOUTP2 first after reset. A negative half takes VSTO after a VOUTP2 half
+  and VOUTN1 otherwise. Fill uses the same order.
 * The armed branch of the coming half is the action of the half that starts at the deciding
   crossing (0 for VOUTP1 or VOUTN1, 1 for VOUTP2 or VSTO, 2 for a free half, 3 for a freewheel).
 * While rst_n is low and por_n is high, TM 1 to 5 force en_p1, en_p2, en_n1, en_n2, or oxp and
@@ -35,7 +35,7 @@ half decided, instead of registers, and it decides each half from these historie
   atest_drive high, and TM 16 to 23 raise tap_select bits 0 to 7. Every other case leaves the
   test outputs low.
 
-Eight directed cases were worked by hand from the same rules, and the expected outputs after every
+Seven directed cases were worked by hand from the same rules, and the expected outputs after every
 crossing are typed into the model's file (``DIRECTED``). The vectors carry these hand-worked values
 rather than the model's, and the model is run through the same cases. A disagreement between the
 two is printed as a reference miss and counted as a failure, so that the model and the RTL cannot
@@ -45,10 +45,9 @@ pass by sharing a mistake. Nineteen hand-worked test-mode cases are treated the 
 directed case                   what it shows
 ==============================  ==============================================================
 every_output_requesting         the order VOUTN1, VOUTP2, VSTO, VOUTP1 and its branches
-branch_after_a_cleared_request  the DR9 case under a constant word: VOUTN1 takes the
-                                negative halves after VOUTP1 with branch 0, the halves after
-                                VOUTP2 are free, and the branches follow the action taken when
-                                VOUTP1's request clears at a crossing
+branch_after_a_cleared_request  the DR9 case: VOUTN1's branch alternates under a constant
+                                word, and follows the action taken when VOUTP1's request
+                                clears at a crossing
 fill_positive                   a positive spare half with both above is free while the
                                 negatives ask, then fills VOUTP2 alone, then both in turn
 fill_negative                   a negative spare half fills VSTO alone, then both by pairing
@@ -61,8 +60,6 @@ two_requests_end_run            VSTO alone holds the run, VOUTP2's request ends 
 reentry_refused                 VOUTP1 alone through a run: the restart half cannot reach it,
                                 the negative spare half with both negatives above is free,
                                 not a new run, and VOUTP1 charges next
-voutn1_not_after_voutp2         VOUTP2 and VOUTN1 asking alone: every negative half after
-                                VOUTP2 is free, and VOUTN1 charges once a positive half is free
 ==============================  ==============================================================
 
 The testbench also checks the spare-half rules itself, after the vectors and apart from the model,
@@ -72,9 +69,7 @@ and not above; a lone request of VOUTN1 in a run entered on a positive half, of 
 a run entered on a negative half, and of VOUTP1 in a run entered on a positive half is decided
 within 2 + 8 crossings of its BELOW sample (two to latch it, eight of run hold), and no run is
 decided between the run's end and that half; a lone VSTO request holds a run and a second request
-ends it at the crossing where it is latched; with VOUTP2 and VOUTN1 asking alone, VOUTN1 is never
-enabled in the half after a VOUTP2 half, and is enabled once VOUTP2 sits above (the former RTL,
-which charged VOUTN1 there, fails that check). Four deliberately broken copies of the RTL (a hold
+ends it at the crossing where it is latched. Four deliberately broken copies of the RTL (a hold
 that never ends, re-entry with a request pending, no fill, a run that two requests do not end)
 each failed these checks.
 

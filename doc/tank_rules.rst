@@ -98,21 +98,6 @@ tx_gain 1.1, so it passes a 2.2 V clamp by a few hundred millivolts at most, too
 useful charge. VOUTP2 takes up to 7.3 nC there, and the comparator declines the slow cases.
 A 2.2 V or VSTO request in that half turns it into a free half.
 
-VOUTN1 is never charged in the half after a VOUTP2 half. VOUTP2's clamp leaves VAC near 1.1 V
-with the coil nearly empty, so the following negative half passes VOUTN1's clamp by tens of
-millivolts and carries a fraction of a nanocoulomb. A turn-off error that a heavy half absorbs
-then returns a large share of it: on transistors at tt such a half carried 0.20 nC and 39 pC
-flowed back at MN1's turn-off (19.2 %, ``steady_targets`` with the former rule). A VOUTN1
-request or fill in that half turns it into a free half. VSTO, whose clamp is 0.4 V nearer,
-still follows a VOUTP2 half. On the model the rule takes the worst reverse charge over 65 us
-from 11.1, 240.9, 6.0 and 5.4 % to 2.3, 6.8, 4.4 and 2.5 % at tt, slow_cold, slow_hot and
-fast_cold, and lowers the efficiency by at most 0.5 points (``python3 -m model.rulecheck --rules
-fill weak_pair`` on parameters characterised by the model bench without its transistor run, hand
-run). The 6.8 % at slow_cold is VSTO after a VOUTP2 half carrying 0.36 nC, while no turn-off
-of the steady deck at slow_cold exceeds 3.18 % on transistors. The model has no conduction of
-MOX with its gate at VOUTN1, which on transistors clamps the free negative halves after VOUTP2
-and costs 1.6 to 2 points (Design failures, VOUTN1 charged from a half that barely reached it).
-
 Freewheel runs
 --------------
 
@@ -159,9 +144,6 @@ with::
     python3 -m model.rulecheck --runs RUNS --amplitude 2.6 --mox-scale 0.25 --strap 0.05
     python3 -m model.rulecheck --runs RUNS --amplitude 2.6 --mox-scale 1 --strap 0.05
     python3 -m model.rulecheck --runs RUNS --rules reentry --amplitude 2.2 --mox-scale 0.25 --strap 0.05
-
-These tables were made before VOUTN1 was kept off the half after a VOUTP2 half, with the rule
-set now named ``weak_pair``.
 
 At 2.2 V with the 40 mm MOX:
 

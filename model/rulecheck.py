@@ -10,8 +10,7 @@ from model.longruns import CORNERS, NAMES, TX_GAIN, load_parameters, load_step, 
 from model.stage import SWITCHES, efficiency_run
 from model.tank import Rules
 
-RULES = {"fill": Rules(), "weak_pair": Rules(weak_pairs=()), "landed": Rules(spare="table", weak_pairs=()),
-         "reentry": Rules(idle_entry=False, weak_pairs=())}
+RULES = {"fill": Rules(), "landed": Rules(spare="table"), "reentry": Rules(idle_entry=False)}
 
 
 def adjusted(parameters, amplitude=None, mox_scale=1.0, strap=0.0):
@@ -63,10 +62,10 @@ def main(argv=None):
     for corner, rule, parameters, found, step, cpu in results:
         rows.append((rule, corner, f"{parameters.amplitude:.2f}", f"{parameters.resistance['mox']:.3f}",
                      f"{found['eff_pct']:.1f}", *(f"{found[f'ripple_{name}_mv']:.1f}" for name in NAMES),
-                     f"{found['loss_mox_mw']:.1f}", f"{found['loss_passive_mw']:.2f}", f"{found['revq_pct']:.1f}",
+                     f"{found['loss_mox_mw']:.1f}", f"{found['loss_passive_mw']:.2f}",
                      *(f"{step[name]:.1f}" for name in NAMES), f"{cpu:.0f}"))
     header = ("rules", "corner", "tx_amp V", "R mox ohm", "eff %", *(f"ripple {name} mV" for name in NAMES),
-              "MOX loss mW", "passive mW", "revq %", *(f"step {name} mV" for name in NAMES), "cpu s")
+              "MOX loss mW", "passive mW", *(f"step {name} mV" for name in NAMES), "cpu s")
     print(table(header, rows))
     return 0
 

@@ -227,9 +227,6 @@ class Rules:
     free_after: tuple = ((LOW, FREEWHEEL), (LOW, FREEWHEEL))
     # outputs that the first half after a freewheel may charge
     after_freewheel: tuple = ("p2",)
-    # (preceding output, output) pairs that are never charged in turn: the half after a VOUTP2 half starts from
-    # 1.1 V with the coil empty and barely reaches VOUTN1's clamp
-    weak_pairs: tuple = (("p2", "n1"),)
     # table: a run that would restart on a half that can charge none of its requests, while the other
     # polarity requests nothing, is held one half longer, so the restart half is the other one
     restart_opposite: bool = True
@@ -243,10 +240,6 @@ class Rules:
             raise ValueError(f"run_hold must be 1 to 8 crossings (a 3-bit counter), got {self.run_hold!r}")
         if any(name not in OUTPUTS for name in self.after_freewheel):
             raise ValueError(f"unknown output in {self.after_freewheel!r}")
-        for pair in self.weak_pairs:
-            positive = [name in ("p1", "p2") for name in pair]
-            if len(pair) != 2 or any(name not in OUTPUTS for name in pair) or positive[0] == positive[1]:
-                raise ValueError(f"{pair!r} is not an output followed by an output of the other polarity")
 
 
 class Sequencer:
@@ -293,11 +286,9 @@ class Sequencer:
         return self.rules.spare == "dwell"
 
     def reachable(self, polarity, action, previous):
-        name = OUTPUTS[2 * polarity + action]
-        if previous in (HIGH, LOW):
-            return (OUTPUTS[2 * (1 - polarity) + previous], name) not in self.rules.weak_pairs
         if previous != FREEWHEEL or self.dwells:
             return True
+        name = OUTPUTS[2 * polarity + action]
         return name in self.rules.after_freewheel
 
     def charge(self, polarity, previous, high, low):
@@ -722,17 +713,15 @@ def cycle_means(result):
     return values[first:last].mean(axis=0), len(falling) - 1
 
 
-# the former rule sets charged VOUTN1 after a VOUTP2 half
 RULE_SETS = {
     "chosen": Rules(),
-    "weak_pair": Rules(weak_pairs=()),
-    "reentry": Rules(idle_entry=False, weak_pairs=()),
-    "landed": Rules(spare="table", weak_pairs=()),
-    "plan": Rules(spare="table", free_after=((LOW, FREE, FREEWHEEL), (LOW, FREE, FREEWHEEL)), weak_pairs=()),
-    "freewheel": Rules(spare="freewheel", weak_pairs=()),
-    "dwell": Rules(spare="dwell", weak_pairs=()),
-    "free": Rules(spare="free", weak_pairs=()),
-    "restart_same": Rules(spare="table", restart_opposite=False, weak_pairs=()),
+    "reentry": Rules(idle_entry=False),
+    "landed": Rules(spare="table"),
+    "plan": Rules(spare="table", free_after=((LOW, FREE, FREEWHEEL), (LOW, FREE, FREEWHEEL))),
+    "freewheel": Rules(spare="freewheel"),
+    "dwell": Rules(spare="dwell"),
+    "free": Rules(spare="free"),
+    "restart_same": Rules(spare="table", restart_opposite=False),
 }
 
 

@@ -35,11 +35,6 @@ module sequencer (
   // outputs that a half starting from an empty tank can charge (bit order of below)
   localparam logic [3:0] AFTER_FREEWHEEL = 4'b0010;
 
-  // outputs that a half after a VOUTP2 or VSTO half can charge
-  // A negative half that starts from VOUTP2's 1.1 V with the coil empty barely passes VOUTN1's clamp,
-  // and its small charge cannot absorb the comparator's turn-off error, so VOUTN1 never follows VOUTP2.
-  localparam logic [3:0] AFTER_LOW = 4'b1011;
-
   // both-edge flip-flops
   // Every crossing is an active edge, so each stage is a rising and a falling flop whose
   // xor is the stage value. Only one of the pair changes at a time, so the xor is clean.
@@ -89,8 +84,7 @@ module sequencer (
 
   // action table
   function automatic logic reachable(input logic [1:0] output_index, input logic [1:0] previous);
-    return (previous != FREEWHEEL || AFTER_FREEWHEEL[output_index])
-           && (previous != LOW || AFTER_LOW[output_index]);
+    return previous != FREEWHEEL || AFTER_FREEWHEEL[output_index];
   endfunction
 
   // alternation, pairing and reachability among the wanted outputs

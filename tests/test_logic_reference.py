@@ -103,7 +103,6 @@ def test_an_empty_run_leaves_every_rule_uncovered():
     ("lone_n1_during_run", ("run_held_lone_request:positive", "run_refused_after_run:positive")),
     ("two_requests_end_run", ("run_ended_by_two_requests:positive",)),
     ("reentry_refused", ("run_refused:negative", "own_unreachable:positive", "run_start:negative")),
-    ("voutn1_not_after_voutp2", ("own_unreachable:negative",)),
 ])
 def test_directed_cases_exercise_their_rules(name, rules):
     model = released()
@@ -132,21 +131,9 @@ def last(levels):
     ([above_only("P1", "P2"), above_only("P2"), above_only("P2"), above_only("P2")], "P1/0 N1/2"),
     # one negative output above and the other not, in both orders (the positives keep their requests)
     ([above_only("N1", "STO"), above_only("N1"), above_only("N1")], "P2/0 STO/1"),
-    ([above_only("N1", "STO")] + [above_only("STO")] * 4, "P1/2 N1/0"),
+    ([above_only("N1", "STO"), above_only("STO"), above_only("STO")], "P2/0 N1/1"),
 ])
 def test_fill_takes_the_output_not_above(levels, expected):
-    assert last(levels) == expected
-
-
-@pytest.mark.parametrize("levels,expected", [
-    # VOUTN1 requesting after a VOUTP2 half
-    ([above_only("P1", "STO")] * 3, "P2/0 FREE/1"),
-    # VOUTN1 alone not above after a VOUTP2 half
-    ([above_only("N1", "STO"), above_only("STO"), above_only("STO")], "P2/0 FREE/1"),
-    # both negatives requesting after a VOUTP2 half: VSTO
-    ([NONE] * 3, "P2/0 STO/1"),
-])
-def test_voutn1_never_follows_voutp2(levels, expected):
     assert last(levels) == expected
 
 

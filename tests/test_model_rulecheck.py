@@ -23,5 +23,3 @@ def test_adjusted_keeps_the_drive_unless_given():
 def test_the_rules_compared_are_the_sequencer_and_the_landed_table():
     assert RULES["fill"] == Rules()
     assert RULES["landed"].spare == "table"
-    assert RULES["weak_pair"] == Rules(weak_pairs=())
-    assert RULES["fill"].weak_pairs == (("p2", "n1"),)

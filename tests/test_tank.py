@@ -147,27 +147,6 @@ def test_negative_fill_of_both_pairs_with_the_preceding_half(previous, expected)
     assert deciding().decide(NEGATIVE, previous, HIGH, P1, 0) == expected
 
 
-@pytest.mark.parametrize("word,above,expected", [
-    # VOUTN1 requesting, or alone not above, is left free after a VOUTP2 half; VSTO still follows it
-    (N1, 0, FREE),
-    (N1 | STO, 0, LOW),
-    (STO, 0, LOW),
-    (0, STO, FREE),
-    (0, 0, LOW),
-])
-def test_voutn1_never_follows_voutp2(word, above, expected):
-    assert deciding().decide(NEGATIVE, LOW, FREE, word, above) == expected
-
-
-@pytest.mark.parametrize("previous", [HIGH, FREE])
-def test_voutn1_follows_voutp1_and_a_free_half(previous):
-    assert deciding().decide(NEGATIVE, previous, FREE, N1, 0) == HIGH
-
-
-def test_the_former_rule_charged_voutn1_after_voutp2():
-    assert deciding(rules=Rules(weak_pairs=())).decide(NEGATIVE, LOW, FREE, N1, 0) == HIGH
-
-
 @pytest.mark.parametrize("polarity,above,expected", [
     # after a run only VOUTP2 can be charged
     (POSITIVE, P1, LOW),
@@ -346,10 +325,6 @@ def test_garbled_rules_are_refused():
         Rules(run_hold=9)
     with pytest.raises(ValueError):
         Rules(run_hold=0)
-    with pytest.raises(ValueError):
-        Rules(weak_pairs=(("p2", "p1"),))
-    with pytest.raises(ValueError):
-        Rules(weak_pairs=(("p2", "n3"),))
     with pytest.raises(ValueError):
         simulate(Tank(), duration=1e-7, settle=1e-7)
 

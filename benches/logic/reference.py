@@ -117,9 +117,8 @@ class Sequencer:
         run = self.run_length()
         empty_tank = run > 0
 
-        # a negative half after VOUTP2 barely reaches VOUTN1
         def chargeable(output):
-            return (not empty_tank or output == "P2") and not (preceding == "P2" and output == "N1")
+            return not empty_tank or output == "P2"
 
         def first_in_order():
             if coming == "positive":
@@ -234,14 +233,8 @@ DIRECTED = {
     ),
     "branch_after_a_cleared_request": (
         [((), ("STO",))] + [INSIDE] * 6 + [((), ("P1",))] + [INSIDE] * 4,
-        ["FREE/2 N1/2", "P2/0 N1/2", "P2/0 FREE/1", "P1/2 FREE/1", "P1/2 N1/0", "P2/0 N1/0",
-         "P2/0 FREE/1", "P1/2 FREE/1", "P1/2 N1/0", "P2/0 N1/0", "P2/0 FREE/1", "P2/2 FREE/1"],
-    ),
-    # VOUTP2 and VOUTN1 requesting alone: the negative halves after VOUTP2 are free, and VOUTN1 charges once
-    # a positive half is not VOUTP2's
-    "voutn1_not_after_voutp2": (
-        [((), ("P1", "STO"))] * 4 + [((), ("P1", "P2", "STO"))] * 3,
-        ["FREE/2 N1/2", "P2/0 N1/2", "P2/0 FREE/1", "P2/2 FREE/1", "P2/2 FREE/1", "FREE/2 FREE/1", "FREE/2 N1/2"],
+        ["FREE/2 N1/2", "P2/0 N1/2", "P2/0 N1/1", "P1/0 N1/1", "P1/0 N1/0", "P2/0 N1/0",
+         "P2/0 N1/1", "P1/0 N1/1", "P1/0 N1/0", "P2/0 N1/0", "P2/0 N1/1", "P2/0 N1/1"],
     ),
     # positives cleared, the negatives requesting: a positive spare half with both above is free, then
     # VOUTP2 alone not above is filled, then both are filled in turn

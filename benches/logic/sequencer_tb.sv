@@ -187,7 +187,7 @@ module sequencer_tb;
 
   task automatic directed_rules;
     integer count;
-    logic seen, after_p2, served;
+    logic seen;
 
     // fill: VOUTP2 cleared and left inside its window while VOUTP1 sits above and the negatives ask
     restart();
@@ -208,22 +208,6 @@ module sequencer_tb;
       seen |= zcd && en_n2;
     end
     expect_that("fill_negative: a negative spare half charges VSTO", seen);
-
-    // VOUTN1 never follows a VOUTP2 half: VOUTP2 and VOUTN1 ask alone, then VOUTP2 sits above too
-    restart();
-    seen = 1'b0;
-    after_p2 = 1'b0;
-    served = 1'b0;
-    for (count = 0; count < 12; count++) begin
-      step_crossing('0, count < 6 ? P1 | STO : P1 | P2 | STO);
-      if (zcd) begin
-        seen |= after_p2 && en_n1;
-        served |= en_n1;
-      end else
-        after_p2 = en_p2;
-    end
-    expect_that("n1_after_p2: VOUTN1 never follows a VOUTP2 half", !seen);
-    expect_that("n1_after_p2: VOUTN1 is charged once VOUTP2 is above", served);
 
     // a lone request of the other polarity arriving during a run
     lone_request_in_run("n1_in_positive_run", 1'b0, N1);
