@@ -31,6 +31,9 @@ XI3P C CN VDRVP VDRVP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.5
 XI3N C CN VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
 
 * compensation branches
+* After a VOUTP2 half a VOUTN1 half may pass its clamp by only tens of millivolts. MN1 then turns on near
+* the half's peak, and the current, mostly the tank capacitor's discharge, reverses within about 3 ns, so
+* branch 1 trips at about 110 mA: a strong half opens early and returns the rest of its current to the tank.
 XSWB XB GATE KB VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
 XKB KB G VOUT VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=3 ad=6.4 as=6.4 pd=22.56 ps=22.56 ; 30 ua, the common part of the early offset
 XSW0 KB BR0 K0 VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
@@ -38,8 +41,11 @@ XK0A K0 G VOUT VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 nf=1 ad=1.6 as=1.6
 XK0B K0 G VOUT VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 nf=1 ad=1.6 as=1.6 pd=6.28 ps=6.28
 XK0C K0 G VOUT VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 nf=1 ad=1.6 as=1.6 pd=6.28 ps=6.28
 XSW1 KB BR1 K1 VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
-XK1A K1 G VOUT VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 nf=1 ad=1.6 as=1.6 pd=6.28 ps=6.28 ; 17 ma/ns after the +1.1 v clamp, 10 ua
+XK1A K1 G VOUT VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 nf=1 ad=1.6 as=1.6 pd=6.28 ps=6.28 ; 25 ua after the +1.1 v clamp, see above
 XK1B K1 G VOUT VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 nf=1 ad=1.6 as=1.6 pd=6.28 ps=6.28
+XK1C K1 G VOUT VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 nf=1 ad=1.6 as=1.6 pd=6.28 ps=6.28
+XK1D K1 G VOUT VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 nf=1 ad=1.6 as=1.6 pd=6.28 ps=6.28
+XK1E K1 G VOUT VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 nf=1 ad=1.6 as=1.6 pd=6.28 ps=6.28
 XSW2 KB BR2 K2 VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
 XK2A K2 G VOUT VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 nf=1 ad=1.6 as=1.6 pd=6.28 ps=6.28 ; 23 ma/ns after a free half, 20 ua
 XK2B K2 G VOUT VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 nf=1 ad=1.6 as=1.6 pd=6.28 ps=6.28

@@ -100,8 +100,10 @@ lines. A comparator is armed for a half by its enable from the sequencer, turns 
 once VAC passes the output by its minimum overdrive (about 40 mV), and turns it off where the
 current has fallen to the threshold of the enabled branch. The four branches (0 after a VOUTP1
 or VOUTN1 half, 1 after a VOUTP2 or VSTO half, 2 after a free half, 3 after a freewheel) set
-that threshold to the current slope that the preceding half leaves in the tank. Each comparator
-turns its switch on once a half.
+that threshold to the current slope that the preceding half leaves in the tank. After a VOUTP2
+half a negative half may barely pass VOUTN1, so the negative comparators' branch 1 opens the
+switch earlier than the slope alone calls for, and a strong half returns the rest of its current
+to the tank. Each comparator turns its switch on once a half.
 
 Phase sequencer
 ~~~~~~~~~~~~~~~

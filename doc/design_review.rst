@@ -77,12 +77,10 @@ Findings of the first review
        ``steady`` prints ``overshoot_p1_mv`` and ``vac_minus_n1_min_mv``. The deep n-well
        current is inside ``loss_drive_mw`` and is not printed apart.
    * - DR8
-     - A half that barely reaches its clamp delivers a tiny charge with a steep turn-off.
+     - A half barely reaching its clamp delivers a tiny charge with a steep turn-off.
      - blocks reverse charge
-     - Each comparator has a turn-on threshold current while its switch is off (about 40 mV
-       of minimum overdrive).
-     - ``steady`` prints ``revq_after_*_pct`` for every turn-off grouped by the output charged
-       in the half before, and ``q_forward_min_nc``.
+     - 40 mV minimum overdrive, and MN1's branch 1 opens early after VOUTP2.
+     - ``steady`` and ``steady_targets`` ``revq_pct``, from the first reversal
    * - DR9
      - With a constant request word the branch for MN1 is wrong every other half.
      - minor
