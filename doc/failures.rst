@@ -379,9 +379,12 @@ Unit decks refused for a missing logic rail
   logic rail through 1 Mohm, for the record only.
 
 Cross-regulation at slow_hot did not converge
-  In this release's CI run xreg at slow_hot stopped with too many iterations without
-  convergence after 2105 s of CPU and wrote no data, while steady at slow_hot converged on the
-  same circuit. The cause is not traced and there is no fix yet; the row stands open.
+  In an earlier CI run xreg at slow_hot stopped with too many iterations without convergence
+  after 2105 s of CPU and wrote no data, while steady at slow_hot converged on the same circuit,
+  and with the sequencer rule that was later reverted it stopped again after 740 s. With
+  branch 1 of adiode_n at 25 uA the run converged and read 10.38 mV (CI run), though ngspice
+  noted that an operating point converged only by its transient fallback. The cause of the
+  stops is not traced.
 
 Model agreement at fast_cold
   In the same CI run the model read 75.46 % on the steady window at fast_cold against the
@@ -390,10 +393,12 @@ Model agreement at fast_cold
   keepers, blanking or well reservoir. Not traced; the row stands open.
 
 Late-supply start-up too long for CI
-  With the 40 mm MOX the late-supply start-up needs about an hour of CPU for its 30 us and starts
-  after the locked rows' benches, which put the CI run at about 116 of its 120 minutes. Its
-  watchdog now cuts it at 30 minutes, so its two rows fail by time-out and stay open. This is a
-  stopgap at the configuration; the fix is a shorter deck.
+  With the 40 mm MOX the late-supply start-up needed about an hour of CPU for its 30 us on a
+  loaded machine and started after the locked rows' benches, which put the CI run at about 116
+  of its 120 minutes. Its watchdog cuts it at 30 minutes. In the last CI run, on a less loaded
+  machine, it finished in 647 s of CPU and read 6.29 V of rail span and 0 outputs in their
+  windows at fast_cold; both rows stay open. The watchdog is a stopgap at the configuration; the
+  fix is a shorter deck.
 
 Production test
 ---------------

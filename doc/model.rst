@@ -155,45 +155,36 @@ decides how many freewheel runs it holds. On the model the efficiency of 5 us wi
 with a standard deviation of 2 to 3 points about the long-run figure (60 us at slow_cold,
 fast_cold and slow_hot).
 
-The figures below are from one hand run of the bench at the four corners
-(``make model-corners``, four corners in parallel; extracted adiode_p, the rest schematic).
-That run compared the long-run figure, and the agreement row missed at tt and fast_cold; the
-comparison was then moved to the window that the transistors simulate, which the table's
-window column gives from the same run. The CI run of this release printed the same figures
-(Datasheet, Results, Model agreement).
+The figures below are from the CI run of this release (``.ci/run`` in a clean clone; extracted
+adiode_p, the rest schematic). The agreement row compares the window columns.
 
 =========  ===========  ==============  ============  ==================  ================
 corner     transistors  model, window   model, 60 us  window error, pts   60 us error, pts
 =========  ===========  ==============  ============  ==================  ================
-tt         69.65        70.40           62.96         0.75                6.69
-slow_cold  66.73        69.27           67.46         2.54                0.73
-slow_hot   60.03        61.81           60.39         1.79                0.37
-fast_cold  61.57        63.54           65.38         1.97                3.80
+tt         74.35        76.30           75.54         1.95                1.19
+slow_cold  78.15        79.55           78.18         1.40                0.03
+slow_hot   71.51        72.38           71.89         0.87                0.38
+fast_cold  71.64        75.46           74.38         3.82                2.74
 =========  ===========  ==============  ============  ==================  ================
 
-At tt the model's window reads 7.4 points above its own 60 us average: the steady deck's window
-at tt holds fewer freewheel runs than a long record does, and the model puts 24.7 mW into MOX
-over 60 us against the 14.1 mW that the transistors' window shows. The steady bench's
-efficiency at tt therefore overstates what a long record would give, by about that much on the
-model's evidence; the efficiency row is open either way. The model's reverse charge (4.0 % at
-tt, 2.5 to 8.2 % at the other corners) is far above the transistors' 0.07 to 0.22 % (steady, previous CI run). A trace of
-every modelled conduction (the model on parameters characterised from that circuit by the model bench
-without its transistor run, 25 us at each corner, hand run) shows where it comes from. None of it flows at turn-on: every conduction's reverse charge comes after
-its forward charge, at turn-off. Every modelled turn-off lands after the current's zero, by 1.7
-to 4.2 ns (median share 0.3 to 0.4 %), where the transistors' compensated turn-offs open at or
-before it. The worst shares are halves with little forward charge (MN1 after a VSTO half,
-0.8 to 2.2 nC, 1.9 % at tt and 4.3 % at slow_cold), and at slow_hot MP2 after a freewheel run
-(2.5 % of 6.4 nC). The turn-off laws are fitted on VAC ramps of 5 to 40 mV/ns through the
-output, while near turn-off the model's overdrive is the switch current times its
-on-resistance, which falls at about 4 to 11 mV/ns, at or under the slowest fitted ramp: the
-law's square-root term is extrapolated there and grows. The model therefore overstates the
-reverse charge, but not its loss, which the same runs put at 0.01 mW at tt and 0.02 mW at
-slow_hot against 12 to 16 mW of conduction: the loss split that steers the efficiency attempts
-is not moved by it. Fitting the turn-off laws on the tank's own current shape is the next step.
+At fast_cold the model reads 3.8 points above the transistors on the window, which misses the
+agreement row (open items). Over 60 us the model puts 3.74 mW into MOX at fast_cold against the
+4.46 mW of the transistors' window; the rest of the difference is not traced.
 
-The bench took 867 to 1116 s of CPU a corner in that run (620 to 824 s of it the steady deck),
-against the plan's 14 CPU-minutes; the steady deck alone is over the whole-circuit budget
-(``cpu_budget`` in the open items).
+The model's reverse charge over 60 us (11.8 % at tt, 104.8 % at slow_cold, 2.5 % at slow_hot,
+4.4 % at fast_cold) is far above the steady deck's on transistors (2.61, 3.10, 1.57 and
+0.88 %, each turn-off from its current's first reversal, same CI run). Its worst shares are
+halves with little forward charge. The turn-off laws are fitted on VAC ramps of 5 to 40 mV/ns
+through the output, while near turn-off the model's overdrive is the switch current times its
+on-resistance, which falls at about 4 to 11 mV/ns, at or under the slowest fitted ramp: the
+law's square-root term is extrapolated there and grows. A half that turns on near its peak is
+outside the fitted ramps altogether. The model therefore overstates the reverse charge, but not its loss,
+which is 0.005 to 0.015 mW against 8 to 14 mW of conduction over 60 us, so the loss split that
+steers the efficiency attempts is not moved by it. Fitting the turn-off laws on the tank's own
+current shape is the next step.
+
+The bench took 466 to 578 s of CPU a corner in that run (356 to 461 s of it the steady deck),
+within the plan's 10 CPU-minutes.
 
 Planted fault
 -------------

@@ -23,32 +23,35 @@ Figures from the last CI run (`.ci/run` in a clean clone, which runs `signoff ru
 
 | figure | tt | slow_cold | slow_hot | fast_cold | limit | run and netlist |
 |---|---|---|---|---|---|---|
-| efficiency, % | 74.35* | 78.15 | 71.51* | 71.65* | at least 75 | steady, extracted adiode_p |
+| efficiency, % | 74.35* | 78.15 | 71.51* | 71.64* | at least 75 | steady, extracted adiode_p |
 | outputs regulated by active switching | 4 | 3* | 4 | 4 | 4 | steady, extracted adiode_p |
 | largest ripple, mV | 58.8 | 32.5 | 55.2 | 55.8 | at most 80 | steady (VOUTP2 at tt, slow_hot, fast_cold), extracted adiode_p |
-| largest regulation error, % | 1.07 | 0.56 | 1.01 | 1.27 | at most 3 | steady, extracted adiode_p |
-| reverse charge, % of forward | 0.24 | 0.46 | 0.17 | 0.22 | at most 5 | steady, extracted adiode_p |
+| largest regulation error, % | 1.07 | 0.56 | 1.01 | 1.28 | at most 3 | steady, extracted adiode_p |
+| reverse charge, % of forward | 2.61 | 3.10 | 1.57 | 0.88 | at most 5 | steady, extracted adiode_p, from each turn-off's first current reversal |
+| reverse charge with the outputs on their targets, % of forward | 2.61 | | | | at most 5 | steady_targets, 12 us, extracted adiode_p |
 | controller and gate-drive power, mW | 5.24 | | | | at most 12 | steady, extracted adiode_p |
-| output capacitors' energy term, % of load | 0.01 | 5.01* | 0.17 | 0.07 | at most 2 | steady, extracted adiode_p |
-| MOX's loss, mW | 2.87 | 0.00 | 5.60 | 4.46 | | steady, extracted adiode_p |
+| output capacitors' energy term, % of load | 0.00 | 5.01* | 0.17 | 0.05 | at most 2 | steady, extracted adiode_p |
+| MOX's loss, mW | 2.87 | 0.00 | 5.59 | 4.46 | | steady, extracted adiode_p |
 | shortest half, ns | 44.8 | 65.4 | 51.5 | 39.4 | at least 35 | steady, extracted adiode_p |
-| cross-regulation, mV outside the window | 0 | 0 | no data* | 8.36 | at most 30 | xreg, extracted adiode_p |
-| model agreement, points | 1.94 | 1.40 | 0.86 | 3.81* | at most 3 | model bench: model against its own steady run |
+| cross-regulation, mV outside the window | 0 | 0 | 10.38 | 8.50 | at most 30 | xreg, extracted adiode_p |
+| model agreement, points | 1.95 | 1.40 | 0.87 | 3.82* | at most 3 | model bench: model against its own steady run |
 | start-up: power-on release, us | 1.68 | 2.19 | 1.67 | 1.37 | releases | startup into 10 nF, extracted adiode_p |
-| start-up: largest rail span, V | 5.17 | 5.06 | 5.22 | 5.54* | at most 5.5 | startup into 10 nF, extracted adiode_p |
-| start-up: largest gate stress, V | 5.20 | 5.10 | 5.93* | 6.25* | at most 5.5 | startup into 10 nF, extracted adiode_p |
-| start-up: outputs in their windows at 10 us | 0* | 0* | 0* | 0* | 4 (out of reach) | startup into 10 nF, extracted adiode_p |
+| start-up: largest rail span, V | 5.22 | 5.06 | 5.22 | 5.54* | at most 5.5 | startup into 10 nF, extracted adiode_p |
+| start-up: largest gate stress, V | 5.26 | 5.11 | 5.96* | 6.25* | at most 5.5 | startup into 10 nF, extracted adiode_p |
+| start-up: outputs in their windows at 10 us | 0* | 1* | 0* | 0* | 4 (out of reach) | startup into 10 nF, extracted adiode_p |
+| late-supply start-up: largest rail span, V | | | | 6.29* | at most 5.5 | startup_late, VDD and IBIAS 20 us after the field, extracted adiode_p |
+| late-supply start-up: outputs in their windows | | | | 0* | 4 | startup_late, extracted adiode_p |
 | regulation under mismatch, 3 sigma, % | -1.44 to 2.69 | | | | -3 to 3 | mismatch, 30 seeds, schematic DC benches and the regulation model |
 | tester threshold error, mV | 1.81 | 1.91 | 1.89 | 1.71 | at most 10 | tester, schematic |
 | adiode_p turn-on, ns | 3.32* | 3.24* | 3.86* | 2.89 | at most 3 | adiode, extracted |
 | adiode_p reverse charge, % | 0.32 | 0.26 | 0.82 | 0.34 | at most 5 | adiode, extracted |
 | crossing detector blanking, ns | 44.8 to 46.7 | 47.0 to 49.3 | 51.5 to 53.0 | 39.0 to 41.1 | 35 to 60 | zcd_blank, schematic |
-| MOX on-resistance, ohm | 0.102 | 0.093 | 0.135 | 0.078 | at most 0.15 | mox_on, schematic (signoff sim at each corner) |
-| MP2's current with VAC 1.5 V above VOUTP1 | 19 pA | 2.6 pA | 1.2 nA | 2.8 pA | at most 5 uA | mp2_off, extracted adiode_p (signoff sim at each corner) |
+| MOX on-resistance, ohm | 0.102 | 0.093 | 0.135 | 0.078 | at most 0.15 | mox_on, schematic |
+| MP2's current with VAC 1.5 V above VOUTP1 | 19 pA | 2.6 pA | 1.2 nA | 2.8 pA | at most 5 uA | mp2_off, extracted adiode_p |
 | sequencer bench failures, unknown outputs | 0, 0 | | | | 0, 0 | logic, Icarus |
 | sequencer flow: setup and hold slack, ns; route violations | 40.03, 0.119; 0 | | | | at least 0; 0 | flow, stock OpenROAD flow at its slow and fast corners |
 
-Rows still missed stand in `signoff/pending` with their best figures: efficiency at tt, slow_hot and fast_cold, VOUTP1's regulation loop and the stored-energy term at slow_cold, the model's agreement at fast_cold, cross-regulation at slow_hot (the run did not converge), the start-up into 10 nF (out of reach as written), its gate stress and rail span at the hot and fast corners, the late-supply start-up, the overvoltage level and adiode_p's turn-on. Four of them (the regulation loop and the stored-energy term at slow_cold, the model's agreement at fast_cold and cross-regulation at slow_hot) were met by the previous release and are missed by this one. Long records on the model are in doc/longruns.rst; doc/datasheet.rst still holds the previous release's figures.
+Rows still missed stand in `signoff/pending` with their best figures: efficiency at tt, slow_hot and fast_cold, VOUTP1's regulation loop and the stored-energy term at slow_cold, the model's agreement at fast_cold, the start-up into 10 nF (out of reach as written), its gate stress and rail span at the hot and fast corners, the late-supply start-up, the overvoltage level and adiode_p's turn-on. Three of them (the regulation loop and the stored-energy term at slow_cold and the model's agreement at fast_cold) were met by an earlier release. doc/longruns.rst holds long records on the model made on an earlier circuit, and doc/datasheet.rst still holds an earlier release's figures; neither was remade for this one.
 
 ## Sign-off
 
@@ -78,18 +81,20 @@ Rows still missed stand in `signoff/pending` with their best figures: efficiency
 
 Every deck prints `cpu_s`, the CPU time of its ngspice process read from /proc by `benches/cpu_time.py` (ngspice's own analysis times are wall time in this build), and every command bench prints the CPU time of the simulations it ran. The whole-circuit benches simulate adiode_p's extraction with its identical parallel fingers merged into one instance each with m (`make merged`, 230 devices into 79); `signoff/adiode_p.toml` keeps Magic's own netlist for its DRC, LVS and faults. One steady run at tt of the former circuit, merged and unmerged side by side on a loaded machine, gave the same figures within the noise (efficiency 69.657 and 69.655 %, ripples within 0.01 mV, means within 0.03 mV) in 903 and 1164 s of CPU. The decks keep ngspice's trtol at 1 and their tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA); looser settings changed the circuit's behaviour (Design failures, Simulation). `patience = 2` doubles signoff's 30-minute watchdog of a run.
 
-The last CI run (`.ci/run` in a clean clone, 8 cores) took the CPU times below, in seconds, as each deck and command bench printed them. They sum to about 7.7 CPU-hours with the late-supply start-up (about an hour, now cut by its 30-minute watchdog so that CI ends within two hours on this machine) and the planted faults, against the 3 hours that a 2-core machine allows (aiming at 2.5), so the run is about 4.7 hours over. The model bench (its own steady run of 970 to 1350 s included), xreg and the start-up hold most of it: each whole-circuit run takes 970 to 1460 s, against the plan's 7 to 10 CPU-minutes, and xreg at slow_hot ran 2105 s before it stopped without converging. That run had not finished when this was written, so its own closing line (`CI run: N s of CPU, M s of wall time`, printed by `.ci/run`) and its wall time are not recorded here; the sum above is added from the runs' own figures. Its signoff part had run for about 65 minutes on 8 cores with the late-supply start-up still going. The budget of 3 CPU-hours is not met, so this CI would not fit 120 minutes on a 2-core machine (open as `cpu_budget`).
+The last CI run (`.ci/run` in a clean clone, 8 cores, an empty HOME) closed with `CI run: 9743 s of CPU (2.71 h), 1747 s of wall time`, within the 3 hours that a 2-core machine allows but over the 2.5 aimed at (open as `cpu_budget`). Each deck and command bench printed the CPU times below, in seconds. CPU time depends on the machine's load: the previous release's CI run took 970 to 1460 s for each whole-circuit run of nearly the same decks, and about 7.7 CPU-hours in all.
 
 | deck | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| steady | 1200 | 1374 | 968 | 1080 |
-| xreg | 1000 | 1185 | 2105 (no convergence) | 982 |
-| startup | 1161 | 1208 | 1182 | 1235 |
-| model (its own steady run) | 1459 (1180) | 1646 (1347) | 1233 (969) | 1373 (1078) |
-| tester | 472 | 466 | 444 | 484 |
-| testmode_driven | 355 | | | |
+| steady | 359 | 436 | 293 | 350 |
+| steady_targets | 464 | | | |
+| xreg | 331 | 364 | 330 | 362 |
+| startup | 368 | 393 | 377 | 392 |
+| startup_late | | | | 647 |
+| model (its own steady run) | 547 (443) | 578 (461) | 466 (356) | 479 (369) |
+| tester | 191 | 178 | 181 | 185 |
+| testmode_driven | 123 | | | |
 
-The mismatch bench took 328 s for its 30 seeds at tt, the logic bench 2.5 s and the flow 338 s.
+The mismatch bench took 123 s for its 30 seeds at tt, the logic bench 0.8 s and the flow 123 s.
 
 ## Running
 
