@@ -33,7 +33,8 @@ XI3N C CN VDRVN VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.2
 * compensation branches
 * After a VOUTP2 half a VOUTN1 half may pass its clamp by only tens of millivolts. MN1 then turns on near
 * the half's peak, and the current, mostly the tank capacitor's discharge, reverses within about 3 ns, so
-* branch 1 trips at about 110 mA: a strong half opens early and returns the rest of its current to the tank.
+* branch 1 trips at about 36 mV across MN1 at tt (about 100 mA): a strong half opens early and returns the
+* rest of its current to the tank.
 XSWB XB GATE KB VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
 XKB KB G VOUT VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=3 ad=6.4 as=6.4 pd=22.56 ps=22.56 ; 30 ua, the common part of the early offset
 XSW0 KB BR0 K0 VDRVN sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28

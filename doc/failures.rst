@@ -98,12 +98,12 @@ Late turn-off in a VOUTN1 half that barely passed its clamp
   The mend kept is branch 1 of adiode_n, selected after a VOUTP2 half, raised from 10 to
   25 uA, so MN1 opens soon after a turn-on near a half's peak and a strong half opens early
   and returns the rest of its current to the tank. On the ramp bench branch 1 now turns off
-  0.8 to 1.7 ns before the current's zero at 17 mA/ns (adiode_n, MN1 and MN2, four corners). The worst turn-off
-  reads 2.61 % on the targets at tt, 0.88 to 3.10 % in the steady deck at the four corners
-  (MP1 after a VSTO half), and 2.70 % over 30 us at tt, where the worst half after VOUTP2
-  carries 0.065 nC and returns 2.7 pC of junction current (4.21 %). Efficiency over 25 us is
-  unchanged: 73.89 % at tt and 69.70 % at slow_hot (signoff sim and hand runs, extracted
-  adiode_p).
+  0.8 to 1.7 ns before the current's zero at 17 mA/ns (adiode_n, MN1 and MN2, four corners).
+  The worst turn-off reads 2.61 % on the targets at tt, 0.88 to 3.10 % in the steady deck at
+  the four corners (MP1 after a VSTO half), and 2.70 % over 30 us at tt, where the worst half
+  after VOUTP2 carries 0.065 nC and returns 2.7 pC of junction current (4.21 %). The action
+  sequence is unchanged, and so is the efficiency over 25 us: 73.89 % at tt and 69.70 % at
+  slow_hot (CI run and hand runs, extracted adiode_p).
 
 Output comparators
 ------------------
@@ -387,16 +387,17 @@ Cross-regulation at slow_hot did not converge
   stops is not traced.
 
 Model agreement at fast_cold
-  In the same CI run the model read 75.46 % on the steady window at fast_cold against the
-  transistors' 71.65 %, 3.81 points apart, where the previous release agreed within 3 points.
-  The transistors' loss split leaves 2.3 mW unexplained there, and the model has no passive
-  keepers, blanking or well reservoir. Not traced; the row stands open.
+  Since the release with the 40 mm MOX and the fill rule the model reads 75.46 % on the steady
+  window at fast_cold against the transistors' 71.64 %, 3.82 points apart in the last CI run,
+  where an earlier release agreed within 3 points. The transistors' loss split leaves 2.3 mW
+  unexplained there, and the model has no passive keepers, blanking or well reservoir. Not
+  traced; the row stands open.
 
 Late-supply start-up too long for CI
   With the 40 mm MOX the late-supply start-up needed about an hour of CPU for its 30 us on a
   loaded machine and started after the locked rows' benches, which put the CI run at about 116
   of its 120 minutes. Its watchdog cuts it at 30 minutes. In the last CI run, on a less loaded
-  machine, it finished in 647 s of CPU and read 6.29 V of rail span and 0 outputs in their
+  machine, it finished in 671 s of CPU and read 6.29 V of rail span and 0 outputs in their
   windows at fast_cold; both rows stay open. The watchdog is a stopgap at the configuration; the
   fix is a shorter deck.
 
