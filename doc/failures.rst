@@ -79,7 +79,7 @@ Late turn-off in a VOUTN1 half that barely passed its clamp
   tt, MN1 turned on near the half's peak, and the current, mostly the tank capacitor's
   discharge, reversed 1.5 ns before the gate fell: 0.20 nC forward and 39 pC back, 19.2 %
   (``steady_targets``, tt, 12 us, signoff sim). Over 30 us at tt the worst such half read
-  24.4 % (hand run). The bad halves crossed VOUTN1 at 38 to 40 mV/ns and turned on 4.5 to
+  24.4 % (hand run). Both runs simulate the extracted adiode_p and the rest from its schematic. The bad halves crossed VOUTN1 at 38 to 40 mV/ns and turned on 4.5 to
   5.4 ns after the crossing, where halves after VOUTP2 that crossed at 59 mV/ns or faster
   returned 2.3 % at most.
 
@@ -88,9 +88,9 @@ Late turn-off in a VOUTN1 half that barely passed its clamp
   ones swung up to 0.75 V past VOUTN1, where MOX, its gate held at VOUTN1, conducts up to
   0.33 A from GND. Over 25 us the efficiency fell by 2.0 points at tt and 1.6 at slow_hot, the
   start-up into 10 nF reached 6.08 V of gate stress at tt against 5.20 V, and the model agreed
-  within 4.22 and 3.36 points at tt and slow_hot (CI run of that revision, hand runs). A slope
+  within 4.22 and 3.36 points at tt and slow_hot (CI run of that revision and hand runs, extracted adiode_p). A slope
   sensor in adiode_n (a MIM capacitor from VAC into a diode, mirrored against a threshold),
-  meant to decline the slow halves, was tried on tank-shaped ramps in a unit deck at tt. Holding
+  meant to decline the slow halves, was tried on tank-shaped ramps in a schematic unit deck at tt. Holding
   the decision node while the slope was low, it responded only after the half's peak; raising
   the threshold with the slope, it only delayed the turn-on of slow halves, which then returned
   10 to 27 %. Neither was kept.
@@ -98,7 +98,7 @@ Late turn-off in a VOUTN1 half that barely passed its clamp
   The mend kept is branch 1 of adiode_n, selected after a VOUTP2 half, raised from 10 to
   25 uA, so MN1 opens soon after a turn-on near a half's peak and a strong half opens early
   and returns the rest of its current to the tank. On the ramp bench branch 1 now turns off
-  0.8 to 1.7 ns before the current's zero at 17 mA/ns (adiode_n, MN1 and MN2, four corners).
+  0.8 to 1.7 ns before the current's zero at 17 mA/ns (adiode_n bench, schematic, MN1 and MN2, four corners).
   The worst turn-off reads 2.61 % on the targets at tt, 0.88 to 3.10 % in the steady deck at
   the four corners (MP1 after a VSTO half), and 2.70 % over 30 us at tt, where the worst half
   after VOUTP2 carries 0.065 nC and returns 2.7 pC of junction current (4.21 %). The action
@@ -432,7 +432,8 @@ Reverse charge taken after the reversal
   capacitance discharges through the source strap and drives the strap current forward for a
   fraction of a nanosecond, so the integral started after the reversal and read only its
   tail. One weak half read 1.44 % where 24.37 % flowed back (30 us at tt, hand run), and the
-  steady deck read 0.24 % at tt where its worst turn-off returns 2.46 % (signoff sim). The
+  steady deck read 0.24 % at tt where its worst turn-off returns 2.46 % (signoff sim), both with
+  the extracted adiode_p. The
   reverse charge now runs from the current's first reversal after its peak, and a test holds
   a pulse whose reversal is followed by such a bump.
 
