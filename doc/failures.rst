@@ -397,7 +397,7 @@ Late-supply start-up too long for CI
   With the 40 mm MOX the late-supply start-up needed about an hour of CPU for its 30 us on a
   loaded machine and started after the locked rows' benches, which put the CI run at about 116
   of its 120 minutes. Its watchdog cuts it at 30 minutes. In the last CI run, on a less loaded
-  machine, it finished in 671 s of CPU and read 6.29 V of rail span and 0 outputs in their
+  machine, it finished in 657 s of CPU and read 6.29 V of rail span and 0 outputs in their
   windows at fast_cold; both rows stay open. The watchdog is a stopgap at the configuration; the
   fix is a shorter deck.
 

@@ -183,7 +183,7 @@ which is 0.005 to 0.015 mW against 8 to 14 mW of conduction over 60 us, so the l
 steers the efficiency attempts is not moved by it. Fitting the turn-off laws on the tank's own
 current shape is the next step.
 
-The bench took 356 to 539 s of CPU a corner in that run (258 to 435 s of it the steady deck),
+The bench took 438 to 607 s of CPU a corner in the last CI run (337 to 504 s of it the steady deck),
 within the plan's 10 CPU-minutes.
 
 Planted fault

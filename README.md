@@ -81,20 +81,20 @@ Rows still missed stand in `signoff/pending` with their best figures: efficiency
 
 Every deck prints `cpu_s`, the CPU time of its ngspice process read from /proc by `benches/cpu_time.py` (ngspice's own analysis times are wall time in this build), and every command bench prints the CPU time of the simulations it ran. The whole-circuit benches simulate adiode_p's extraction with its identical parallel fingers merged into one instance each with m (`make merged`, 230 devices into 79); `signoff/adiode_p.toml` keeps Magic's own netlist for its DRC, LVS and faults. One steady run at tt of the former circuit, merged and unmerged side by side on a loaded machine, gave the same figures within the noise (efficiency 69.657 and 69.655 %, ripples within 0.01 mV, means within 0.03 mV) in 903 and 1164 s of CPU. The decks keep ngspice's trtol at 1 and their tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA); looser settings changed the circuit's behaviour (Design failures, Simulation). `patience = 2` doubles signoff's 30-minute watchdog of a run.
 
-The last CI run (`.ci/run` in a clean clone, 8 cores, an empty HOME) closed with `CI run: 9181 s of CPU (2.55 h), 1712 s of wall time`, within the 3 hours that a 2-core machine allows but just over the 2.5 aimed at (open as `cpu_budget`). Each deck and command bench printed the CPU times below, in seconds. CPU time depends on the machine's load: the previous release's CI run took 970 to 1460 s for each whole-circuit run of nearly the same decks, and about 7.7 CPU-hours in all.
+The last CI run (`.ci/run` in a clean clone, 8 cores, an empty HOME) closed with `CI run: 9765 s of CPU (2.71 h), 1729 s of wall time`, within the 3 hours that a 2-core machine allows but over the 2.5 aimed at (open as `cpu_budget`). Each deck and command bench printed the CPU times below, in seconds. CPU time depends on the machine's load: the run before it, of the same decks, took 9181 s, and the previous release's CI run took 970 to 1460 s for each whole-circuit run of nearly the same decks and about 7.7 CPU-hours in all.
 
 | deck | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| steady | 356 | 433 | 287 | 327 |
-| steady_targets | 479 | | | |
-| xreg | 315 | 332 | 301 | 267 |
-| startup | 359 | 360 | 353 | 372 |
-| startup_late | | | | 671 |
-| model (its own steady run) | 485 (384) | 539 (435) | 356 (258) | 451 (353) |
-| tester | 144 | 156 | 156 | 158 |
-| testmode_driven | 125 | | | |
+| steady | 390 | 405 | 329 | 367 |
+| steady_targets | 493 | | | |
+| xreg | 351 | 408 | 335 | 342 |
+| startup | 392 | 397 | 403 | 411 |
+| startup_late | | | | 657 |
+| model (its own steady run) | 494 (391) | 607 (504) | 438 (337) | 462 (360) |
+| tester | 142 | 171 | 133 | 141 |
+| testmode_driven | 121 | | | |
 
-The mismatch bench took 118 s for its 30 seeds at tt, the logic bench 0.8 s and the flow 129 s.
+The mismatch bench took 123 s for its 30 seeds at tt, the logic bench 0.8 s and the flow 127 s.
 
 ## Running
 
